@@ -6,9 +6,15 @@ CELLS := xor_driver ref_driver cap_array az_inverter sa_latch
 SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/netlist/%.spice)
 
-.PHONY: all netlist digital rtl-test pytest signoff pending check clean
+.PHONY: all netlist digital rtl-test pytest signoff pending check crossings clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# CORNER CROSSINGS
+# search goes first because it is the longest run and paces the whole set
+CROSSING_BENCHES := search az_dc latch stability startup
+CROSSING_CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' crossings/crossings.toml)
+CROSSING_JOBS := 8
 
 all: netlist digital
 
@@ -42,6 +48,19 @@ signoff: all
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 check: pending all pytest rtl-test signoff pending
+
+# Each run gets its own --out folder, because signoff sim locks build/signoff/crossings.sim.BENCH
+# and refuses a second run of the same bench. The runs' exit statuses are dropped so that the
+# whole table is written, and table.py then fails on any broken run or missed binding row.
+crossings: all
+	rm -rf build/crossings
+	mkdir -p build/crossings/runs
+	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do echo $$bench $$corner; done; done | \
+	  xargs -P $(CROSSING_JOBS) -L 1 sh -c 'echo "crossing $$0 $$1"; \
+	    signoff sim -j 1 crossings/crossings.toml $$0 --corner $$1 --out build/crossings/runs/$$0.$$1 \
+	    > build/crossings/$$0.$$1.log 2>&1 || true'
+	python3 crossings/table.py --config crossings/crossings.toml --logs build/crossings \
+	  --benches $(CROSSING_BENCHES) --corners $(CROSSING_CORNERS) --out build/crossings/table.md
 
 clean:
 	rm -rf build

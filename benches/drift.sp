@@ -4,6 +4,11 @@ Orcham drift: floating-node drift over one refresh interval
 * gmin is lowered from 1e-12 so that it adds about 1 fA, not 1 pA, to each junction on fg
 .option gmin=1e-15
 
+* ACCURACY
+* fg settles by about 0.5 mV for a few microseconds after each search, and at the
+* default reltol that recovery is lost, so 16 searches read as -2.5 mV of false drift
+.option reltol=1e-4
+
 * SUPPLIES
 vrow vdd_row 0 {vdd}
 vio vdd_io 0 {vdd}

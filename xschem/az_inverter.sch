@@ -197,22 +197,25 @@ C {lab_pin.sym} -630 910 0 1 {name=l115 lab=VSS}
 C {lab_pin.sym} -630 880 0 1 {name=l116 lab=VSS}
 T {footer: same as the main inverter} -710 790 0 0 0.2 0.2 {}
 T {RESET SWITCH} -100 100 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} -50 480 0 0 {name=Mreset L=1 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -50 480 0 0 {name=Mreset L=0.5 W=1.26 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -30 450 0 1 {name=l117 lab=inv_out}
 C {lab_pin.sym} -70 480 0 0 {name=l118 lab=reset}
 C {lab_pin.sym} -30 510 0 1 {name=l119 lab=fgr}
 C {lab_pin.sym} -30 480 0 1 {name=l120 lab=VSS}
-T {reset switch: L = 1 um keeps its pole above the
-loop bandwidth and its channel charge small.
+T {reset switch: W = 1.26 um keeps its pole above the
+loop bandwidth at fs, 1.62 V, 0 C, where the 0.42 um
+bin left 41 degrees. L = 0.5 um holds the channel
+charge near that of the first 0.42 x 1 um switch.
 Parked at negative Vgs it leaks only through
 its junction, so a longer channel buys nothing} -110 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -50 730 0 0 {name=Mdummy L=0.4 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -50 730 0 0 {name=Mdummy L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -30 700 0 1 {name=l121 lab=fgr}
 C {lab_pin.sym} -70 730 0 0 {name=l122 lab=reset_b}
 C {lab_pin.sym} -30 760 0 1 {name=l123 lab=fgr}
 C {lab_pin.sym} -30 730 0 1 {name=l124 lab=VSS}
-T {dummy: L = 0.4 um, under half the reset
-channel because its two overlaps add feedthrough} -110 640 0 0 0.2 0.2 {}
+T {dummy: W = 1 um at minimum L, set by the
+startup bench, because its two overlaps add
+feedthrough and its bin differs from the switch's} -110 640 0 0 0.2 0.2 {}
 T {EQUALIZE SWITCH} 500 100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 550 480 0 0 {name=Mequalize_n L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 570 450 0 1 {name=l125 lab=inv_out}

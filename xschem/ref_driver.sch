@@ -38,12 +38,14 @@ C {lab_pin.sym} 420 200 0 1 {name=l16 lab=VSS}
 T {matches MN1} 450 190 0 0 0.15 0.15 {}
 
 T {PLATE INVERTER} 0 320 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 400 0 0 {name=MP3 L=0.15 W=0.84 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 400 0 0 {name=MP3 L=0.25 W=0.84 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 370 0 1 {name=l17 lab=VDD}
 C {lab_pin.sym} 80 400 0 0 {name=l18 lab=enable_b}
 C {lab_pin.sym} 120 430 0 1 {name=l19 lab=plate}
 C {lab_pin.sym} 120 400 0 1 {name=l20 lab=VDD}
-T {lifts 10 fF plus wire in under 1 ns at ss} 150 390 0 0 0.15 0.15 {}
+T {L = 0.25 um: off at idle with the plate low, and
+the 0.84 um bin leaks 21 nA at ff_hot at 0.15 um.
+Still lifts the plate in about 0.5 ns at ss} 150 390 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 500 0 0 {name=MN3 L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 470 0 1 {name=l21 lab=plate}
 C {lab_pin.sym} 80 500 0 0 {name=l22 lab=enable_b}

@@ -13,24 +13,24 @@ C {iopin.sym} 200 -150 0 0 {name=p5 lab=VDD}
 C {iopin.sym} 200 -120 0 0 {name=p6 lab=VSS}
 
 T {INPUT INVERTERS} 0 20 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 100 0 0 {name=MP1 L=0.15 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 100 0 0 {name=MP1 L=0.25 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 70 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} 80 100 0 0 {name=l2 lab=stored}
 C {lab_pin.sym} 120 130 0 1 {name=l3 lab=stored_b}
 C {lab_pin.sym} 120 100 0 1 {name=l4 lab=VDD}
-T {minimum, drives two gates} 150 90 0 0 0.15 0.15 {}
+T {L = 0.25 um: off at idle when stored is high} 150 90 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 200 0 0 {name=MN1 L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 170 0 1 {name=l5 lab=stored_b}
 C {lab_pin.sym} 80 200 0 0 {name=l6 lab=stored}
 C {lab_pin.sym} 120 230 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 120 200 0 1 {name=l8 lab=VSS}
 T {minimum, drives two gates} 150 190 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 100 0 0 {name=MP2 L=0.15 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 100 0 0 {name=MP2 L=0.25 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 70 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} 380 100 0 0 {name=l10 lab=live}
 C {lab_pin.sym} 420 130 0 1 {name=l11 lab=live_b}
 C {lab_pin.sym} 420 100 0 1 {name=l12 lab=VDD}
-T {minimum, feeds one gate} 450 90 0 0 0.15 0.15 {}
+T {L = 0.25 um: off at idle when live is high} 450 90 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 200 0 0 {name=MN2 L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 170 0 1 {name=l13 lab=live_b}
 C {lab_pin.sym} 380 200 0 0 {name=l14 lab=live}

@@ -74,6 +74,28 @@ signoff sim signoff/orcham.toml search --corner tt && make check
 
 `make all` netlists the five leaf schematics into `build/netlist/` and compiles the sequencer images for d_cosim into `build/digital/`. `make check` runs the measurement tests (pytest), the sequencer test (Icarus), `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. CI runs `.ci/run`, which checks the tools, installs the Python packages and calls `make check`.
 
+### Corner crossings
+
+The three sign-off corners pair slow with cold and low supply, and fast with hot and high supply. We also run the row at the other crossings of the specification's ranges (1.62 to 1.98 V, 0 to 70 C). `crossings/crossings.toml` includes `signoff/orcham.toml` and adds these corners:
+
+| Corner | Process | VDD (V) | Temperature (C) | R and C |
+|---|---|---|---|---|
+| ss_low_hot | ss | 1.62 | 70 | high |
+| ff_low_hot | ff | 1.62 | 70 | low |
+| ff_high_cold | ff | 1.98 | 0 | low |
+| ss_cold_lowrc | ss | 1.62 | 0 | low |
+| ff_hot_highrc | ff | 1.98 | 70 | high |
+| sf_low_cold | sf | 1.62 | 0 | nominal |
+| sf_high_hot | sf | 1.98 | 70 | nominal |
+| fs_low_cold | fs | 1.62 | 0 | nominal |
+| fs_high_hot | fs | 1.98 | 70 | nominal |
+
+`make crossings` runs the search, az_dc, latch, stability and startup benches at each of them with `signoff sim`, eight runs at a time. It keeps each run's output in `build/crossings/BENCH.CORNER.log`, and `crossings/table.py` then writes `build/crossings/table.md` from the logs. The 45 runs take about 10 minutes on 8 cores, most of it the search bench. The configuration is kept out of `signoff/` so that CI does not run it.
+
+Each run is given its own `--out` folder. Without one, `signoff sim` uses `build/signoff/crossings.sim.BENCH` for every corner of a bench and refuses a second run while the first one holds it.
+
+The target fails when a run printed no figures, ended in an error or could not be read (FAILED in the table), or when a row that holds at every corner is missed (MISSED). Note that `signoff sim --corner` judges every row that the bench feeds, including the rows that the specification holds at named corners only (inverter_current at tt, for example). The table shows such a row's status with its corners, and a miss there does not fail the target.
+
 ## Layout of the repository
 
 | Path | Contents |
@@ -85,6 +107,7 @@ signoff sim signoff/orcham.toml search --corner tt && make check
 | `orcham_meas/` | waveform measurements that the benches call after each run |
 | `tests/` | pytest tests of the measurements; `tests/rtl/` the sequencer test |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `crossings/` | configuration of the corner crossings and the script that tables their runs |
 | `doc/` | design review and design failures |
 
 ## Testbenches
