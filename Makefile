@@ -5,8 +5,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := xor_driver ref_driver cap_array az_inverter sa_latch
 SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/netlist/%.spice)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist digital rtl-test pytest signoff pending check crossings clean
+.PHONY: all netlist layout digital rtl-test pytest signoff pending check crossings clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -16,9 +17,9 @@ CROSSING_BENCHES := search az_dc latch stability startup
 CROSSING_CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' crossings/crossings.toml)
 CROSSING_JOBS := 8
 
-all: netlist digital
+all: netlist layout digital
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/netlist/orcham_core.spice
 
 # xschem comments out the top-level subckt lines, joins bus ports with commas
 # and keeps vector brackets in instance names, so all three are rewritten
@@ -30,6 +31,17 @@ build/netlist/%.spice: xschem/%.sch
 	    -e 's/^\(X[A-Za-z0-9_]*\)\[\([0-9]*\)\]/\1_\2/' build/netlist/raw/$*.spice > $@.tmp
 	grep -q '^\.subckt $* ' $@.tmp
 	mv $@.tmp $@
+
+# the drawn core's schematic holds its two leaves, whose own .end lines must go
+build/netlist/orcham_core.spice: build/netlist/cap_array.spice build/netlist/az_inverter.spice spice/orcham_core.spice
+	sed '/^\.end$$/d' $^ > $@
+
+layout: build/layout/orcham_core.gds
+
+build/layout/orcham_core.gds: layout/orcham_core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/orcham_core.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
+	test -s $@
 
 digital:
 	benches/digital/build.sh build/digital

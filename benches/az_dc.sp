@@ -1,7 +1,18 @@
 az_inverter trip point, current, gain, input capacitance and node leakage
 
+* LEAVES
+* the drawn core holds the array and the inverter with fg and fgr as one net, so the
+* leaves' own schematics are simulated here, where the loop is opened between them
+.include $ROOT/build/netlist/cap_array.spice
+.include $ROOT/build/netlist/az_inverter.spice
+
 * ESTIMATED WIRE LOADS
 .include $ROOT/spice/orcham_wires.spice
+
+* FG STRAP
+* the leaves are simulated alone here, so the metal 4 strap that the drawn core
+* puts on fg is added as its planned 15 fF
+cstrap fg 0 15f
 
 * PARAMETERS
 .param vfg = 0.8           ; forced node level, replaced by the auto-zero level before the second pass

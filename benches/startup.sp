@@ -1,7 +1,8 @@
 orcham_core first auto-zero after power-up, from fg at 0 V and at VDD
 
-* CORE AND ESTIMATED WIRE LOADS
+* CORE, LATCH AND ESTIMATED WIRE LOADS
 .include $ROOT/spice/orcham_core.spice
+.include $ROOT/build/netlist/sa_latch.spice
 .include $ROOT/spice/orcham_wires.spice
 
 * PARAMETERS
