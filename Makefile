@@ -14,7 +14,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # CORNER CROSSINGS
 # search goes first because it is the longest run and paces the whole set
 CROSSING_BENCHES := search az_dc latch stability startup
-CROSSING_CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' crossings/crossings.toml)
+CROSSING_CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' crossings/crossings.toml) fs_cold
 CROSSING_JOBS := 8
 
 all: netlist layout digital
@@ -69,7 +69,7 @@ crossings: all
 	mkdir -p build/crossings/runs
 	for bench in $(CROSSING_BENCHES); do for corner in $(CROSSING_CORNERS); do echo $$bench $$corner; done; done | \
 	  xargs -P $(CROSSING_JOBS) -L 1 sh -c 'echo "crossing $$0 $$1"; \
-	    signoff sim -j 1 crossings/crossings.toml $$0 --corner $$1 --out build/crossings/runs/$$0.$$1 \
+	    signoff sim -j 1 --samples 0 crossings/crossings.toml $$0 --corner $$1 --out build/crossings/runs/$$0.$$1 \
 	    > build/crossings/$$0.$$1.log 2>&1 || true'
 	python3 crossings/table.py --config crossings/crossings.toml --logs build/crossings \
 	  --benches $(CROSSING_BENCHES) --corners $(CROSSING_CORNERS) --out build/crossings/table.md

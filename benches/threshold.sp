@@ -24,7 +24,9 @@ vlive0 d_live0 0 {live0 * vdd}
 * TRIM
 * one unit of kit capacitors on fg, its plate stepping down by vtrim with sw3
 * of the measured search; the decision turns near vtrim = VDD / 2. The
-* capacitors reach fg by its flattened name, as the row has no fg port
+* capacitors reach fg by its flattened name, as the row has no fg port. The
+* trim unit lacks the plate-line coupling of a drawn unit, so its own step is
+* measured at the full trim (second trial) and the error is scaled by it
 vtrim trim 0 pwl(0 {vtrim} 3200n {vtrim} 3201n 0)
 xtrim1 xbench.xrow.fg trim sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1 m=1
 xtrim2 xbench.xrow.fg trim sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1 m=1
@@ -86,6 +88,11 @@ repeat 10
   reset
   tran 1n 3.7u 0 20n
   meas tran latched find v(match) at=3.59u
+  if $count = 1
+    meas tran fg_trimmed find v(xbench.xrow.fg) at=3.295u
+    let value = ($fg_d15 - fg_trimmed) * 1000
+    echo "trim_step_mv = $&value"
+  end
   if latched > $supply / 2
     set decision = 1
     if $count > 1

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice against the specification before design work, by readers who had no part in it and who worked cases by hand without simulating. The first review gave findings R1 to R16; the plan was fixed and its blocks follow the fixed plan. A second reading of the fixed plan gave cases S1 to S4, which we took into the first cut of the row.
+The plan was reviewed twice against the specification before design work, by readers who had no part in it and who worked cases by hand without simulating. The first review gave findings R1 to R16; the plan was fixed and its blocks follow the fixed plan. A second reading of the fixed plan gave cases S1 to S4, which we took into the first cut of the row. A review of the landed netlists gave cases C1 to C3, and the corner crossings gave C4.
 
 Every figure below is from a schematic simulation, and names its bench and corner. "Not run" means the covering test does not exist yet.
 
@@ -130,3 +130,38 @@ Second review
      - A host write of ref after start moves the plates during amplify of a search that follows an auto-zero.
      - The sequencer gives busy and done. The register block that holds stored and ref until sw3 falls is not built yet.
      - Pending: orcham_ctrl and its logic bench.
+
+Review of the first cut
+-----------------------
+
+These cases came from a review of the landed netlists (C1 to C3) and from the first run of the corner crossings (C4). The figures are schematic simulations at the named corner, and doc/failures.md has the runs behind them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 28 24 34
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, and state
+   * - C1
+     - moderate
+     - node_drift read -2.49 mV of its 5 mV at ff_hot, and extraction adds junction and wiring leakage on fg.
+     - A current probe showed at most 3e-17 A through the reset switch, so the suspected switch leakage was not the cause. The deck lost fg's recovery after each search at the default reltol. It now runs at reltol = 1e-4, where both rows drift by under 0.5 mV. No circuit change.
+     - node_drift (drift bench at ff_hot, on the extracted core).
+   * - C2
+     - moderate
+     - At ff_hot the row drew 1.88 uW and its input buffers 0.09 uW, so the product's 2 uW held at typical only. The 0.84 um plate pull-up of ref_driver leaks 21 nA at idle.
+     - The PMOS that are off at idle in both plate drivers are 0.25 um long. The row draws 1.18 uW at ff_hot. The aim of 1.0 uW was missed, because the rest is the inverters' bias.
+     - The project's row supply_power_hot holds the search bench's power_uw to 2 uW at ff_hot.
+   * - C3
+     - minor
+     - az_inverter has a ninth port, fgr, that the plan's port table lacks.
+     - Accepted. fgr exists so that the stability bench can open the auto-zero loop between the reset switch and fg. orcham_core ties it to fg, and in the drawn core the two are one net, so az_phase_margin is taken on the schematic leaves.
+     - az_phase_margin (stability bench on cap_array and az_inverter); core_startup and every extracted run use the joined net.
+   * - C4
+     - serious
+     - At fs, 1.62 V, 0 C the auto-zero loop had 40.7 degrees of phase margin against the limit of 45, because the 0.42 um reset switch has little overdrive there.
+     - Reset switch W = 1.26 um, L = 0.5 um (59.5 degrees), compensation device W = 1 um, L = 0.15 um. Sizes only, no change of architecture.
+     - fs_cold, a corner of the sign-off configuration, where every row that holds at every corner is judged.

@@ -63,10 +63,11 @@ def run_threshold(args):
     path = bench_file(args.log)
     if not path.is_file():
         raise MeasureError(f"no log {path}")
-    trials, step = threshold.read_log(path.read_text())
+    trials, step, trim_step = threshold.read_log(path.read_text())
     flip = threshold.flip_point(trials)
     figure("flip_v", flip)
-    figure("error_mv", threshold.error_mv(flip, args.trim_ratio, vdd, step))
+    figure("trim_ratio", trim_step / step)
+    figure("error_mv", threshold.error_mv(flip, vdd, step, trim_step))
 
 
 def parser():
@@ -90,7 +91,6 @@ def parser():
     verb = verbs.add_parser("threshold", help="threshold error from the trim trials")
     verb.add_argument("--log", default="run.log")
     verb.add_argument("--vdd", type=float)
-    verb.add_argument("--trim-ratio", type=float, default=1.0)
     verb.set_defaults(run=run_threshold)
     return top
 

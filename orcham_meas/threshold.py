@@ -4,11 +4,12 @@ from . import MeasureError
 
 TRIAL = re.compile(r"^trial\s+(\S+)\s+(\S+)\s*$")
 STEP = re.compile(r"^step_mv\s*=\s*(\S+)\s*$")
+TRIM_STEP = re.compile(r"^trim_step_mv\s*=\s*(\S+)\s*$")
 
 
 def read_log(text):
-    """Trim trials ("trial VOLTS DECISION") and the unit step from a threshold bench log."""
-    trials, steps = [], []
+    """Trim trials ("trial VOLTS DECISION"), the unit step and the trim step from a threshold bench log."""
+    trials, steps, trim_steps = [], [], []
     for line in text.splitlines():
         line = line.strip()
         match = TRIAL.match(line)
@@ -20,15 +21,18 @@ def read_log(text):
             if decision not in (0, 1):
                 raise MeasureError(f"trial decision must be 0 or 1: {line!r}")
             trials.append((volts, decision))
-        match = STEP.match(line)
-        if match:
-            try:
-                steps.append(float(match.group(1)))
-            except ValueError:
-                raise MeasureError(f"garbled step line: {line!r}") from None
+        for pattern, found, name in ((STEP, steps, "step"), (TRIM_STEP, trim_steps, "trim step")):
+            match = pattern.match(line)
+            if match:
+                try:
+                    found.append(float(match.group(1)))
+                except ValueError:
+                    raise MeasureError(f"garbled {name} line: {line!r}") from None
     if len(steps) != 1:
         raise MeasureError(f"expected one step_mv line, found {len(steps)}")
-    return trials, steps[0]
+    if len(trim_steps) != 1:
+        raise MeasureError(f"expected one trim_step_mv line, found {len(trim_steps)}")
+    return trials, steps[0], trim_steps[0]
 
 
 def flip_point(trials):
@@ -49,14 +53,16 @@ def flip_point(trials):
     return (max(ones) + min(zeros)) / 2
 
 
-def error_mv(flip_volts, trim_over_unit, vdd, step_mv):
+def error_mv(flip_volts, vdd, step_mv, trim_step_mv):
     """Node-referred threshold error from the trim charge at the flip.
 
-    Ideally the decision turns when the trim charge equals half a unit plate,
-    Cu VDD / 2. The excess, in units of Cu VDD, times the unit step is the
-    offset of the threshold on fg.
+    Ideally the decision turns when the trim moves fg by half a unit step. The
+    trim's own step at full swing scales the flip voltage onto fg, so a trim
+    capacitor that differs from a drawn unit (which also couples to fg through
+    its plate line) leaves no error of its own.
     """
     if step_mv <= 0:
         raise MeasureError(f"unit step must be positive, got {step_mv}")
-    charge = trim_over_unit * flip_volts / vdd
-    return (charge - 0.5) * step_mv
+    if trim_step_mv <= 0:
+        raise MeasureError(f"trim step must be positive, got {trim_step_mv}")
+    return flip_volts / vdd * trim_step_mv - 0.5 * step_mv

@@ -27,9 +27,11 @@ def test_missing_vector_exits_non_zero(tmp_path, time, capsys):
 
 
 def test_threshold_from_a_log(tmp_path, capsys):
-    (tmp_path / "run.log").write_text("trial 0.8 1\ntrial 1.0 0\nstep_mv = 40\n")
+    (tmp_path / "run.log").write_text("trial 0.8 1\ntrial 1.0 0\nstep_mv = 40\ntrim_step_mv = 40\n")
     assert main(["threshold", "--log", str(tmp_path / "run.log"), "--vdd", "1.8"]) == 0
-    assert "error_mv = 0" in capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert "error_mv = 0" in out
+    assert "trim_ratio = 1" in out
 
 
 def test_missing_log_exits_non_zero(tmp_path):

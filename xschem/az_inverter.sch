@@ -208,14 +208,15 @@ bin left 41 degrees. L = 0.5 um holds the channel
 charge near that of the first 0.42 x 1 um switch.
 Parked at negative Vgs it leaks only through
 its junction, so a longer channel buys nothing} -110 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -50 730 0 0 {name=Mdummy L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -50 730 0 0 {name=Mdummy L=0.15 W=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -30 700 0 1 {name=l121 lab=fgr}
 C {lab_pin.sym} -70 730 0 0 {name=l122 lab=reset_b}
 C {lab_pin.sym} -30 760 0 1 {name=l123 lab=fgr}
 C {lab_pin.sym} -30 730 0 1 {name=l124 lab=VSS}
-T {dummy: W = 1 um at minimum L, set by the
-startup bench, because its two overlaps add
-feedthrough and its bin differs from the switch's} -110 640 0 0 0.2 0.2 {}
+T {dummy: W = 0.6 um at minimum L, set by the
+startup bench on the drawn core, whose wiring on
+reset and reset_b slows their edges, so the switch
+puts less of its charge on fg than in this schematic} -110 640 0 0 0.2 0.2 {}
 T {EQUALIZE SWITCH} 500 100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 550 480 0 0 {name=Mequalize_n L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 570 450 0 1 {name=l125 lab=inv_out}

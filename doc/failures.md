@@ -64,7 +64,7 @@ A compensation device of half the reset switch's length (L = 0.5 um) left +0.39 
 The first NAND SR latch and track inverter drew about 80 nA at idle at ff_hot.
 
 - Cause: an off pfet_01v8 at L = 0.15 um leaks about 25 nA per um of width at ff_hot.
-- Fix: those PMOS devices are 0.5 um long; idle current is now 0.38 nA at ff_hot. The plate drivers still use 0.15 um PMOS, which is why the row draws 1.98 uW at ff_hot (search bench) against 0.64 uW at tt. The power row is set at tt only, so this is not a miss, but it leaves little margin at the hot corner.
+- Fix: those PMOS devices are 0.5 um long; idle current is now 0.38 nA at ff_hot. The plate drivers kept 0.15 um PMOS at first (see plate-driver leakage below).
 
 ## Latch decisions at the default tolerance
 
@@ -79,13 +79,32 @@ Sweeps of near-threshold latch decisions came out non-monotonic by up to 5 mV.
 - `ref` is a SystemVerilog keyword, so the stimulus port is named `reference`.
 - Two Icarus 13 faults showed in the sequencer test: `$isunknown` passed as a function argument and `$countones` of an expression gave wrong answers. The test avoids both forms.
 
-## Drift above its design target
+## False drift at the default tolerance
 
-node_drift is met at -2.49 mV (limit 5 mV, `signoff run`, ff_hot, schematic), but the error budget's design target is 2 mV. The drift comes in steps at each search, not as a steady leak.
+The drift bench read -2.49 mV at ff_hot (limit 5 mV, design target 2 mV, schematic, `signoff run`), and the D = 0 row fell by 0.1 to 0.2 mV at each search. We took the reset switch for the cause, on the reasoning that amplify drives inv_out low and leaves the switch at zero gate-source voltage.
 
-- The D = 0 row of the drift bench falls by about 0.1 to 0.2 mV at each search and ends at -2.49 mV. The D = 16 row ends at +0.50 mV.
-- A core-only deck at ff_hot (the startup deck's core and phases with its preset clamps removed, gmin 1e-15, run outside the project and not kept) drifts by only -0.1 mV from 6 us to 160 us after release when no search follows.
-- Likely cause: at D = R the amplify phase drives inv_out low, so the reset switch (gate at 0 V) sees fg on one side and about 0 V on the other with zero gate-source voltage, and its subthreshold current discharges fg for the 300 ns that sw3 is high. At D = 16 inv_out goes high in amplify and the switch stays reverse-biased, which fits the opposite sign. This is not yet confirmed by a current probe.
-- Next step: a T-switch (two series reset devices whose middle node is held near inv_ref while open) would keep the fg-side device at zero drain-source voltage during amplify.
+- A current probe disproved it. A copy of the ff_hot drift deck that saved the reset switch's drain current over the first 45 us (four searches) gave at most 3e-17 A while sw3 was high, and 9e-24 C in all, against the 0.16 fC that fg lost at each search. inv_out never falls below 0.35 V, so the switch stays at negative gate-source voltage.
+- The same copy at reltol = 1e-5 showed fg dipping by 0.4 to 0.7 mV after each search and recovering within about 4 us, with no net change (0.98572 V at 5 us, 0.98579 V at 44 us). At reltol = 1e-4 the figures agreed within 0.07 mV. At the default 1e-3, with the 100 ns largest step, the recovery was lost at every search.
+- Cause: integration error of the deck, not leakage.
+- Fix: the drift deck runs at reltol = 1e-4. The whole bench at ff_hot then gave +0.49 mV (D = 16) and +0.47 mV (D = 0) at 1e-5 (`signoff sim signoff/orcham.toml drift --corner ff_hot`, schematic, with the first reset switch). No T-switch was built, because no switch current was found to cut.
 
 The startup deck's preset clamps are kit transistors that stay on fg after they let go. At ff_hot they leak enough to move fg by 350 mV over 160 us, so that deck must not be reused for leakage work.
+
+## Plate-driver leakage at the hot corner
+
+The row drew 1.88 uW at ff_hot and the bench's input buffers 0.09 uW (search bench, `signoff sim signoff/orcham.toml search --corner ff_hot`, schematic), so the 2 uW of the product held at typical only.
+
+- Cause: the plate pull-up of ref_driver (pfet_01v8, W = 0.84 um, L = 0.15 um) is off at idle with the plate low, and the 0.84 um width bin leaks 21 nA at ff, 1.98 V, 70 C, ten times the 2 nA of the 0.42 um bin at the same length (operating point of one device, kit models). Sixteen such drivers draw 0.67 uW.
+- Fix: that device and the two input-inverter PMOS of xor_driver, which are off at idle when their input is high, are 0.25 um long. At L = 0.25 um the 0.84 um device leaks 1 pA and still drives 44 uA at ss, 1.62 V, 0 C, half of the 0.15 um device, which lifts a plate in about 0.5 ns.
+- Result: the row draws 1.18 uW at ff_hot and the input buffers 0.09 uW (power_uw 1.27 uW, same command). The project's row supply_power_hot now holds power_uw to 2 uW at ff_hot.
+
+We aimed at 1.0 uW for the row at ff_hot and missed it with this one attempt. What is left is almost all the two inverters' bias. They draw 10.5 uA together at ff_hot (az_dc bench) for the four powered ticks of a search, which is 0.83 uW at 100 kS/s, and the auto-zero adds 0.08 uW. Less would need the inverters unpowered through the fire tick, which takes sw4 into az_inverter, or weaker inverters, which cost speed at ss_cold. Neither was done.
+
+## Auto-zero phase margin at fs, 1.62 V, 0 C
+
+The crossing run (`make crossings`, schematic) gave 40.7 degrees of phase margin at fs, 1.62 V, 0 C against the limit of 45. Every other crossing gave 67.8 degrees or more.
+
+- Cause: the second pole of the loop is the reset switch's resistance against fg. At fs the fast PMOS lifts the trip point to about 0.84 V, so at 1.62 V the slow NMOS switch has little overdrive, and its 0.42 um width bin has the highest threshold.
+- Attempts at fs, 1.62 V, 0 C (stability bench, `signoff sim crossings/crossings.toml stability --corner fs_low_cold`): L = 0.5 um at W = 0.42 um gave 39.5 degrees, W = 0.84 um gave 52.7 at L = 1 um and 51.6 at L = 0.5 um, W = 1 um at L = 0.5 um gave 54.0, W = 1.26 um 59.5 and W = 1.68 um 66.0.
+- Fix: W = 1.26 um, L = 0.5 um, whose channel area is 1.5 times that of the first switch. The stability bench gives 87 to 88 degrees at tt, ss_cold and ff_hot.
+- The compensation device was sized again with the startup bench's inject_mv at tt, ss_cold, ff_hot and fs, 1.62 V, 0 C. At L = 0.15 um a width of 1.26 um gave +0.63, +0.55, +0.99 and +1.07 mV, 0.84 um gave -0.78, -0.38, -1.15 and -0.04 mV, and 1 um gave -0.26, -0.04, -0.35 and +0.37 mV, which we kept.
