@@ -7,7 +7,7 @@ SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/netlist/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist layout digital rtl-test pytest signoff pending check crossings clean
+.PHONY: all netlist layout layout-picture digital rtl-test pytest signoff pending check crossings clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -42,6 +42,10 @@ build/layout/orcham_core.gds: layout/orcham_core.tcl
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/orcham_core.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	test -s $@
+
+# the README's picture of the drawn core, made outside CI and committed
+layout-picture: build/layout/orcham_core.gds
+	python3 layout/plot_layout.py build/layout/orcham_core.gds doc/orcham_core_layout.png
 
 digital:
 	benches/digital/build.sh build/digital

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice against the specification before design work, by readers who had no part in it and who worked cases by hand without simulating. The first review gave findings R1 to R16; the plan was fixed and its blocks follow the fixed plan. A second reading of the fixed plan gave cases S1 to S4, which we took into the first cut of the row. A review of the landed netlists gave cases C1 to C3, and the corner crossings gave C4.
+The plan was reviewed twice against the specification before design work, by readers who had no part in it and who worked cases by hand without simulating. The first review gave findings R1 to R16; the plan was fixed and its blocks follow the fixed plan. A second reading of the fixed plan gave cases S1 to S4, which we took into the first cut of the row. A review of the landed netlists gave cases C1 to C3, and the corner crossings gave C4. The resized reset switch and plate drivers and the changed drift deck were then reviewed as the plan was (D1 to D3).
 
 Every figure below is from a schematic simulation, and names its bench and corner. "Not run" means the covering test does not exist yet.
 
@@ -163,5 +163,35 @@ These cases came from a review of the landed netlists (C1 to C3) and from the fi
    * - C4
      - serious
      - At fs, 1.62 V, 0 C the auto-zero loop had 40.7 degrees of phase margin against the limit of 45, because the 0.42 um reset switch has little overdrive there.
-     - Reset switch W = 1.26 um, L = 0.5 um (59.5 degrees), compensation device W = 1 um, L = 0.15 um. Sizes only, no change of architecture.
+     - Reset switch W = 1.26 um, L = 0.5 um (59.5 degrees), and its compensation device resized (see D2). Sizes only, no change of architecture.
      - fs_cold, a corner of the sign-off configuration, where every row that holds at every corner is judged.
+
+Review of the resized leaves
+----------------------------
+
+One reviewer who had no part in the changes read the specification, the plan and the changed reset switch, compensation device, plate drivers and drift deck, and worked cases at the worst corners by simulation (schematic, before the core was drawn) and by hand. No leaf's architecture changed. The reviewer found no fault in leakage during amplify (2.8 pA at ff, 1.98 V, 70 C), idle leakage (-0.43 pA), the fg excursion at D = 16, the switch's 3.4 fF on fg, phase margin (59.6 degrees at fs, 1.62 V, 0 C, 84 to 89 elsewhere), plate settling (fg within 1 mV 1.4 ns after sw3 at ss, 1.62 V, 0 C) or driver idle current (65 nW at most).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 28 24 34
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, and state
+   * - D1
+     - moderate
+     - The drift window starts while fg still settles capacitively after sw1 falls (+0.39 mV with no search), and the D = 0 row reads +0.01 mV at reltol = 1e-4 and +0.38 mV at 1e-6. Taken in one powered state, the drift is about -0.25 mV.
+     - None for now. The printed figure, set by the D = 16 row, reads +0.38 to +0.40 mV from 1e-3 to 1e-6, far inside its limit. The finding is in doc/failures.md, and the model must not take its leakage from this figure.
+     - node_drift on the extracted core. Open.
+   * - D2
+     - minor
+     - At sf, 1.98 V the first resized compensation device left -1.2 mV of injection on the schematic, outside the four corners it was sized at.
+     - The device was sized again on the drawn core (W = 0.6 um), where wiring changes the balance.
+     - startup bench at every corner and crossing, extracted core (the crossing table in the README).
+   * - D3
+     - serious
+     - One commit removed the fg strap from the wire loads and made the build depend on a layout script before the core was drawn, so the row benches ran fg light and CI could not build.
+     - The drawn core landed with its script, and its extraction carries fg's wiring.
+     - Every row bench on the extracted core; .ci/run.

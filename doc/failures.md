@@ -86,7 +86,7 @@ The drift bench read -2.49 mV at ff_hot (limit 5 mV, design target 2 mV, schemat
 - A current probe disproved it. A copy of the ff_hot drift deck that saved the reset switch's drain current over the first 45 us (four searches) gave at most 3e-17 A while sw3 was high, and 9e-24 C in all, against the 0.16 fC that fg lost at each search. inv_out never falls below 0.35 V, so the switch stays at negative gate-source voltage.
 - The same copy at reltol = 1e-5 showed fg dipping by 0.4 to 0.7 mV after each search and recovering within about 4 us, with no net change (0.98572 V at 5 us, 0.98579 V at 44 us). At reltol = 1e-4 the figures agreed within 0.07 mV. At the default 1e-3, with the 100 ns largest step, the recovery was lost at every search.
 - Cause: integration error of the deck, not leakage.
-- Fix: the drift deck runs at reltol = 1e-4. The whole bench at ff_hot then gave +0.49 mV (D = 16) and +0.47 mV (D = 0) at 1e-5 (`signoff sim signoff/orcham.toml drift --corner ff_hot`, schematic, with the first reset switch). No T-switch was built, because no switch current was found to cut.
+- Fix: the drift deck runs at reltol = 1e-4. The whole bench at ff_hot gave +0.49 mV (D = 16) and +0.47 mV (D = 0) at 1e-5 with the first reset switch, and +0.40 mV and +0.01 mV at 1e-4 with the final one (`signoff sim signoff/orcham.toml drift --corner ff_hot`, schematic). No T-switch was built, because no switch current was found to cut. The section on capacitive settling below qualifies these figures.
 
 The startup deck's preset clamps are kit transistors that stay on fg after they let go. At ff_hot they leak enough to move fg by 350 mV over 160 us, so that deck must not be reused for leakage work.
 
@@ -107,4 +107,25 @@ The crossing run (`make crossings`, schematic) gave 40.7 degrees of phase margin
 - Cause: the second pole of the loop is the reset switch's resistance against fg. At fs the fast PMOS lifts the trip point to about 0.84 V, so at 1.62 V the slow NMOS switch has little overdrive, and its 0.42 um width bin has the highest threshold.
 - Attempts at fs, 1.62 V, 0 C (stability bench, `signoff sim crossings/crossings.toml stability --corner fs_low_cold`): L = 0.5 um at W = 0.42 um gave 39.5 degrees, W = 0.84 um gave 52.7 at L = 1 um and 51.6 at L = 0.5 um, W = 1 um at L = 0.5 um gave 54.0, W = 1.26 um 59.5 and W = 1.68 um 66.0.
 - Fix: W = 1.26 um, L = 0.5 um, whose channel area is 1.5 times that of the first switch. The stability bench gives 87 to 88 degrees at tt, ss_cold and ff_hot.
-- The compensation device was sized again with the startup bench's inject_mv at tt, ss_cold, ff_hot and fs, 1.62 V, 0 C. At L = 0.15 um a width of 1.26 um gave +0.63, +0.55, +0.99 and +1.07 mV, 0.84 um gave -0.78, -0.38, -1.15 and -0.04 mV, and 1 um gave -0.26, -0.04, -0.35 and +0.37 mV, which we kept.
+- The compensation device was sized again with the startup bench's inject_mv at tt, ss_cold, ff_hot and fs, 1.62 V, 0 C. At L = 0.15 um a width of 1.26 um gave +0.63, +0.55, +0.99 and +1.07 mV, 0.84 um gave -0.78, -0.38, -1.15 and -0.04 mV, and 1 um gave -0.26, -0.04, -0.35 and +0.37 mV, which we kept until the core was drawn (see injection on the drawn core).
+
+## Injection on the drawn core
+
+The first extraction of the drawn core moved fg by +3.1, +3.2, +3.3 and +1.8 mV at release (startup bench inject_mv at tt, ss_cold, ff_hot and fs_cold, extracted core), against -0.26 to +0.37 mV on the schematic.
+
+- Cause: we zeroed groups of extracted wiring capacitors in copies of the tt startup deck. Without any wiring the figure was the schematic's. The reset_b track ran beside inv_out along the whole channel of the inverter block (2.6 fF). reset_b rises while the reset switch is still on, so its kick on inv_out reached fg, and zeroing that one capacitor alone gave +0.66 mV. The compensation device's own gate column between its fgr columns added 0.49 fF from reset_b to fg.
+- First fix: reset_b moved to the top track of the channel, away from inv_out (0.29 fF left). This gave +1.7, +1.6, +2.0 and +2.0 mV.
+- Second fix: the compensation device was sized for the drawn core, whose wiring on reset and reset_b also slows their edges. At W = 0.6 um, L = 0.15 um the startup bench gives +0.76, +1.00, +0.66 and +1.31 mV on the extracted core. W = 0.84 um gave +1.2 to +1.7 mV in a copy of the extracted deck.
+
+## Threshold error scaled by the wrong unit on the drawn core
+
+The threshold bench read +7.06 mV at tt on the first extracted core, against -0.10 mV on the schematic (one nominal run, no mismatch).
+
+- Part of it was the injection above. The rest came from the bench. A drawn unit couples 1.15 fF to fg through its plate line besides its 10 fF (extraction), and the offset sub-unit 0.57 fF, so every weight grows by the same 11 % and the threshold still sits half a drawn step from D = R. The bench's trim unit is two bare kit sub-units without that coupling, so its flip sat 11 % above VDD / 2 and read as about +3 mV of error. Zeroing the plate-line capacitors to fg in a copy of the deck took 3.3 mV off the figure.
+- Fix: the deck measures the trim unit's own step at full swing in its second trial, and the error is the flip voltage over VDD times that step, minus half the unit step. With both injection fixes the extracted core reads +0.98 mV at tt and +0.39 mV at ss_cold (`signoff sim signoff/orcham.toml threshold --samples 0`, extracted core).
+
+## Drift figure partly capacitive settling
+
+A review of the drift deck found that fg still rises by about 0.66 mV over some 10 us after sw1 falls, as the unpowered inverter settles. The drift window starts 300 ns after release, so the figure holds that settling (+0.39 mV with no search at all), which reverses at the next power-up. In the review's own decks, fg taken at the end of equalize, first search against the sixteenth, moved -0.24 mV at D = 16 and -0.25 mV at D = 0 (reltol = 1e-6, schematic).
+
+The D = 0 row also depends on the tolerance: +0.01 mV at 1e-4 and +0.38 mV at 1e-6 (review runs of the committed deck at ff_hot, schematic). The D = 16 row, which set the printed figure there, read +0.38, +0.40 and +0.40 mV at 1e-3, 1e-4 and 1e-6. We kept reltol = 1e-4, because 1e-6 takes 26 minutes of CPU against 6.5, and the window as it was. Both leave the figure more than ten times inside its limit, and the model's leakage must not be taken from it.
