@@ -36,8 +36,13 @@ def run_search(args):
     drivers = search.supply_power(time, [(vdd, signal(table, "i(vio)"))], start, stop)
 
     figure("correct_decisions", search.count_correct(decided, expected))
-    figure("delay_ns", search.worst_delay(delays) * 1e9)
-    figure("timed_fires", sum(delay is not None for delay in delays))
+    timed = sum(delay is not None for delay in delays)
+    figure("timed_fires", timed)
+    if timed:
+        figure("delay_ns", search.worst_delay(delays) * 1e9)
+    else:
+        # no delay figure at all, so every row on delay_ns fails for want of a value
+        print("no fire reached the right state, so delay_ns is not given", file=sys.stderr)
     figure("power_uw", (row + drivers) * 1e6)
     figure("row_power_uw", row * 1e6)
     figure("driver_power_uw", drivers * 1e6)

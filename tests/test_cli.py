@@ -5,19 +5,33 @@ from conftest import VDD, ramp_wave, write_table
 from test_search import latch_waves
 
 
-def test_search_figures_from_a_file(tmp_path, time, capsys):
+def run_search_file(tmp_path, time, decisions, start):
+    """Three fires 10 us apart with the given latch decisions, judged against 101."""
     fires = [5e-6 + 10e-6 * k for k in range(3)]
-    sw4, match, match_b = latch_waves(time, fires, [1, 0, 1], [6e-9, 8e-9, 6e-9], start=0)
+    sw4, match, match_b = latch_waves(time, fires, decisions, [6e-9, 8e-9, 6e-9], start=start)
     sw3 = ramp_wave(time, [step for fire in fires for step in ((fire - 0.3e-6, VDD), (fire + 0.1e-6, 0.0))])
     row = np.full_like(time, -0.5e-6)
     write_table(tmp_path / "search.txt", {"time": time, "v(sw3)": sw3, "v(sw4)": sw4, "v(match)": match,
                                           "v(match_b)": match_b, "i(vrow)": row, "i(vio)": row / 5})
-    assert main(["search", "--file", str(tmp_path / "search.txt"), "--vdd", "1.8", "--expect", "101",
-                 "--period", "10e-6"]) == 0
+    return main(["search", "--file", str(tmp_path / "search.txt"), "--vdd", "1.8", "--expect", "101",
+                 "--period", "10e-6"])
+
+
+def test_search_figures_from_a_file(tmp_path, time, capsys):
+    assert run_search_file(tmp_path, time, [1, 0, 1], start=0) == 0
     out = capsys.readouterr().out
     assert "correct_decisions = 3" in out
     assert "delay_ns = 8" in out
     assert "power_uw = 1.08" in out
+
+
+def test_all_wrong_decisions_give_a_count_and_no_delay(tmp_path, time, capsys):
+    assert run_search_file(tmp_path, time, [0, 1, 0], start=1) == 0
+    captured = capsys.readouterr()
+    assert "correct_decisions = 0" in captured.out
+    assert "timed_fires = 0" in captured.out
+    assert "delay_ns" not in captured.out
+    assert "delay_ns is not given" in captured.err
 
 
 def test_missing_vector_exits_non_zero(tmp_path, time, capsys):

@@ -26,44 +26,104 @@ The phase wires sw1 to sw4 come from the sequencer `orcham_seq` (a 100 ns tick f
 
 ## Results
 
-Every figure below is from the schematic (leaf netlists from xschem, estimated wire loads in `spice/orcham_wires.spice`), from one run of `signoff run signoff/orcham.toml`. No layout is drawn yet, so no figure comes from an extracted netlist, and the model does not exist yet.
+The figures below come from one run of `.ci/run` on a clean clone (commit 57f0472), which runs `signoff run` on `signoff/orcham.toml` and `signoff/orcham_core.toml`. Every bench that places the core (search, threshold, drift, startup) simulated the extraction of the drawn core, with the plate drivers, the latch and the kit buffers as schematics. The stability and az_dc benches simulate the cap_array and az_inverter schematics, because the drawn core joins fg and fgr into one net and the auto-zero loop can only be opened between the leaves. The model does not exist yet.
 
-| Row of the specification | Limit | Figure | Corner |
+| Row of the specification | Limit | Figure | Corner | Source |
+|---|---|---|---|---|
+| decide_tt: right decisions of 32 searches | 32 of 32 | 32 | tt | extracted core |
+| decide_corners: the same at every corner | 32 of 32 | 32, 32, 32, 32 | tt, ss_cold, ff_hot, fs_cold | extracted core |
+| decision_delay: sw4 rising to latched output | at most 100 ns | 8.4 ns | ss_cold | extracted core |
+| supply_power at 100 kS/s, auto-zero every 16 searches | at most 2 uW | 0.77 uW | tt | extracted core |
+| threshold_error, abs(mean) + 3 sigma of 30 samples | at most 12 mV | 4.06 mV, 2.09 mV | tt, ss_cold | extracted core |
+| threshold_error_stretch | at most 6 mV | met, as above | tt, ss_cold | extracted core |
+| node_drift over 160 us | at most 5 mV | +0.45 mV | ff_hot | extracted core |
+| az_phase_margin of the auto-zero loop | at least 45 deg | 59.5 deg (fs_cold), 87.4 to 87.9 deg elsewhere | all four | schematic leaves |
+| az_startup residual after the first auto-zero | at most 1 mV | 0.0002 mV | all four | extracted core |
+| core_startup, the drawn core alone | at most 1 mV | 0.0002 mV | tt, ss_cold, ff_hot | extracted core |
+| model_step, logic and flow rows | | not built yet | | |
+
+Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C), ff_hot (ff, 1.98 V, 70 C, low R and C) and fs_cold (fs, 1.62 V, 0 C), where the corner crossings found the auto-zero loop's lowest phase margin. The threshold error is +0.86 mV mean with 1.07 mV sigma at tt and +0.50 mV with 0.53 mV sigma at ss_cold, on unit steps of 49.5 to 50.0 mV and 44.5 to 46.2 mV. The drift figure is the larger of two rows run side by side, at D = 16 (+0.45 mV) and at D = 0 (+0.40 mV), both with R = 0. doc/failures.md explains why most of it is capacitive settling rather than leakage.
+
+The project adds rows of its own, all met in the same run:
+
+| Row | Limit | Figure | Corner | Source |
+|---|---|---|---|---|
+| supply_power_hot | at most 2 uW | 1.45 uW | ff_hot | extracted core |
+| decide_mismatch, 5 fixed-seed mismatch samples | 32 of 32 in each | 32 in each | ss_cold | extracted core |
+| latch_decisions, 100 mV down to 1 mV either way | 11 of 11 | 11 | all four | schematic |
+| latch_delay at 1 mV | at most 100 ns | 10.1 ns | ss_cold | schematic |
+| inverter_input_capacitance | at most 50 fF | 12.6 to 13.0 fF | all four | schematic |
+| inverter_current | at most 6 uA | 5.50 uA | tt | schematic |
+| node_leakage, gmin 1e-15 | within 5 pA | -0.34 pA | ff_hot | schematic |
+
+The search bench splits the power between the row and the kit buffers that drive its inputs (same run, extracted core):
+
+| Corner | Row (uW) | Input buffers (uW) | Total (uW) |
 |---|---|---|---|
-| decide_tt: right decisions of 32 searches | 32 of 32 | 32 | tt |
-| decide_corners: the same at every corner | 32 of 32 | 32, 32, 32 | tt, ss_cold, ff_hot |
-| decision_delay: sw4 rising to latched output | at most 100 ns | 8.4 ns | ss_cold |
-| supply_power at 100 kS/s, auto-zero every 16 searches | at most 2 uW | 0.64 uW | tt |
-| threshold_error, abs(mean) + 3 sigma of 30 samples | at most 12 mV | 2.3 mV, 2.4 mV | tt, ss_cold |
-| threshold_error_stretch | at most 6 mV | met, as above | tt, ss_cold |
-| node_drift over 160 us | at most 5 mV | -2.5 mV | ff_hot |
-| az_phase_margin of the auto-zero loop | at least 45 deg | 75 to 77 deg | all three |
-| az_startup residual after the first auto-zero | at most 1 mV | 0.0002 mV | all three |
-| model_step, logic and flow rows | | not built yet | |
+| tt | 0.72 | 0.05 | 0.77 |
+| ss_cold | 0.39 | 0.04 | 0.43 |
+| ff_hot | 1.35 | 0.10 | 1.45 |
+| fs_cold | 0.54 | 0.04 | 0.58 |
 
-Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C), ff_hot (ff, 1.98 V, 70 C, low R and C). The search bench also prints the power split: at tt the row draws 0.59 uW and the kit buffers that drive its inputs 0.05 uW. The drift figure is the larger of two rows run side by side, at D = 16 (0.50 mV) and at D = 0 (-2.49 mV), both with R = 0.
+On the schematic, with estimated wire loads, the row drew 0.59 uW at tt and 1.18 uW at ff_hot (`signoff sim signoff/orcham.toml search`, before the core was drawn). We aimed at 1.0 uW for the row at ff_hot and missed it. Almost all of the rest is the inverters' bias, and doc/failures.md records the attempt.
 
-Open rows and parts are listed in `signoff/pending`, which CI prints. The rows marked "extracted core" in the specification (decide_corners, decision_delay, node_drift) are met only on the schematic until the core is drawn.
+Open rows and parts are listed in `signoff/pending`, which CI prints.
+
+### Drawn core
+
+![Drawn core: capacitor array on the left, inverter block on the right](doc/orcham_core_layout.png)
+
+`layout/orcham_core.tcl`, run by `make layout`, draws the core with the kit's Magic device generators and writes `build/layout/orcham_core.gds`. The picture is made by `make layout-picture` (`layout/plot_layout.py`, with KLayout's Python module).
+
+- The 63 sub-units sit on a 7 by 9 grid at a 4.5 um by 3.0 um pitch, inside one ring of dummy sub-units whose plates are on VSS. The offset sub-unit is at the centre, and the two sub-units of every unit are point-symmetric about it, with data and reference units alternating as a checkerboard.
+- fg runs on metal 4 in the column gaps with a finger to each top plate, so every plate sees the same fg surroundings. The bottom-plate lines run on metal 2 under the plates, which shield them, and join per net in a channel below the array. No bottom-plate line passes under fg metal 4.
+- The inverter block has an NMOS row and a PMOS row in their own guard rings, with the nets on fixed metal 2 tracks between them. The reset switch and its compensation device sit at the left edge, where fg enters, and the main and replica inverters sit side by side in the same orientation between dummy devices.
+
+| Figure | Value | Run |
+|---|---|---|
+| orcham_core.area_um2 | 4379.6 um2 | `signoff run signoff/orcham_core.toml`, in `.ci/run` |
+| orcham_core.wiring_fF | 439.1 fF | same |
+| DRC (Magic full rules and the kit's KLayout deck), LVS | clean, 96 devices and 40 ports match | same |
+| Injection at release (startup inject_mv) | +0.76, +1.00, +0.66, +1.31 mV at tt, ss_cold, ff_hot, fs_cold | `signoff sim signoff/orcham.toml startup`, extracted core |
+
+Each plate line couples 1.13 to 1.18 fF to fg outside its own capacitors (0.57 fF for the offset line), about 11 % of a unit for every line, so the weights keep their ratios and the step grows with them.
 
 ### Block benches
 
-These figures back findings R1 to R3 of the design review (`doc/design_review.rst`). They come from the az_dc and latch benches of the same `signoff run`, schematic, except the column at ff_hot and 1.62 V, which is from `signoff sim signoff/orcham.toml az_dc --corner ff_hot --at vdd=1.62`.
+These figures back findings R1 to R3 of the design review (`doc/design_review.rst`). They come from the az_dc and latch benches of the same run, on the schematic leaves.
 
-| Figure | tt | ss_cold | ff_hot | ff_hot at 1.62 V |
+| Figure | tt | ss_cold | ff_hot | fs_cold |
 |---|---|---|---|---|
-| inverter trip point (V) | 0.856 | 0.747 | 0.971 | 0.807 |
-| both inverters' current at the trip point (uA) | 5.50 | 2.11 | 10.52 | 5.49 |
-| main inverter gain at the trip point | 72.6 | 83.0 | 55.6 | 57.4 |
-| capacitance added to fg, equalize state (fF) | 12.8 | 12.4 | 12.9 | 12.7 |
-| fg leakage at idle, gmin 1e-15 (pA) | -0.005 | -0.002 | -0.22 | -0.22 |
-| latch: cases right of 11, inputs at 0.55 V | 11 | 11 | 11 | |
-| latch: clock to output at 1 mV (ns) | 4.6 | 10.1 | 3.0 | |
+| inverter trip point (V) | 0.856 | 0.747 | 0.971 | 0.838 |
+| both inverters' current at the trip point (uA) | 5.50 | 2.11 | 10.52 | 4.15 |
+| main inverter gain at the trip point | 72.6 | 83.0 | 55.6 | 69.7 |
+| capacitance added to fg, equalize state (fF) | 13.0 | 12.6 | 12.9 | 13.0 |
+| latch: cases right of 11, inputs at 0.55 V | 11 | 11 | 11 | 11 |
+| latch: clock to output at 1 mV (ns) | 4.6 | 10.1 | 3.0 | 8.0 |
 
-At ss_cold the inverters carry 1.05 uA each and still gain 83, and the StrongARM resolves a 1 mV input at a 0.55 V common mode in 10 ns. In the row at ss_cold the whole decision takes 8.4 ns from sw4 (search bench).
+### Corner crossings
+
+The sign-off corners pair slow with cold and low supply, and fast with hot and high supply. `make crossings` runs the search, az_dc, latch, stability and startup benches at the other crossings of the specification's ranges (1.62 to 1.98 V, 0 to 70 C) with `signoff sim` and `crossings/crossings.toml`, which includes `signoff/orcham.toml` and adds the corners below. CI does not run it. Every run passed (`make crossings`, after the core was drawn, so search and startup are on the extracted core and the rest on the schematic leaves):
+
+| Crossing | Process, VDD, temperature, R and C | Decisions of 32 | sw4 to match (ns) | Power (uW) | Trip point (V) | Inverter current (uA) | Gain | Latch at 1 mV (ns) | Phase margin (deg) | Injection (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_low_hot | ss, 1.62 V, 70 C, high | 32 | 7.3 | 0.48 | 0.781 | 2.77 | 76.1 | 7.5 | 86.5 | 0.82 |
+| ff_low_hot | ff, 1.62 V, 70 C, low | 32 | 5.1 | 0.73 | 0.807 | 5.49 | 57.4 | 5.5 | 84.1 | 1.12 |
+| ff_high_cold | ff, 1.98 V, 0 C, low | 32 | 3.1 | 1.30 | 0.933 | 10.26 | 68.2 | 3.0 | 88.2 | 0.46 |
+| ss_cold_lowrc | ss, 1.62 V, 0 C, low | 32 | 8.0 | 0.40 | 0.747 | 2.11 | 83.0 | 9.9 | 87.3 | 1.37 |
+| ff_hot_highrc | ff, 1.98 V, 70 C, high | 32 | 3.4 | 1.49 | 0.971 | 10.52 | 55.6 | 3.1 | 88.2 | 0.49 |
+| sf_low_cold | sf, 1.62 V, 0 C, nominal | 32 | 7.3 | 0.44 | 0.684 | 2.43 | 81.4 | 8.9 | 89.1 | 0.21 |
+| sf_high_hot | sf, 1.98 V, 70 C, nominal | 32 | 3.7 | 1.02 | 0.882 | 7.01 | 69.7 | 3.4 | 89.1 | -0.49 |
+| fs_high_hot | fs, 1.98 V, 70 C, nominal | 32 | 3.8 | 1.39 | 1.037 | 9.21 | 51.2 | 3.3 | 85.4 | 1.47 |
+| fs_cold | fs, 1.62 V, 0 C, nominal | 32 | 6.2 | 0.58 | 0.838 | 4.15 | 69.7 | 8.0 | 59.5 | 1.31 |
+
+The startup residual was 0.0002 mV or less at every crossing. The first run of the crossings, before the reset switch was widened, found 40.7 degrees of phase margin at fs, 1.62 V, 0 C, so that corner (fs_cold) joined the sign-off configuration, where every row that holds at every corner is judged. The inverter current row (6 uA at tt) reads up to 10.5 uA at the high-supply crossings, where it does not apply.
+
+Each run gets its own `--out` folder, because `signoff sim` keeps one folder for each bench of a configuration and refuses a second run while the first holds it. The target fails when a run printed no figures, ended in an error or could not be read, or when a row that holds at every corner is missed. The 45 runs took about 13 minutes on 8 cores.
 
 ## Running it
 
-The project needs these tools, all present on the development machines (the project installs only its Python packages): `signoff` (the sign-off command), ngspice 45 with XSPICE and d_cosim, xschem, Icarus Verilog 13, the sky130A kit under `$PDK_ROOT`, and Python 3.11. `signoff` judges every row; only a run whose last line is SIGNOFF PASS is signed off.
+The project needs these tools, all present on the development machines (the project installs only its Python packages): `signoff` (the sign-off command, which runs Magic, Netgen and KLayout for the drawn core), ngspice 45 with XSPICE and d_cosim, xschem, Magic, Icarus Verilog 13, the sky130A kit under `$PDK_ROOT`, and Python 3.11 with KLayout's Python module for the layout picture. `signoff` judges every row, and only a run whose last line is SIGNOFF PASS is signed off.
 
 Set up, then run the row at typical and every test:
 
@@ -72,29 +132,7 @@ python3 -m pip install -r requirements.txt && make all
 signoff sim signoff/orcham.toml search --corner tt && make check
 ```
 
-`make all` netlists the five leaf schematics into `build/netlist/` and compiles the sequencer images for d_cosim into `build/digital/`. `make check` runs the measurement tests (pytest), the sequencer test (Icarus), `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. CI runs `.ci/run`, which checks the tools, installs the Python packages and calls `make check`.
-
-### Corner crossings
-
-The three sign-off corners pair slow with cold and low supply, and fast with hot and high supply. We also run the row at the other crossings of the specification's ranges (1.62 to 1.98 V, 0 to 70 C). `crossings/crossings.toml` includes `signoff/orcham.toml` and adds these corners:
-
-| Corner | Process | VDD (V) | Temperature (C) | R and C |
-|---|---|---|---|---|
-| ss_low_hot | ss | 1.62 | 70 | high |
-| ff_low_hot | ff | 1.62 | 70 | low |
-| ff_high_cold | ff | 1.98 | 0 | low |
-| ss_cold_lowrc | ss | 1.62 | 0 | low |
-| ff_hot_highrc | ff | 1.98 | 70 | high |
-| sf_low_cold | sf | 1.62 | 0 | nominal |
-| sf_high_hot | sf | 1.98 | 70 | nominal |
-| fs_low_cold | fs | 1.62 | 0 | nominal |
-| fs_high_hot | fs | 1.98 | 70 | nominal |
-
-`make crossings` runs the search, az_dc, latch, stability and startup benches at each of them with `signoff sim`, eight runs at a time. It keeps each run's output in `build/crossings/BENCH.CORNER.log`, and `crossings/table.py` then writes `build/crossings/table.md` from the logs. The 45 runs take about 10 minutes on 8 cores, most of it the search bench. The configuration is kept out of `signoff/` so that CI does not run it.
-
-Each run is given its own `--out` folder. Without one, `signoff sim` uses `build/signoff/crossings.sim.BENCH` for every corner of a bench and refuses a second run while the first one holds it.
-
-The target fails when a run printed no figures, ended in an error or could not be read (FAILED in the table), or when a row that holds at every corner is missed (MISSED). Note that `signoff sim --corner` judges every row that the bench feeds, including the rows that the specification holds at named corners only (inverter_current at tt, for example). The table shows such a row's status with its corners, and a miss there does not fail the target.
+`make all` netlists the five leaf schematics into `build/netlist/` (with `orcham_core.spice`, the drawn core's schematic that holds cap_array and az_inverter), draws the core into `build/layout/orcham_core.gds` and compiles the sequencer images for d_cosim into `build/digital/`. `make check` runs the measurement tests (pytest), the sequencer test (Icarus), `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. CI runs `.ci/run`, which checks the tools, installs the Python packages and calls `make check`. `make crossings` and `make layout-picture` run outside CI.
 
 ## Layout of the repository
 
@@ -105,23 +143,26 @@ The target fails when a run printed no figures, ended in an error or could not b
 | `rtl/` | orcham_seq, the phase sequencer |
 | `benches/` | ngspice testbenches; `benches/lib/` has the bench-side input buffers, `benches/digital/` the d_cosim stimulus |
 | `orcham_meas/` | waveform measurements that the benches call after each run |
-| `tests/` | pytest tests of the measurements; `tests/rtl/` the sequencer test |
+| `tests/` | pytest tests of the measurements; `tests/rtl/` the sequencer test; `tests/faults/` the planted faults |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `layout/` | the Magic script that draws orcham_core, and the script that pictures it |
 | `crossings/` | configuration of the corner crossings and the script that tables their runs |
 | `doc/` | design review and design failures |
 
 ## Testbenches
 
-| Bench | What it runs | Prints | CPU time of one run |
+| Bench | What it runs | Prints | Wall time of one run in CI |
 |---|---|---|---|
-| search | whole row, sequencer in d_cosim, 32 searches over 326 us | correct_decisions, delay_ns, power_uw | 96 s at tt |
-| threshold | whole row, phases from PWL sources, bisection of a trim charge on fg (13 transients) | error_mv, step_mv, repeat_uv | 61 s at tt, for each of 30 samples |
-| drift | two rows, sequencer in d_cosim, 16 searches and 160 us of idle | drift_mv | 102 s at ff_hot |
-| stability | cap_array and az_inverter, .ac loop gain through a Tian probe | phase_margin_deg | 2 s at tt |
-| startup | core, supply ramp, fg preset to 0 V and to VDD, 16-tick auto-zero | residual_mv, inject_mv | 22 s at tt |
-| az_dc | az_inverter with the array | trip_v, idd_ua, gain, cin_ff, leak_pa | 16 s at tt |
-| latch | sa_latch from 50 kOhm sources | correct, delay_ns, kick_mv | 13 s at tt |
+| search | whole row, sequencer in d_cosim, 32 searches over 326 us | correct_decisions, delay_ns, power_uw | 276 s at tt |
+| threshold | whole row, phases from PWL sources, bisection of a trim charge on fg (13 transients) | error_mv, step_mv, trim_step_mv, repeat_uv | 166 s at tt, for each of 30 samples |
+| drift | two rows, sequencer in d_cosim, 16 searches and 160 us of idle, reltol = 1e-4 | drift_mv | 559 s at ff_hot |
+| stability | cap_array and az_inverter schematics, .ac loop gain through a Tian probe between fgr and fg | phase_margin_deg | 1 s at tt |
+| startup | core, supply ramp, fg preset to 0 V and to VDD, 16-tick auto-zero | residual_mv, inject_mv | 67 s at tt |
+| az_dc | az_inverter and cap_array schematics | trip_v, idd_ua, gain, cin_ff, leak_pa | 70 s at tt |
+| latch | sa_latch from 50 kOhm sources | correct, delay_ns, kick_mv | 28 s at tt |
 
-CPU times are user time of `signoff sim` at one corner on one core. On 8 cores the whole `signoff run` took 704 s and 817 s in two runs, most of it the 60 threshold samples, and `.ci/run` on a clean clone took 12 and 14 minutes.
+The times are wall time in the `.ci/run` above, with eight runs side by side on 8 cores, and the benches that place the core simulate its extraction. That `.ci/run` took 2577 s (43 minutes) on a clean clone with an empty HOME, above our aim of 30 minutes. Most of it is the 60 threshold samples on the extracted core, each about three times as long as on the schematic. The planted faults add one search run at tt and one LVS run.
+
+Two planted faults live in `tests/faults/` as patches that signoff applies to a copy of the project. latch_inputs_swapped swaps the latch inputs where orcham_row places the latch, so every decision inverts, and decide_tt must fail. fgr_pin_missed moves the metal 3 bar that joins fg and fgr in the layout script off the fgr pin, and LVS of orcham_core must fail. The fault that moves a figure of the model and the logic fault wait for the model and the logic.
 
 Every bench drives the row's digital inputs through sky130_fd_sc_hd__buf_2 buffers on their own supply and loads match and match_b with a kit inverter. The d_cosim output delay is 150 ns, above the 100 ns largest time step, because d_cosim cannot take back a step (see `doc/failures.md`); every wire therefore moves 150 ns after the sequencer's clock edge.

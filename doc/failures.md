@@ -98,7 +98,7 @@ The row drew 1.88 uW at ff_hot and the bench's input buffers 0.09 uW (search ben
 - Fix: that device and the two input-inverter PMOS of xor_driver, which are off at idle when their input is high, are 0.25 um long. At L = 0.25 um the 0.84 um device leaks 1 pA and still drives 44 uA at ss, 1.62 V, 0 C, half of the 0.15 um device, which lifts a plate in about 0.5 ns.
 - Result: the row draws 1.18 uW at ff_hot and the input buffers 0.09 uW (power_uw 1.27 uW, same command). The project's row supply_power_hot now holds power_uw to 2 uW at ff_hot.
 
-We aimed at 1.0 uW for the row at ff_hot and missed it with this one attempt. What is left is almost all the two inverters' bias. They draw 10.5 uA together at ff_hot (az_dc bench) for the four powered ticks of a search, which is 0.83 uW at 100 kS/s, and the auto-zero adds 0.08 uW. Less would need the inverters unpowered through the fire tick, which takes sw4 into az_inverter, or weaker inverters, which cost speed at ss_cold. Neither was done.
+We aimed at 1.0 uW for the row at ff_hot and missed it with this one attempt. What is left is almost all the two inverters' bias. They draw 10.5 uA together at ff_hot (az_dc bench) for the four powered ticks of a search, which is 0.83 uW at 100 kS/s, and the auto-zero adds 0.08 uW. Less would need the inverters unpowered through the fire tick, which takes sw4 into az_inverter, or weaker inverters, which cost speed at ss_cold. Neither was done. On the extracted core, whose wiring adds switched capacitance, the row draws 1.35 uW at ff_hot and 0.72 uW at tt (search bench in `.ci/run`).
 
 ## Auto-zero phase margin at fs, 1.62 V, 0 C
 
