@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed twice against the specification before design work, by readers who had no part in it and who worked cases by hand without simulating. The first review gave findings R1 to R16; the plan was fixed and its blocks follow the fixed plan. A second reading of the fixed plan gave cases S1 to S4, which we took into the first cut of the row. A review of the landed netlists gave cases C1 to C3, and the corner crossings gave C4. The resized reset switch and plate drivers and the changed drift deck were then reviewed as the plan was (D1 to D3).
 
-Every figure below is from a schematic simulation, and names its bench and corner. "Not run" means the covering test does not exist yet.
+Every figure below names its bench and corner, and is from a schematic simulation unless it says extracted core. "Not run" means the covering test does not exist yet.
 
 First review
 ------------
@@ -26,7 +26,7 @@ First review
      - serious
      - Long-channel 01v8 inverters trip at 0.5 to 0.76 V, run in weak inversion at ss_cold and put up to 0.5 pF on fg.
      - nfet_01v8_lvt and pfet_01v8_lvt inverters at L of 2.5 and 1.5 um.
-     - az_dc: trip point 0.75 V at ss_cold, 0.86 V at tt, 0.97 V at ff_hot; cin_ff 12.4 to 12.9 fF.
+     - az_dc: trip point 0.75 V at ss_cold, 0.86 V at tt, 0.97 V at ff_hot; cin_ff 12.6 to 13.0 fF with the resized reset switch.
    * - R3
      - serious
      - An NMOS StrongARM with inputs near 0.55 V at ss_cold resolves too slowly and the SR latch keeps the old decision.
@@ -46,12 +46,12 @@ First review
      - moderate
      - A reset switch at L = 8 um injects about 13 mV and leaves 33 degrees of phase margin, with no gain in leakage.
      - Reset switch at L = 1 um with a compensation device.
-     - stability: 78 degrees at tt, ss_cold and ff_hot; startup inject_mv 0.07 to 0.36 mV.
+     - stability: 59.5 degrees at fs_cold and 87.4 to 87.9 degrees at tt, ss_cold and ff_hot; startup inject_mv +0.66 to +1.31 mV on the extracted core (the switch was later resized, see C4 and D2).
    * - R7
      - moderate
      - Inverter gate and wiring exceed the 85 fF allowance at 1.62 V, so half a step falls to 16.8 mV.
      - Line-by-line Cpar budget, inverter at most 50 fF.
-     - az_dc cin_ff about 13 fF; threshold step_mv 50.8 mV at tt, 1.8 V. The model bench is not built yet.
+     - az_dc cin_ff about 13 fF; threshold step_mv 49.5 to 50.0 mV at tt on the extracted core. The model bench is not built yet.
    * - R8
      - moderate
      - Displacing fg at the trip point reads a charge error 7 to 50 % low, because of the Miller effect.

@@ -26,7 +26,7 @@ The phase wires sw1 to sw4 come from the sequencer `orcham_seq` (a 100 ns tick f
 
 ## Results
 
-The figures below come from one run of `.ci/run` on a clean clone (commit 57f0472), which runs `signoff run` on `signoff/orcham.toml` and `signoff/orcham_core.toml`. Every bench that places the core (search, threshold, drift, startup) simulated the extraction of the drawn core, with the plate drivers, the latch and the kit buffers as schematics. The stability and az_dc benches simulate the cap_array and az_inverter schematics, because the drawn core joins fg and fgr into one net and the auto-zero loop can only be opened between the leaves. The model does not exist yet.
+The figures below come from `.ci/run` on a clean clone, which runs `signoff run` on `signoff/orcham.toml` and `signoff/orcham_core.toml`. Two such runs (commits 57f0472 and 632e474, whose circuits, layout and benches are the same) gave the same figures. Every bench that places the core (search, threshold, drift, startup) simulated the extraction of the drawn core, with the plate drivers, the latch and the kit buffers as schematics. The stability and az_dc benches simulate the cap_array and az_inverter schematics, because the drawn core joins fg and fgr into one net and the auto-zero loop can only be opened between the leaves. signoff's own table marks every row of this configuration "met on the schematic", because the drivers and the latch in the same decks are not drawn. The decks of those four benches hold the extracted core with its 726 wiring capacitors, which we checked in the run folders. The model does not exist yet.
 
 | Row of the specification | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
@@ -161,7 +161,7 @@ signoff sim signoff/orcham.toml search --corner tt && make check
 | az_dc | az_inverter and cap_array schematics | trip_v, idd_ua, gain, cin_ff, leak_pa | 70 s at tt |
 | latch | sa_latch from 50 kOhm sources | correct, delay_ns, kick_mv | 28 s at tt |
 
-The times are wall time in the `.ci/run` above, with eight runs side by side on 8 cores, and the benches that place the core simulate its extraction. That `.ci/run` took 2577 s (43 minutes) on a clean clone with an empty HOME, above our aim of 30 minutes. Most of it is the 60 threshold samples on the extracted core, each about three times as long as on the schematic. The planted faults add one search run at tt and one LVS run.
+The times are wall time in the first `.ci/run` above, with eight runs side by side on 8 cores, and the benches that place the core simulate its extraction. The two runs of `.ci/run` took 2577 s and 2405 s (43 and 40 minutes) on a clean clone with an empty HOME, above our aim of 30 minutes. Most of it is the 60 threshold samples on the extracted core, each about three times as long as on the schematic. The planted faults add one search run at tt and one LVS run.
 
 Two planted faults live in `tests/faults/` as patches that signoff applies to a copy of the project. latch_inputs_swapped swaps the latch inputs where orcham_row places the latch, so every decision inverts, and decide_tt must fail. fgr_pin_missed moves the metal 3 bar that joins fg and fgr in the layout script off the fgr pin, and LVS of orcham_core must fail. The fault that moves a figure of the model and the logic fault wait for the model and the logic.
 
