@@ -26,7 +26,7 @@ The phase wires sw1 to sw4 come from the sequencer `orcham_seq` (a 100 ns tick f
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone, which runs `signoff run` on `signoff/orcham.toml` and `signoff/orcham_core.toml`. Two such runs (commits 57f0472 and 632e474, whose circuits, layout and benches are the same) gave the same figures. Every bench that places the core (search, threshold, drift, startup) simulated the extraction of the drawn core, with the plate drivers, the latch and the kit buffers as schematics. The stability and az_dc benches simulate the cap_array and az_inverter schematics, because the drawn core joins fg and fgr into one net and the auto-zero loop can only be opened between the leaves. signoff's own table marks every row of this configuration "met on the schematic", because the drivers and the latch in the same decks are not drawn. The decks of those four benches hold the extracted core with its 726 wiring capacitors, which we checked in the run folders. The model does not exist yet.
+The figures below come from `.ci/run` on a clean clone, which runs `signoff run` on `signoff/orcham.toml` and `signoff/orcham_core.toml`. Two such runs (commits 57f0472 and 632e474, whose circuits, layout and benches are the same) gave the same figures. Every bench that places the core (search, threshold, drift, startup) simulated the extraction of the drawn core, with the plate drivers, the latch and the kit buffers as schematics. The stability and az_dc benches simulate the cap_array and az_inverter schematics, because the drawn core joins fg and fgr into one net and the auto-zero loop can only be opened between the leaves. signoff's own table marks every row of this configuration "met on the schematic", also the rows of the four benches that place the core, whose drivers and latch stay schematics. We read those four benches' decks in the run folders, and each holds the extracted core with its 726 wiring capacitors. The model does not exist yet.
 
 | Row of the specification | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
