@@ -119,7 +119,7 @@ The sign-off corners pair slow with cold and low supply, and fast with hot and h
 
 The startup residual was 0.0002 mV or less at every crossing. The first run of the crossings, before the reset switch was widened, found 40.7 degrees of phase margin at fs, 1.62 V, 0 C, so that corner (fs_cold) joined the sign-off configuration, where every row that holds at every corner is judged. The inverter current row (6 uA at tt) reads up to 10.5 uA at the high-supply crossings, where it does not apply.
 
-Each run gets its own `--out` folder, because `signoff sim` keeps one folder for each bench of a configuration and refuses a second run while the first holds it. The target fails when a run printed no figures, ended in an error or could not be read, or when a row that holds at every corner is missed. The 45 runs took about 13 minutes on 8 cores.
+Each run gets its own `--out` folder, because `signoff sim` keeps one folder for each bench of a configuration and refuses a second run while the first holds it. The target fails when a run printed no figures, ended in an error or could not be read, or when a row that holds at every corner is missed. The 45 runs took about 12 minutes on 8 cores.
 
 ## Running it
 

@@ -129,3 +129,17 @@ The threshold bench read +7.06 mV at tt on the first extracted core, against -0.
 A review of the drift deck found that fg still rises by about 0.66 mV over some 10 us after sw1 falls, as the unpowered inverter settles. The drift window starts 300 ns after release, so the figure holds that settling (+0.39 mV with no search at all), which reverses at the next power-up. In the review's own decks, fg taken at the end of equalize, first search against the sixteenth, moved -0.24 mV at D = 16 and -0.25 mV at D = 0 (reltol = 1e-6, schematic).
 
 The D = 0 row also depends on the tolerance: +0.01 mV at 1e-4 and +0.38 mV at 1e-6 (review runs of the committed deck at ff_hot, schematic). The D = 16 row, which set the printed figure there, read +0.38, +0.40 and +0.40 mV at 1e-3, 1e-4 and 1e-6. We kept reltol = 1e-4, because 1e-6 takes 26 minutes of CPU against 6.5, and the window as it was. Both leave the figure more than ten times inside its limit, and the model's leakage must not be taken from it.
+
+## Planted latch fault read as a crash
+
+The first CI run with the planted fault that swaps the latch inputs failed its faults check. With the fault every decision inverts, so no fire reached the right state, the search measurement raised "no fire changed the latch" and exited with an error, and signoff counts a crashed run as no catch.
+
+- Cause: the measurement stopped at the delay, before the decision count could be judged.
+- Fix: the search measurement prints correct_decisions and timed_fires first and leaves delay_ns out when no fire can be timed, so a row on delay_ns fails for want of a value. The second CI run caught the fault through decide_tt (0 of 32).
+
+## CI time on the extracted core
+
+`.ci/run` took 2577 s and 2405 s on a clean clone (8 cores), against our aim of 30 minutes, where it had taken 12 to 14 minutes on the schematic.
+
+- Cause: each threshold sample (13 transients) takes about 166 s of wall time on the extracted core with eight runs side by side, about three times its schematic time, and there are 60. The drift run (559 s) starts only after the threshold samples, and the fault rerun of the search bench (258 s) comes after the whole run. Listing the drift bench first in the configuration did not change the order in which signoff starts runs.
+- Not fixed. Fewer bisection trials would coarsen the threshold figure, and the samples are the specification's.
