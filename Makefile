@@ -7,7 +7,7 @@ SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/netlist/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist layout layout-picture digital rtl-test pytest signoff pending check crossings clean
+.PHONY: all netlist layout layout-picture digital rtl-test pytest signoff pending check crossings threshold-codes clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -77,6 +77,23 @@ crossings: all
 	    > build/crossings/$$0.$$1.log 2>&1 || true'
 	python3 crossings/table.py --config crossings/crossings.toml --logs build/crossings \
 	  --benches $(CROSSING_BENCHES) --corners $(CROSSING_CORNERS) --out build/crossings/table.md
+
+# THRESHOLD ERROR PER CODE
+# the threshold row takes R = 15 alone; this runs R = 0, 7 and 15 with 10 mismatch
+# samples each at tt and ss_cold on the extracted core, outside CI
+THRESHOLD_CODES := 0 7 15
+THRESHOLD_CORNERS := tt ss_cold
+
+threshold-codes: all
+	rm -rf build/threshold-codes
+	mkdir -p build/threshold-codes
+	for code in $(THRESHOLD_CODES); do for corner in $(THRESHOLD_CORNERS); do \
+	  signoff sim -j 8 --samples 10 signoff/orcham.toml threshold --corner $$corner --at reference=$$code \
+	    --out build/threshold-codes/r$$code.$$corner > build/threshold-codes/r$$code.$$corner.log 2>&1 || true; \
+	done; done
+	python3 -m orcham_meas codes --runs build/threshold-codes --codes $(THRESHOLD_CODES) \
+	  --corners $(THRESHOLD_CORNERS) > build/threshold-codes/table.md
+	cat build/threshold-codes/table.md
 
 clean:
 	rm -rf build

@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import MeasureError, drift, search, threshold
+from . import MeasureError, codes, drift, model, search, threshold
 from .waves import figure, read_table, signal
 
 
@@ -75,6 +75,23 @@ def run_threshold(args):
     figure("error_mv", threshold.error_mv(flip, vdd, step, trim_step))
 
 
+def run_model(args):
+    folder, header, netlist, vdd = model.environment()
+    model.bench(Path.cwd(), folder, header, netlist, vdd, figure)
+
+
+def run_codes(args):
+    rows = ["| R | Corner | Samples | Mean (mV) | Sigma (mV) | abs(mean) + 3 sigma (mV) | Worst sample (mV) |",
+            "|---|---|---|---|---|---|---|"]
+    for code in args.codes:
+        for corner in args.corners:
+            errors = codes.sample_errors(Path(args.runs) / f"r{code}.{corner}", corner)
+            mean, sigma, bound = codes.statistics(errors.values())
+            worst = max(errors.values(), key=abs)
+            rows.append(f"| {code} | {corner} | {len(errors)} | {mean:+.2f} | {sigma:.2f} | {bound:.2f} | {worst:+.2f} |")
+    print("\n".join(rows))
+
+
 def parser():
     top = argparse.ArgumentParser(prog="orcham_meas")
     verbs = top.add_subparsers(dest="verb", required=True)
@@ -97,6 +114,15 @@ def parser():
     verb.add_argument("--log", default="run.log")
     verb.add_argument("--vdd", type=float)
     verb.set_defaults(run=run_threshold)
+
+    verb = verbs.add_parser("codes", help="threshold error statistics per reference distance and corner")
+    verb.add_argument("--runs", required=True, help="folder of signoff sim runs named rCODE.CORNER")
+    verb.add_argument("--codes", nargs="+", type=int, required=True)
+    verb.add_argument("--corners", nargs="+", required=True)
+    verb.set_defaults(run=run_codes)
+
+    verb = verbs.add_parser("model", help="model parameters from the core and its step against the row's")
+    verb.set_defaults(run=run_model)
     return top
 
 
