@@ -62,5 +62,5 @@ def test_drift_reports_the_larger_magnitude(tmp_path, capsys):
     files = [arg for name in ("drift_d16.txt", "drift_d0.txt") for arg in ("--file", str(tmp_path / name))]
     assert main(["drift", *files, "--vdd", "1.8"]) == 0
     out = capsys.readouterr().out
-    assert "drift_d16_mv = 1.597" in out
-    assert "drift_mv = -4.791" in out
+    assert "drift_d16_mv = 1.6\n" in out
+    assert "drift_mv = -4.8\n" in out
