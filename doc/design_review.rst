@@ -183,8 +183,8 @@ One reviewer who had no part in the changes read the specification, the plan and
    * - D1
      - moderate
      - The drift window starts while fg still settles capacitively after sw1 falls (+0.39 mV with no search), and the D = 0 row reads +0.01 mV at reltol = 1e-4 and +0.38 mV at 1e-6. Taken in one powered state, the drift is about -0.25 mV.
-     - None for now. The printed figure, set by the D = 16 row, reads +0.38 to +0.40 mV from 1e-3 to 1e-6, far inside its limit. The finding is in doc/failures.md, and the model must not take its leakage from this figure.
-     - node_drift on the extracted core. Open.
+     - The window opens at idle just before the first search, so both ends are unpowered and settled, and the change is scaled to 160 us. Both rows then read -0.336 mV at reltol = 1e-5 and -0.35 and -0.39 mV at 1e-4 (extracted core, ff_hot). The model takes its leakage from its own idle bench, not from this figure.
+     - node_drift on the extracted core.
    * - D2
      - minor
      - At sf, 1.98 V the first resized compensation device left -1.2 mV of injection on the schematic, outside the four corners it was sized at.

@@ -130,6 +130,8 @@ A review of the drift deck found that fg still rises by about 0.66 mV over some 
 
 The D = 0 row also depends on the tolerance: +0.01 mV at 1e-4 and +0.38 mV at 1e-6 (review runs of the committed deck at ff_hot, schematic). The D = 16 row, which set the printed figure there, read +0.38, +0.40 and +0.40 mV at 1e-3, 1e-4 and 1e-6. We kept reltol = 1e-4, because 1e-6 takes 26 minutes of CPU against 6.5, and the window as it was. Both leave the figure more than ten times inside its limit, and the model's leakage must not be taken from it.
 
+- Fix: the window now opens at idle just before the first search, at least 1 us after the release, so both ends sit in the unpowered state after the settling, and the change is scaled from the slightly shorter window (157 us) to the 160 us interval. On the waveforms of the last clean-clone CI run (extracted core, ff_hot, reltol = 1e-4) the two rows read -0.35 mV (D = 16) and -0.39 mV (D = 0), against +0.45 and +0.40 mV with the old window. A run of the same deck at reltol = 1e-5 (`signoff sim signoff/orcham.toml drift --corner ff_hot` on a copy with the tolerance changed, extracted core) read -0.336 mV in both rows, so the D = 0 row now agrees with the tighter tolerance to 0.06 mV and the deck stays at 1e-4.
+
 ## Planted latch fault read as a crash
 
 The first CI run with the planted fault that swaps the latch inputs failed its faults check. With the fault every decision inverts, so no fire reached the right state, the search measurement raised "no fire changed the latch" and exited with an error, and signoff counts a crashed run as no catch.
@@ -142,4 +144,5 @@ The first CI run with the planted fault that swaps the latch inputs failed its f
 `.ci/run` took 2577 s and 2405 s on a clean clone (8 cores), against our aim of 30 minutes, where it had taken 12 to 14 minutes on the schematic.
 
 - Cause: each threshold sample (13 transients) takes about 166 s of wall time on the extracted core with eight runs side by side, about three times its schematic time, and there are 60. The drift run (559 s) starts only after the threshold samples, and the fault rerun of the search bench (258 s) comes after the whole run. Listing the drift bench first in the configuration did not change the order in which signoff starts runs.
-- Not fixed. Fewer bisection trials would coarsen the threshold figure, and the samples are the specification's.
+- Not fixed at first. Fewer bisection trials would coarsen the threshold figure, and the samples are the specification's.
+- A profile of one threshold transient on the extracted core showed that the 47 kit buffers that drive the static data inputs took half of the device evaluation time (12.5 s of analysis against 6.0 s without them). The threshold deck now drives each data bit from a DC level through 1 kOhm, keeps the kit buffers on the four phase wires, and takes its first trim trial from the unit-step run (12 transients in place of 13). With the mismatch off, fg at the end of equalize moved by 2 uV between the two decks and the flip stayed within one bisection step (0.98 mV against 0.81 mV of error at tt, one step being 0.17 mV). With mismatch on, a sample draws its devices in netlist order, so removing the buffers gives every sample a new draw of the row. One threshold run now takes about 94 s at tt.
