@@ -5,7 +5,6 @@ from pathlib import Path
 from . import MeasureError
 
 ERROR = re.compile(r"^error_mv\s*=\s*(\S+)\s*$", re.MULTILINE)
-SAMPLE = re.compile(r"^(?P<corner>.+)_sample_(?P<sample>\d+)$")
 
 
 def sample_error(post_log):
@@ -22,10 +21,12 @@ def sample_error(post_log):
 def sample_errors(run_folder, corner):
     """error_mv of every mismatch sample of one corner in a signoff sim folder, by sample number."""
     runs = Path(run_folder) / "spec" / "threshold"
+    # signoff names a run CORNER_sample_N, or CORNER_PARAMETER_VALUE_sample_N under --at
+    sample = re.compile(rf"^{re.escape(corner)}(?:_[a-z]+_[-+.0-9e]+)*_sample_(?P<sample>\d+)$")
     errors = {}
-    for folder in sorted(runs.glob(f"{corner}_sample_*")):
-        match = SAMPLE.match(folder.name)
-        if not match or match.group("corner") != corner:
+    for folder in sorted(runs.iterdir() if runs.is_dir() else []):
+        match = sample.match(folder.name)
+        if not match:
             continue
         post = folder / "post.log"
         if not post.is_file():

@@ -12,8 +12,9 @@ def write_sample(root, corner, sample, text):
 
 def test_samples_are_read_per_corner(tmp_path):
     write_sample(tmp_path, "tt", 1, "flip_v = 1.03\nerror_mv = 0.8\n")
-    write_sample(tmp_path, "tt", 2, "error_mv = -1.5\n")
+    write_sample(tmp_path, "tt_reference_7.0", 2, "error_mv = -1.5\n")
     write_sample(tmp_path, "ss_cold", 1, "error_mv = 9\n")
+    write_sample(tmp_path, "tt_hot", 3, "error_mv = 4\n")
     assert sample_errors(tmp_path, "tt") == {1: 0.8, 2: -1.5}
     assert sample_errors(tmp_path, "ss_cold") == {1: 9.0}
 
