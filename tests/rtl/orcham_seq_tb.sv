@@ -250,7 +250,7 @@ module orcham_seq_tb;
   endtask
 
   task automatic wait_idle();
-    while (outstanding != 0 || busy || done || dut.phase != 0) @(negedge clk);
+    while (outstanding != 0 || busy || done || dut.phases.phase != 0) @(negedge clk);
   endtask
 
   task automatic search_and_wait();
