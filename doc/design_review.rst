@@ -36,12 +36,12 @@ First review
      - serious
      - At ff_hot with searches in bursts, an auto-zero counted only by searches lets fg drift by 20 mV.
      - Refresh input. An auto-zero runs before a search after 16 searches or a refresh, and the host resets the sequencer after a pause longer than 160 us.
-     - Sequencer test: bursts, a 10 ms gap with refresh every 160 us, a pause followed by reset (passes). node_drift at ff_hot.
+     - Sequencer test: bursts, a 10 ms gap with refresh every 160 us, a pause followed by reset (passes). Logic bench with the model at 5 pA of either sign: bursts, gaps of 30, 60 and 90 ms with refresh, and a 5 ms pause whose search decides wrong without a reset and right after it (passes). node_drift at ff_hot.
    * - R5
      - serious
      - A free-running 50 MHz clock into the registers costs about 37 uW per row, unseen by the search bench.
      - 10 MHz clock behind a clock gate; data registers clocked only when they load.
-     - Sequencer: all 20 flops on the gated clock, checked by the test's gated-edge count. Flow power is not run yet (pending).
+     - orcham_logic: the 20 sequencer flops and the 77 register flops on one gated clock, with 7 gated edges per auto-zero in 10 ms of refresh (sequencer test and logic bench). Flow power is not run yet (pending).
    * - R6
      - moderate
      - A reset switch at L = 8 um injects about 13 mV and leaves 33 degrees of phase margin, with no gain in leakage.
@@ -119,7 +119,7 @@ Second review
      - serious
      - At one search a second with refresh every 160 us, each search meets a node that drifted for a second and gets only a 4-tick auto-zero.
      - A refresh pulse while idle starts an auto-zero at once; a search asked for meanwhile waits for it.
-     - Sequencer test: 10 ms of refresh with no search, and rare searches with refresh running (passes).
+     - Sequencer test: 10 ms of refresh with no search, and rare searches with refresh running (passes). Logic bench: the same 10 ms with the model at 5 pA, then searches (passes).
    * - S3
      - moderate
      - The drift bench at D = 16 lets forward junction current cancel idle leakage.
@@ -128,8 +128,8 @@ Second review
    * - S4
      - moderate
      - A host write of ref after start moves the plates during amplify of a search that follows an auto-zero.
-     - The sequencer gives busy and done. The register block that holds stored and ref until sw3 falls is not built yet.
-     - Pending: orcham_ctrl and its logic bench.
+     - The sequencer gives busy and done. orcham_ctrl holds a write of stored or of the distance made while start or busy is high, and applies it at the end of the first tick with neither, one tick after sw3 falls at the earliest.
+     - Logic bench: writes at every tick of a plain search and of one after an auto-zero, each checked for the words that the search used and the tick at which the write landed (passes, no plate move flagged by the model).
 
 Review of the first cut
 -----------------------

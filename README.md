@@ -26,7 +26,7 @@ The phase wires sw1 to sw4 come from the sequencer `orcham_seq` (a 100 ns tick f
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone, which runs `signoff run` on `signoff/orcham.toml` and `signoff/orcham_core.toml`. Two such runs (commits 57f0472 and 632e474, whose circuits, layout and benches are the same) gave the same figures. Every bench that places the core (search, threshold, drift, startup) simulated the extraction of the drawn core, with the plate drivers, the latch and the kit buffers as schematics. The stability and az_dc benches simulate the cap_array and az_inverter schematics, because the drawn core joins fg and fgr into one net and the auto-zero loop can only be opened between the leaves. signoff's own table marks every row of this configuration "met on the schematic", also the rows of the four benches that place the core, whose drivers and latch stay schematics. We read those four benches' decks in the run folders, and each holds the extracted core with its 726 wiring capacitors. The model does not exist yet.
+The figures below come from `.ci/run` on a clean clone, which runs `signoff run` on `signoff/orcham.toml` and `signoff/orcham_core.toml`. Two such runs (commits 57f0472 and 632e474, whose circuits, layout and benches are the same) gave the same figures. Every bench that places the core (search, threshold, drift, startup) simulated the extraction of the drawn core, with the plate drivers, the latch and the kit buffers as schematics. The stability and az_dc benches simulate the cap_array and az_inverter schematics, because the drawn core joins fg and fgr into one net and the auto-zero loop can only be opened between the leaves. signoff's own table marks every row of this configuration "met on the schematic", also the rows of the four benches that place the core, whose drivers and latch stay schematics. We read those four benches' decks in the run folders, and each holds the extracted core with its 726 wiring capacitors. The logic rows were run later and are given under Logic and model.
 
 | Row of the specification | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
@@ -40,7 +40,7 @@ The figures below come from `.ci/run` on a clean clone, which runs `signoff run`
 | az_phase_margin of the auto-zero loop | at least 45 deg | 59.5 deg (fs_cold), 87.4 to 87.9 deg elsewhere | all four | schematic leaves |
 | az_startup residual after the first auto-zero | at most 1 mV | 0.0002 mV | all four | extracted core |
 | core_startup, the drawn core alone | at most 1 mV | 0.0002 mV | tt, ss_cold, ff_hot | extracted core |
-| model_step, logic and flow rows | | not built yet | | |
+| model_step and flow rows | | not built yet | | |
 
 Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C), ff_hot (ff, 1.98 V, 70 C, low R and C) and fs_cold (fs, 1.62 V, 0 C), where the corner crossings found the auto-zero loop's lowest phase margin. The threshold error is +0.86 mV mean with 1.07 mV sigma at tt and +0.50 mV with 0.53 mV sigma at ss_cold, on unit steps of 49.5 to 50.0 mV and 44.5 to 46.2 mV. The drift figure is the larger of two rows run side by side, at D = 16 (+0.45 mV) and at D = 0 (+0.40 mV), both with R = 0. doc/failures.md explains why most of it is capacitive settling rather than leakage.
 
@@ -121,6 +121,70 @@ The startup residual was 0.0002 mV or less at every crossing. The first run of t
 
 Each run gets its own `--out` folder, because `signoff sim` keeps one folder for each bench of a configuration and refuses a second run while the first holds it. The target fails when a run printed no figures, ended in an error or could not be read, or when a row that holds at every corner is missed. The 45 runs took about 12 minutes on 8 cores.
 
+## Logic and model
+
+`rtl/orcham_logic.sv` is the digital block of a row, the one that the OpenROAD flow hardens. It holds the phase sequencer (`orcham_phases`) and the host registers (`orcham_ctrl`) behind one latch-based clock gate (`orcham_clock_gate`). Each of the two blocks gives its own enable term, and the gate runs for the ticks of a search or an auto-zero, for a host write and for the tick that ends done. In 10 ms of refresh with no search the gated clock gave exactly 7 edges per auto-zero. Yosys counts 97 flops (20 in the sequencer, 77 in the registers), all on the gated clock, and the data registers load through enables. `rtl/orcham_seq.sv` keeps the sequencer alone with its own gate for the d_cosim images of the search and drift benches, whose wires are unchanged by the split.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| clk | in | 1 | 10 MHz clock, one tick is 100 ns |
+| rst_n | in | 1 | asynchronous reset, active low; clears every register and starts the 16-tick auto-zero |
+| start | in | 1 | search request for one tick; live_in is sampled in the same tick |
+| refresh | in | 1 | auto-zero request for one tick, at least every 160 us while the row is in use |
+| write_stored, stored_in | in | 1, 16 | host write of the stored signature |
+| write_distance, distance_in | in | 1, 4 | host write of the reference distance R (0 to 15) |
+| live_in | in | 16 | live word from the sensor |
+| match_in | in | 1 | the row's latched match |
+| sw1, sw2, sw3, sw4 | out | 4 | phase wires of the row |
+| stored, live | out | 16, 16 | the row's stored[15:0] and live[15:0] |
+| reference | out | 15 | the row's ref[14:0] (ref is a SystemVerilog keyword), ref[i] = 1 for i < R |
+| busy | out | 1 | a request is waiting or its search is under way |
+| done | out | 1 | high for one tick, the first in which match holds the new decision |
+| match | out | 1 | decision of the last search |
+
+Every input is synchronous to clk, because start, refresh and the write strobes enter the gate enable. The host follows these rules:
+
+- A search uses the stored signature and distance that had landed before its start tick, and the live word of that tick.
+- A write lands at the end of its own tick unless start or busy is high in it. It is then held and lands at the end of the first tick with neither, which is the tick after sw3 falls at the earliest. A write in the start tick is held too, and during a back-to-back burst a write lands after the last search.
+- start is raised again no earlier than the fire tick of the search it asked for. When it comes in the fire tick, the live word reaches the row one tick later, with sw3 low.
+- match is loaded from match_in at the end of the tick after fire, 200 ns after sw4 rises, and done rises at the same edge.
+- rst_n also clears stored and the distance, so the host writes them again after the reset that follows a pause of more than 160 us.
+
+`model/orcham_model.sv` is a real-number model of the row with the ports of orcham_row (sw1 to sw4, stored, live, reference, match, match_b). fg is a public real in volts from the auto-zeroed trip point. fg is 0 while the reset switch is closed (sw1 high and sw2 low) and Voff when it opens, and then drifts by Ileak t / Ctot, with Ctot = 31.5 Cu + Cpar. While sw3 is high the plates add (R - D + 0.5) VDD Cu / Ctot, with D = popcount(stored ^ live) and R = popcount(reference). sw4 rising sets match = (fg > 0), held until the next fire. A change of stored, live or reference while sw3 is high, other than in the time step where sw3 moves, gives an $error and counts in plate_moves.
+
+| Parameter | Default | Plusarg |
+|---|---|---|
+| CU | 8.5e-15 F | +orcham_cu= |
+| CPAR | 39e-15 F | +orcham_cpar= |
+| VOFF | 1e-3 V | +orcham_voff= |
+| ILEAK | -0.3e-12 A | +orcham_ileak= |
+| VDD | 1.8 V | +orcham_vdd= |
+
+A plusarg that does not read as one number stops the run. Another testbench can call `unit_step()`, `total_capacitance()`, `node_voltage()` (fg with the leakage up to the current time) and `set_leakage(amps)`, and read `plate_moves`.
+
+### Logic bench and reset test
+
+`benches/logic/logic.sh` runs orcham_logic with orcham_model as its row in Icarus, with a fixed seed. The model's leakage is 5 pA, the bound of the node_leakage row, with its sign changed between parts of the run. Every decision is checked against match = (D <= R), and the row's words are checked against the host's view after every change. The run contains these parts:
+
+- R from 0 to 15 against D from R - 2 to R + 2, 0 and 16, then 500 random isolated searches with refresh every 150 us.
+- 12 bursts of 20 to 40 back-to-back searches, each requested in the fire tick or in the done tick of the one before, with random writes during the burst.
+- Writes of stored, of the distance and of both at every tick from two ticks before start to past done, for a plain search and for one after an auto-zero. The bench checks that the search used the old words and that the write landed one tick after sw3 fell, or at the end of its own tick if that was later.
+- Gaps of 30, 60 and 90 ms with refresh running, then searches at D = R and D = R + 1.
+- 10 ms of refresh with no search, where the auto-zeros must equal the refresh pulses and no search may start.
+- A 5 ms pause with no refresh, after which a search without a reset must decide wrong, so the leakage is shown to matter. A reset and 20 more searches follow.
+
+`benches/logic/reset.sh` starts every input of orcham_logic unknown, drives them to known levels, asserts reset and counts the output bits that are X or Z at any falling clock edge from then on, over 5 ticks in reset, the first auto-zero and one search.
+
+| Figure | Value | Run |
+|---|---|---|
+| logic.searches (logic_bench_searches, at least 1000) | 1125 | `signoff sim signoff/orcham.toml logic --out ...` |
+| logic.failures (logic_bench, at most 0) | 0 | same |
+| logic.plate_moves | 0 | same |
+| reset.unknown_outputs (logic_reset, at most 0) | 0 | `signoff sim signoff/orcham.toml reset --out ...` |
+| logic.failures with thermometer_off_by_one applied | 1968 | `benches/logic/logic.sh` on a patched copy |
+
+These runs were made on the commit that added the benches, outside `.ci/run`. Both benches compile the RTL themselves, so `make all` builds nothing for them and `make rtl-test` runs only the sequencer's own test.
+
 ## Running it
 
 The project needs these tools, all present on the development machines (the project installs only its Python packages): `signoff` (the sign-off command, which runs Magic, Netgen and KLayout for the drawn core), ngspice 45 with XSPICE and d_cosim, xschem, Magic, Icarus Verilog 13, the sky130A kit under `$PDK_ROOT`, and Python 3.11 with KLayout's Python module for the layout picture. `signoff` judges every row, and only a run whose last line is SIGNOFF PASS is signed off.
@@ -140,8 +204,9 @@ signoff sim signoff/orcham.toml search --corner tt && make check
 |---|---|
 | `xschem/` | leaf cells: xor_driver, ref_driver, cap_array, az_inverter, sa_latch |
 | `spice/` | orcham_core, orcham_row and the estimated wire loads, hand-written SPICE |
-| `rtl/` | orcham_seq, the phase sequencer |
-| `benches/` | ngspice testbenches; `benches/lib/` has the bench-side input buffers, `benches/digital/` the d_cosim stimulus |
+| `rtl/` | orcham_logic with the sequencer (orcham_seq is the sequencer alone with its own gate, for d_cosim), orcham_ctrl and the clock gate |
+| `model/` | orcham_model, the real-number model of the row |
+| `benches/` | ngspice testbenches; `benches/lib/` has the bench-side input buffers, `benches/digital/` the d_cosim stimulus, `benches/logic/` the logic bench and the reset test |
 | `orcham_meas/` | waveform measurements that the benches call after each run |
 | `tests/` | pytest tests of the measurements; `tests/rtl/` the sequencer test; `tests/faults/` the planted faults |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
@@ -160,9 +225,11 @@ signoff sim signoff/orcham.toml search --corner tt && make check
 | startup | core, supply ramp, fg preset to 0 V and to VDD, 16-tick auto-zero | residual_mv, inject_mv | 67 s at tt |
 | az_dc | az_inverter and cap_array schematics | trip_v, idd_ua, gain, cin_ff, leak_pa | 70 s at tt |
 | latch | sa_latch from 50 kOhm sources | correct, delay_ns, kick_mv | 28 s at tt |
+| logic | orcham_logic and orcham_model in Icarus, 198 ms of simulated time | searches, plate_moves, failures | 11 s, alone |
+| reset | orcham_logic in Icarus from unknown inputs | unknown_outputs | 1.5 s, alone |
 
 The times are wall time in the first `.ci/run` above, with eight runs side by side on 8 cores, and the benches that place the core simulate its extraction. The two runs of `.ci/run` took 2577 s and 2405 s (43 and 40 minutes) on a clean clone with an empty HOME, above our aim of 30 minutes. Most of it is the 60 threshold samples on the extracted core, each about three times as long as on the schematic. The planted faults add one search run at tt and one LVS run.
 
-Two planted faults live in `tests/faults/` as patches that signoff applies to a copy of the project. latch_inputs_swapped swaps the latch inputs where orcham_row places the latch, so every decision inverts, and decide_tt must fail. fgr_pin_missed moves the metal 3 bar that joins fg and fgr in the layout script off the fgr pin, and LVS of orcham_core must fail. The fault that moves a figure of the model and the logic fault wait for the model and the logic.
+Three planted faults live in `tests/faults/` as patches that signoff applies to a copy of the project. latch_inputs_swapped swaps the latch inputs where orcham_row places the latch, so every decision inverts, and decide_tt must fail. fgr_pin_missed moves the metal 3 bar that joins fg and fgr in the layout script off the fgr pin, and LVS of orcham_core must fail. thermometer_off_by_one sets one reference plate too many in orcham_ctrl, and logic_bench must fail. The fault that moves a figure of the model waits for the model's parameter benches.
 
 Every bench drives the row's digital inputs through sky130_fd_sc_hd__buf_2 buffers on their own supply and loads match and match_b with a kit inverter. The d_cosim output delay is 150 ns, above the 100 ns largest time step, because d_cosim cannot take back a step (see `doc/failures.md`); every wire therefore moves 150 ns after the sequencer's clock edge.

@@ -143,3 +143,22 @@ The first CI run with the planted fault that swaps the latch inputs failed its f
 
 - Cause: each threshold sample (13 transients) takes about 166 s of wall time on the extracted core with eight runs side by side, about three times its schematic time, and there are 60. The drift run (559 s) starts only after the threshold samples, and the fault rerun of the search bench (258 s) comes after the whole run. Listing the drift bench first in the configuration did not change the order in which signoff starts runs.
 - Not fixed. Fewer bisection trials would coarsen the threshold figure, and the samples are the specification's.
+
+## Logic bench hung on its first run
+
+The first run of the logic bench printed nothing for 10 minutes and had to be stopped.
+
+- Cause: the distance picker gave D = R + 2 also at R = 15, and the word generator looked for ever for a word 17 bits away from a 16-bit signature.
+- Fix: D is clamped to 16, and the generator stops the run for a distance outside 0 to 16.
+
+## Logic bench run time
+
+The logic bench took 73 s in Icarus, of which about 69 s were the 180 ms of gaps.
+
+- Cause: the register check ran at every falling clock edge and called the thermometer decoder function each time, which costs Icarus about 30 us per call.
+- Fix: the expected reference is kept in a variable, and the register check runs in the tick after any change of the row's words or of the expected ones. The run takes 11 s.
+
+## Icarus quirks in the benches
+
+- `$countones` of a struct member expression inside the arguments of `$sformatf` printed D = 21 in one failure message. The logic bench now computes D into a variable and uses it for the decision and the message.
+- A conditional operator between a string variable and `$sformatf` returned an empty string in the reset test's bit names. The test uses two `if` statements.
