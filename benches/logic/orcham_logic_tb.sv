@@ -1,7 +1,5 @@
 `timescale 1ns/1ps
 
-`define CHECK(condition, message) if (!(condition)) fail($sformatf message)
-
 module orcham_logic_tb;
   localparam time TICK           = 100ns;
   localparam time REFRESH_PERIOD = 150us;
@@ -66,9 +64,11 @@ module orcham_logic_tb;
   int searches = 0;
   int seed = SEED;
 
-  function automatic void fail(input string what);
-    failures++;
-    if (failures <= 40) $display("FAIL at %0t: %s", $time, what);
+  function automatic void check(input bit ok, input string what);
+    if (!ok) begin
+      failures++;
+      if (failures <= 40) $display("FAIL at %0t: %s", $time, what);
+    end
   endfunction
 
   function automatic logic [14:0] thermometer(input logic [3:0] code);
@@ -125,7 +125,7 @@ module orcham_logic_tb;
 
   always @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      `CHECK(requested.size() == 0 && running.size() == 0, ("reset with a search outstanding"));
+      check(requested.size() == 0 && running.size() == 0, "reset with a search outstanding");
       expect_stored    = '0;
       expect_distance  = '0;
       stored_waiting   = 1'b0;
@@ -167,9 +167,9 @@ module orcham_logic_tb;
   always @(stored or reference or expect_stored or expect_reference) begin
     @(negedge clk);
     if (rst_n) begin
-      `CHECK(stored === expect_stored, ("stored %h, expected %h", stored, expect_stored));
-      `CHECK(reference === expect_reference,
-             ("reference %b, expected distance %0d", reference, expect_distance));
+      check(stored === expect_stored, $sformatf("stored %h, expected %h", stored, expect_stored));
+      check(reference === expect_reference,
+            $sformatf("reference %b, expected distance %0d", reference, expect_distance));
     end
   end
 
@@ -177,6 +177,7 @@ module orcham_logic_tb;
   // The row's words are compared when sw3 has settled high, and the decision
   // in the tick where done is high.
   search_t     used;
+  int          plates;
   time         sw3_fell_at = 0;
   time         stored_moved_at = 0, reference_moved_at = 0;
   int          autozeros = 0;
@@ -185,13 +186,14 @@ module orcham_logic_tb;
   always @(posedge sw3) begin
     @(negedge clk);
     if (requested.size() == 0) begin
-      fail("search with no request");
+      check(1'b0, "search with no request");
     end else begin
       current = search_t'(requested.pop_front());
-      used    = '{stored, 4'($countones(reference)), live, current.stale};
-      `CHECK(stored === current.stored && reference === thermometer(current.distance) && live === current.live,
-             ("search used %h %h R = %0d, expected %h %h R = %0d", stored, live, used.distance,
-              current.stored, current.live, current.distance));
+      plates  = $countones(reference);
+      used    = '{stored, 4'(plates), live, current.stale};
+      check(stored === current.stored && reference === thermometer(current.distance) && live === current.live,
+            $sformatf("search used %h %h R = %0d, expected %h %h R = %0d", stored, live, used.distance,
+             current.stored, current.live, current.distance));
       running.push_back(current);
     end
   end
@@ -204,19 +206,21 @@ module orcham_logic_tb;
 
   always @(posedge clk)
     if (rst_n && done) begin
-      search_t finished;
-      int      d;
-      bit      expected;
+      search_t     finished;
+      logic [15:0] difference;
+      int          d;
+      bit          expected;
       if (running.size() == 0) begin
-        fail("done with no search");
+        check(1'b0, "done with no search");
       end else begin
-        finished = search_t'(running.pop_front());
-        d        = $countones(finished.stored ^ finished.live);
+        finished   = search_t'(running.pop_front());
+        difference = finished.stored ^ finished.live;
+        d          = $countones(difference);
         expected = (d <= finished.distance) ^ finished.stale;
-        if (finished.stale)
-          `CHECK(match === expected, ("D = %0d, R = %0d after a pause gave match %b", d, finished.distance, match));
-        else
-          `CHECK(match === expected, ("D = %0d, R = %0d gave match %b", d, finished.distance, match));
+        check(match === expected || finished.stale,
+              $sformatf("D = %0d, R = %0d gave match %b", d, finished.distance, match));
+        check(match === expected || !finished.stale,
+              $sformatf("D = %0d, R = %0d after a pause gave match %b", d, finished.distance, match));
         searches++;
       end
     end
@@ -341,19 +345,19 @@ module orcham_logic_tb;
     // a write in or after the start tick must leave the search its old words,
     // and land at the end of the tick after sw3 falls or of its own tick, whichever is later
     if (offset < 0) begin
-      `CHECK(used.stored == ((what != 1) ? new_stored : old_stored) && used.distance == ((what != 0) ? r - 1 : r),
-             ("write %0d ticks before start was not used", -offset));
+      check(used.stored == ((what != 1) ? new_stored : old_stored) && used.distance == ((what != 0) ? r - 1 : r),
+            $sformatf("write %0d ticks before start was not used", -offset));
     end else begin
-      `CHECK(used.stored == old_stored && used.distance == r,
-             ("write %0d ticks after start reached the search in flight", offset));
+      check(used.stored == old_stored && used.distance == r,
+            $sformatf("write %0d ticks after start reached the search in flight", offset));
       if (what != 1)
-        `CHECK(stored_moved_at == ((write_end > sw3_fell_at + TICK) ? write_end : sw3_fell_at + TICK),
-               ("stored written %0d ticks after start landed at %0t, sw3 fell at %0t", offset,
-                stored_moved_at, sw3_fell_at));
+        check(stored_moved_at == ((write_end > sw3_fell_at + TICK) ? write_end : sw3_fell_at + TICK),
+              $sformatf("stored written %0d ticks after start landed at %0t, sw3 fell at %0t", offset,
+               stored_moved_at, sw3_fell_at));
       if (what != 0)
-        `CHECK(reference_moved_at == ((write_end > sw3_fell_at + TICK) ? write_end : sw3_fell_at + TICK),
-               ("distance written %0d ticks after start landed at %0t, sw3 fell at %0t", offset,
-                reference_moved_at, sw3_fell_at));
+        check(reference_moved_at == ((write_end > sw3_fell_at + TICK) ? write_end : sw3_fell_at + TICK),
+              $sformatf("distance written %0d ticks after start landed at %0t, sw3 fell at %0t", offset,
+               reference_moved_at, sw3_fell_at));
     end
   endtask
 
@@ -431,11 +435,11 @@ module orcham_logic_tb;
     #10ms;
     @(negedge clk);
     wait_idle();
-    `CHECK(autozeros - autozeros_before == refresh_pulses - pulses_before,
-           ("%0d auto-zeros for %0d refresh pulses", autozeros - autozeros_before, refresh_pulses - pulses_before));
-    `CHECK(gated_edges - edges_before == 7 * (refresh_pulses - pulses_before),
-           ("%0d gated edges in 10 ms of refresh", gated_edges - edges_before));
-    `CHECK(searches == searches_before, ("search without a request"));
+    check(autozeros - autozeros_before == refresh_pulses - pulses_before,
+          $sformatf("%0d auto-zeros for %0d refresh pulses", autozeros - autozeros_before, refresh_pulses - pulses_before));
+    check(gated_edges - edges_before == 7 * (refresh_pulses - pulses_before),
+          $sformatf("%0d gated edges in 10 ms of refresh", gated_edges - edges_before));
+    check(searches == searches_before, "search without a request");
     for (int i = 0; i < 4; i++) begin
       r = pick(0, 15);
       search(random_word(), r, r + i % 2);
@@ -467,7 +471,7 @@ module orcham_logic_tb;
     end
 
     wait_idle();
-    `CHECK(requested.size() == 0 && running.size() == 0, ("searches left unanswered"));
+    check(requested.size() == 0 && running.size() == 0, "searches left unanswered");
     failures += row.plate_moves + row.unknown_plates;
     $display("logic bench finished");
     $display("searches = %0d", searches);

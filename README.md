@@ -181,7 +181,7 @@ A plusarg that does not read as one number stops the run. Another testbench can 
 | logic.failures (logic_bench, at most 0) | 0 | same |
 | logic.plate_moves | 0 | same |
 | reset.unknown_outputs (logic_reset, at most 0) | 0 | `signoff sim signoff/orcham.toml reset --out ...` |
-| logic.failures with thermometer_off_by_one applied | 1968 | `benches/logic/logic.sh` on a patched copy |
+| logic.failures with thermometer_off_by_one applied | 2125 | `benches/logic/logic.sh` on a patched copy |
 
 These runs were made on the commit that added the benches, outside `.ci/run`. Both benches compile the RTL themselves, so `make all` builds nothing for them and `make rtl-test` runs only the sequencer's own test.
 
