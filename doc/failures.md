@@ -165,7 +165,7 @@ The logic bench took 73 s in Icarus, of which about 69 s were the 180 ms of gaps
 
 ## Decision check of the logic bench never ran
 
-A planted bug that loaded match at start instead of at done gave only one failure, the search after the pause.
+A scratch copy of orcham_ctrl that loaded match at start instead of at done gave only one failure, the search after the pause.
 
 - Cause: the check was a macro that expanded to an `if`, and it stood in both branches of an `if ... else` on the stale flag. The `else` bound to the macro's own `if`, so the ordinary decisions were never compared. The runs before the fix reported 0 failures on the same design.
-- Fix: the check is a function, so a call is one statement. With it the bench fails on match loaded at start (383 failures), on a half step of the wrong sign in the model (254), on the off-by-one decoder (2125), on writes not held (693), on writes released as sw3 falls (667, 125 plate moves) and on a sequencer that ignores refresh (14). The design still gives 0 failures.
+- Fix: the check is a function, so a call is one statement. With it the bench fails on scratch copies with match loaded at start (383 failures), on a half step of the wrong sign in the model (254), on the off-by-one decoder (2125), on writes not held (693), on writes released as sw3 falls (667, 125 plate moves) and on a sequencer that ignores refresh (14). The design still gives 0 failures.
