@@ -146,3 +146,29 @@ The first CI run with the planted fault that swaps the latch inputs failed its f
 - Cause: each threshold sample (13 transients) takes about 166 s of wall time on the extracted core with eight runs side by side, about three times its schematic time, and there are 60. The drift run (559 s) starts only after the threshold samples, and the fault rerun of the search bench (258 s) comes after the whole run. Listing the drift bench first in the configuration did not change the order in which signoff starts runs.
 - Not fixed at first. Fewer bisection trials would coarsen the threshold figure, and the samples are the specification's.
 - A profile of one threshold transient on the extracted core showed that the 47 kit buffers that drive the static data inputs took half of the device evaluation time (12.5 s of analysis against 6.0 s without them). The threshold deck now drives each data bit from a DC level through 1 kOhm, keeps the kit buffers on the four phase wires, and takes its first trim trial from the unit-step run (12 transients in place of 13). With the mismatch off, fg at the end of equalize moved by 2 uV between the two decks and the flip stayed within one bisection step (0.98 mV against 0.81 mV of error at tt, one step being 0.17 mV). With mismatch on, a sample draws its devices in netlist order, so removing the buffers gives every sample a new draw of the row. One threshold run now takes about 94 s at tt.
+
+## Logic bench hung on its first run
+
+The first run of the logic bench printed nothing for 10 minutes and had to be stopped.
+
+- Cause: the distance picker gave D = R + 2 also at R = 15, and the word generator looked for ever for a word 17 bits away from a 16-bit signature.
+- Fix: D is clamped to 16, and the generator stops the run for a distance outside 0 to 16.
+
+## Logic bench run time
+
+The logic bench took 73 s in Icarus, of which about 69 s were the 180 ms of gaps.
+
+- Cause: the register check ran at every falling clock edge and called the thermometer decoder function each time, which costs Icarus about 30 us per call.
+- Fix: the expected reference is kept in a variable, and the register check runs in the tick after any change of the row's words or of the expected ones. The run takes 11 s.
+
+## Icarus quirks in the benches
+
+- `$countones` of the XOR of two members of a packed struct gave wrong counts (19 for two words 6 bits apart in a small test, D = 21 in a failure message). The logic bench copies the XOR into a plain 16-bit variable before it counts.
+- A conditional operator between a string variable and `$sformatf` returned an empty string in the reset test's bit names. The test uses two `if` statements.
+
+## Decision check of the logic bench never ran
+
+A scratch copy of orcham_ctrl that loaded match at start instead of at done gave only one failure, the search after the pause.
+
+- Cause: the check was a macro that expanded to an `if`, and it stood in both branches of an `if ... else` on the stale flag. The `else` bound to the macro's own `if`, so the ordinary decisions were never compared. The runs before the fix reported 0 failures on the same design.
+- Fix: the check is a function, so a call is one statement. With it the bench fails on scratch copies with match loaded at start (383 failures), on a half step of the wrong sign in the model (254), on the off-by-one decoder (2125), on writes not held (693), on writes released as sw3 falls (667, 125 plate moves) and on a sequencer that ignores refresh (14). The design still gives 0 failures.
