@@ -88,7 +88,7 @@ threshold-codes: all
 	rm -rf build/threshold-codes
 	mkdir -p build/threshold-codes
 	for code in $(THRESHOLD_CODES); do for corner in $(THRESHOLD_CORNERS); do \
-	  signoff sim -j 8 --samples 10 signoff/orcham.toml threshold --corner $$corner --at reference=$$code \
+	  signoff sim -j 4 --samples 10 signoff/orcham.toml threshold --corner $$corner --at reference=$$code \
 	    --out build/threshold-codes/r$$code.$$corner > build/threshold-codes/r$$code.$$corner.log 2>&1 || true; \
 	done; done
 	python3 -m orcham_meas codes --runs build/threshold-codes --codes $(THRESHOLD_CODES) \
