@@ -162,6 +162,32 @@ Every input is synchronous to clk, because start, refresh and the write strobes 
 
 A plusarg that does not read as one number stops the run. Another testbench can call `unit_step()`, `total_capacitance()`, `node_voltage()` (fg with the leakage up to the current time) and `set_leakage(amps)`, and read `plate_moves`.
 
+### Model bench
+
+The model takes its four parameters from block benches of the drawn core at the bench's corner, never from the row's own step. `python3 -m orcham_meas model` is the command bench `model` of `signoff/orcham.toml`. It writes three decks around signoff's models and cells (`$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`, which hold the extracted core), runs them in ngspice and then runs the model in Icarus with what they gave.
+
+| Parameter | Bench (`benches/model/`) | How it is taken |
+|---|---|---|
+| Cu | core_ac.sp | core in the equalize state with fg forced to its trip point and 1 V of AC on fg at 1 MHz; each plate source is an AC ground, so the current it takes gives that plate's capacitance to fg, plate-line coupling included. Cu is the mean of the 16 data units |
+| Cpar | core_ac.sp | the AC current into fg gives Ctot, and Cpar = Ctot - 31.5 Cu |
+| Voff | core_release.sp | fg 90 ns after the reset switch opens minus fg at the end of a 16-tick auto-zero, with the inverter still powered |
+| Ileak | core_ac.sp | current into fg in the idle state with fg held at the trip point, averaged over the last 1 us of a 3 us transient, gmin 1e-15 |
+
+`row_step.sp` runs the whole row (extracted core, schematic drivers and latch) as the threshold bench does, and takes fg at the end of the equalize tick at D = R and D = R + 1 for R = 0, 7 and 15. `benches/model/model_step_tb.sv` drives the model through the same phases. step_error_mv is the model's step minus the row's at the R where the two differ most, with its sign.
+
+| Figure at tt | Value |
+|---|---|
+| trip point | 0.856 V |
+| Cu (mean data unit, drawn) | 10.76 fF |
+| Ctot, Cpar | 379.1 fF, 40.2 fF |
+| Voff | +0.76 mV |
+| Ileak | -0.11 pA |
+| row step at R = 0, 7, 15 | 51.01, 51.10, 51.22 mV |
+| model step | 51.09 mV |
+| step_error_mv (model_step, within 2 mV) | -0.14 mV |
+
+These come from `signoff sim signoff/orcham.toml model --corner tt` (extracted core), which took 46 s. The planted fault weak_plate_pulldown draws the plate pull-down stack of xor_driver at L = 20 um, so a data plate is still falling when the equalize tick ends. The AC benches drive the core's plates directly and do not see it, while the row's step falls to 45.0 mV at R = 0, and step_error_mv reads +6.1 mV (the same run on a patched copy).
+
 ### Logic bench and reset test
 
 `benches/logic/logic.sh` runs orcham_logic with orcham_model as its row in Icarus, with a fixed seed. The model's leakage is 5 pA, the bound of the node_leakage row, with its sign changed between parts of the run. Every decision is checked against match = (D <= R), and the row's words are checked against the host's view after every change. The run contains these parts:
