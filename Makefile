@@ -7,7 +7,7 @@ SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/netlist/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist layout layout-picture digital rtl-test pytest signoff pending check crossings clean
+.PHONY: all netlist layout layout-picture digital rtl-test flow pytest signoff pending check crossings clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -52,6 +52,10 @@ digital:
 
 rtl-test:
 	tests/rtl/run_seq.sh build/rtl
+
+# the logic through OpenROAD, outside signoff, into build/flow
+flow:
+	flow/orcham_logic.sh
 
 pytest:
 	python3 -m pytest -q tests

@@ -41,7 +41,7 @@ First review
      - serious
      - A free-running 50 MHz clock into the registers costs about 37 uW per row, unseen by the search bench.
      - 10 MHz clock behind a clock gate; data registers clocked only when they load.
-     - Sequencer: all 20 flops on the gated clock, checked by the test's gated-edge count. Flow power is not run yet (pending).
+     - Sequencer: all 20 flops on the gated clock, checked by the test's gated-edge count. Flow power_uw of the routed logic is 5.22 uW at tt, over the 0.5 uW target (logic_power in signoff/pending).
    * - R6
      - moderate
      - A reset switch at L = 8 um injects about 13 mV and leaves 33 degrees of phase margin, with no gain in leakage.

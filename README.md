@@ -40,7 +40,8 @@ The figures below come from `.ci/run` on a clean clone, which runs `signoff run`
 | az_phase_margin of the auto-zero loop | at least 45 deg | 59.5 deg (fs_cold), 87.4 to 87.9 deg elsewhere | all four | schematic leaves |
 | az_startup residual after the first auto-zero | at most 1 mV | 0.0002 mV | all four | extracted core |
 | core_startup, the drawn core alone | at most 1 mV | 0.0002 mV | tt, ss_cold, ff_hot | extracted core |
-| model_step, logic and flow rows | | not built yet | | |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns, at least 0 ns | 0, 26.71 ns, 0.146 ns | slow and fast (own) | routed logic, see Logic flow |
+| model_step and logic rows | | not built yet | | |
 
 Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C), ff_hot (ff, 1.98 V, 70 C, low R and C) and fs_cold (fs, 1.62 V, 0 C), where the corner crossings found the auto-zero loop's lowest phase margin. The threshold error is +0.86 mV mean with 1.07 mV sigma at tt and +0.50 mV with 0.53 mV sigma at ss_cold, on unit steps of 49.5 to 50.0 mV and 44.5 to 46.2 mV. The drift figure is the larger of two rows run side by side, at D = 16 (+0.45 mV) and at D = 0 (+0.40 mV), both with R = 0. doc/failures.md explains why most of it is capacitive settling rather than leakage.
 
@@ -121,6 +122,47 @@ The startup residual was 0.0002 mV or less at every crossing. The first run of t
 
 Each run gets its own `--out` folder, because `signoff sim` keeps one folder for each bench of a configuration and refuses a second run while the first holds it. The target fails when a run printed no figures, ended in an error or could not be read, or when a row that holds at every corner is missed. The 45 runs took about 12 minutes on 8 cores.
 
+### Logic flow
+
+The logic (`orcham_logic`, which holds the sequencer and the host registers behind one clock gate) is hardened by the kit's stock OpenROAD-flow-scripts. `flow/orcham_logic.sh`, run by `make flow` or by the `flow` bench of `signoff/orcham.toml`, takes every file in `rtl/` from RTL to a routed GDS and then:
+
+- runs the flow's KLayout DRC on the GDS;
+- simulates the routed netlist in Icarus with the kit's cell models, at 100 kS/s (a search every 10 us, a refresh every 160 us, so an auto-zero every 16 searches), for ten refresh intervals after one of warm-up, and fails unless all 160 searches decide right with no unknown output;
+- reads the routed design, its extracted parasitics and the SDC in one OpenROAD session for each corner, and the activity of that simulation at typical for the power;
+- prints the figures below as `name = number`, and exits non-zero when a step fails or a figure cannot be read.
+
+Everything is written under `$SIGNOFF_DIR/flow` in signoff and under `build/flow` otherwise. The flow's own `make lvs` fails as installed and is not used.
+
+| Setting | Value |
+|---|---|
+| Flow and platform | OpenROAD-flow-scripts in `$FLOW_HOME`, sky130hd, Yosys with its slang front end |
+| Clock | clk, 100 ns |
+| Derate | 0.95 early, 1.05 late, on cells and nets |
+| Input delay | 20 ns max, 0.2 ns min, driven by sky130_fd_sc_hd__buf_2 |
+| Output delay | 20 ns max, 0 ns min, 50 fF load |
+| Timing corners (CORNERS) | slow: ss, 1.60 V, -40 C; fast: ff, 1.95 V, -40 C |
+| Power corner | tt, 1.80 V, 25 C |
+| HOLD_SLACK_MARGIN | 0.1 ns |
+| Floorplan | CORE_UTILIZATION 50 %, aspect ratio 1, PLACE_DENSITY 0.65 |
+| Clock tree | the gated clock only, clkbuf_2 and clkbuf_4, no dummy loads |
+| NUM_CORES | 2 |
+
+The kit has no Liberty at 1.62 V, 0 C or at 1.98 V, so the timing corners lie just beyond the specification's range. Cold is the slow side at 1.60 V because of temperature inversion. Both port budgets assume a host and a row on the same clock, and 20 ns also covers the row's decision on match_in after sw4 (8.4 ns at ss_cold).
+
+The figures come from `signoff sim signoff/orcham.toml flow`, on the logic RTL of commit dd555b1, and are those of the routed logic at the slow and fast corners (power and area at typical). `make flow` on the same RTL gave the same figures.
+
+| Figure | Value | Corner |
+|---|---|---|
+| violations: routing DRC, GDS DRC, antennas, slew, capacitance, fanout | 0 (0, 0, 0, 0, 0, 0) | slow and fast |
+| setup_slack_ns | 26.71 ns | slow (29.02 ns fast) |
+| hold_slack_ns | 0.146 ns | fast (0.230 ns slow) |
+| power_uw at 100 kS/s | 5.22 uW | tt |
+| area_um2, standard cells without fill and taps | 5919 um2 | |
+
+The power is far above the 0.5 uW that the energy budget of Orcham architecture (section Budgets) gives the logic, and with the row's 0.77 uW it breaks the specification's 2 uW. Flip-flops take 3.31 uW of it, the gated clock tree 1.16 uW and the other cells 0.75 uW. All 97 flip-flops share one gated clock, which runs for 7.4 % of the ticks, and each clock edge costs a sky130_fd_sc_hd__dfrtp_1 about 41 fJ at its clock pin. The data registers load at most once a search but are clocked at every tick of it. doc/failures.md keeps the record, and the item stands in `signoff/pending`.
+
+The flow took 280 s with `make flow` and 312 s in `signoff sim`.
+
 ## Running it
 
 The project needs these tools, all present on the development machines (the project installs only its Python packages): `signoff` (the sign-off command, which runs Magic, Netgen and KLayout for the drawn core), ngspice 45 with XSPICE and d_cosim, xschem, Magic, Icarus Verilog 13, the sky130A kit under `$PDK_ROOT`, and Python 3.11 with KLayout's Python module for the layout picture. `signoff` judges every row, and only a run whose last line is SIGNOFF PASS is signed off.
@@ -141,6 +183,7 @@ signoff sim signoff/orcham.toml search --corner tt && make check
 | `xschem/` | leaf cells: xor_driver, ref_driver, cap_array, az_inverter, sa_latch |
 | `spice/` | orcham_core, orcham_row and the estimated wire loads, hand-written SPICE |
 | `rtl/` | orcham_seq, the phase sequencer |
+| `flow/` | OpenROAD flow script, its configuration and SDC, the activity testbench of the routed logic |
 | `benches/` | ngspice testbenches; `benches/lib/` has the bench-side input buffers, `benches/digital/` the d_cosim stimulus |
 | `orcham_meas/` | waveform measurements that the benches call after each run |
 | `tests/` | pytest tests of the measurements; `tests/rtl/` the sequencer test; `tests/faults/` the planted faults |
@@ -160,6 +203,7 @@ signoff sim signoff/orcham.toml search --corner tt && make check
 | startup | core, supply ramp, fg preset to 0 V and to VDD, 16-tick auto-zero | residual_mv, inject_mv | 67 s at tt |
 | az_dc | az_inverter and cap_array schematics | trip_v, idd_ua, gain, cin_ff, leak_pa | 70 s at tt |
 | latch | sa_latch from 50 kOhm sources | correct, delay_ns, kick_mv | 28 s at tt |
+| flow | command, the logic through OpenROAD, no corners | violations, setup_slack_ns, hold_slack_ns, power_uw, area_um2 | 312 s alone, not yet timed in CI |
 
 The times are wall time in the first `.ci/run` above, with eight runs side by side on 8 cores, and the benches that place the core simulate its extraction. The two runs of `.ci/run` took 2577 s and 2405 s (43 and 40 minutes) on a clean clone with an empty HOME, above our aim of 30 minutes. Most of it is the 60 threshold samples on the extracted core, each about three times as long as on the schematic. The planted faults add one search run at tt and one LVS run.
 

@@ -143,3 +143,32 @@ The first CI run with the planted fault that swaps the latch inputs failed its f
 
 - Cause: each threshold sample (13 transients) takes about 166 s of wall time on the extracted core with eight runs side by side, about three times its schematic time, and there are 60. The drift run (559 s) starts only after the threshold samples, and the fault rerun of the search bench (258 s) comes after the whole run. Listing the drift bench first in the configuration did not change the order in which signoff starts runs.
 - Not fixed. Fewer bisection trials would coarsen the threshold figure, and the samples are the specification's.
+
+## Logic flow: clock tree power
+
+The first routed orcham_logic drew 24 uW at 100 kS/s at tt (flow power_uw), and 20 uW of it was the clock network.
+
+- Cause: the stock clock tree synthesis buffered the free-running clock, which only feeds the gate's latch and AND gate, with nine sky130_fd_sc_hd__clkbuf_16 and delay cells. It also added dummy loads and balanced that branch's latency against the gated tree. Each of those buffers draws about 2 uW at 10 MHz.
+- First attempt: clkbuf_2 and clkbuf_4 only. The balancing buffers stayed, and the power fell to 10.1 uW.
+- Fix: the tree is built for the gated clock alone (`-clk_nets`), with no dummy loads, and the clock port drives the gate directly. The power fell to 5.22 uW, with 1.16 uW in the clock network. Setup and hold slack stayed positive at both corners.
+
+## Logic flow: power over its budget
+
+The routed logic draws 5.22 uW at tt against the 0.5 uW of the energy budget, and with the row's 0.77 uW the specification's 2 uW is missed.
+
+- Cause: all 97 flip-flops share one gated clock, which runs for 7.4 % of the ticks (a search takes six ticks of a hundred). A clock edge costs a sky130_fd_sc_hd__dfrtp_1 about 41 fJ at its clock pin, so the flip-flops take 3.31 uW. The stored, live and distance registers (70 flip-flops) load at most once a search but are clocked at every tick of it.
+- Not fixed: a second gate for the data registers, enabled only in the ticks where they load, would save about 2 uW by the count above (70 flip-flops clocked once a search instead of about seven times). This is a change of the RTL, and the item stands in `signoff/pending`.
+
+## Logic flow: fanout count crashed OpenSTA
+
+The OpenROAD session that reads the routed design stopped with a segmentation fault in `sta::max_fanout_violation_count`.
+
+- Cause: the sky130hd Liberty sets no fanout limit, and the count crashes where there is none.
+- Fix: the count runs only where a limit is set. With no limit no fanout can be violated, so the figure is 0.
+
+## Logic flow: every tick unknown in the gate-level run
+
+The first activity run of the routed netlist counted every one of its 16000 ticks as having an unknown output, although each output showed 0 or 1.
+
+- Cause: Icarus 13 gives a wrong `$isunknown` of a concatenation, like the faults recorded under Sequencer stimulus in Icarus.
+- Fix: the testbench tests the XOR reduction of the outputs against x instead.
