@@ -14,9 +14,7 @@ set inputs [delete_from_list [all_inputs] [get_ports clk]]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs
 set_load 0.05 [all_outputs]
 
-# The host registers and the row share clk, so every port gets a fifth of the period
-# for the far side (20 ns, which also covers the row's decision on match_in after sw4),
-# and at least a kit flop's fast clock-to-output (0.2 ns) before it may change.
+# Host flops and the row share clk, so the far side gets a fifth of the period (20 ns, above the row's match_in delay after sw4) and the near side a fast kit flop's clock-to-output (0.2 ns).
 set_input_delay -clock clk -max 20 $inputs
 set_input_delay -clock clk -min 0.2 $inputs
 set_output_delay -clock clk -max 20 [all_outputs]

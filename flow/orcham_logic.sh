@@ -48,7 +48,11 @@ rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results"
 test -s "$results/6_final.gds" || { echo "no routed GDS in $results" >&2; exit 1; }
 
 # GDS DRC
-(cd "$work" && "${orfs[@]}" drc) > "$work/drc.log" 2>&1 || { tail -20 "$work/drc.log" >&2; exit 1; }
+# The platform's deck asks for four threads, so a copy in the work folder runs on one.
+sed 's/^threads([0-9]*)/threads(1)/' "$FLOW_HOME/platforms/sky130hd/drc/sky130hd.lydrc" > "$work/sky130hd.lydrc"
+grep -q '^threads(1)' "$work/sky130hd.lydrc" || { echo "no thread count in the DRC deck" >&2; exit 1; }
+(cd "$work" && "${orfs[@]}" KLAYOUT_DRC_FILE="$work/sky130hd.lydrc" drc) > "$work/drc.log" 2>&1 \
+  || { tail -20 "$work/drc.log" >&2; exit 1; }
 
 # ACTIVITY AT 100 kS/s
 iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o "$work/activity.vvp" \

@@ -161,11 +161,11 @@ The figures come from `signoff sim signoff/orcham.toml flow`, on the logic RTL o
 
 The power is far above the 0.5 uW that the energy budget of Orcham architecture (section Budgets) gives the logic, and with the row's 0.77 uW it breaks the specification's 2 uW. Flip-flops take 3.31 uW of it, the gated clock tree 1.16 uW and the other cells 0.75 uW. All 97 flip-flops share one gated clock, which runs for 7.4 % of the ticks, and each clock edge costs a sky130_fd_sc_hd__dfrtp_1 about 41 fJ at its clock pin. The data registers load at most once a search but are clocked at every tick of it. doc/failures.md keeps the record, and the item stands in `signoff/pending`.
 
-The flow took 280 s with `make flow` and 312 s in `signoff sim`.
+The flow took 256 s with `make flow` and 312 s in `signoff sim`.
 
 ## Running it
 
-The project needs these tools, all present on the development machines (the project installs only its Python packages): `signoff` (the sign-off command, which runs Magic, Netgen and KLayout for the drawn core), ngspice 45 with XSPICE and d_cosim, xschem, Magic, Icarus Verilog 13, the sky130A kit under `$PDK_ROOT`, and Python 3.11 with KLayout's Python module for the layout picture. `signoff` judges every row, and only a run whose last line is SIGNOFF PASS is signed off.
+The project needs these tools, all present on the development machines (the project installs only its Python packages): `signoff` (the sign-off command, which runs Magic, Netgen and KLayout for the drawn core), ngspice 45 with XSPICE and d_cosim, xschem, Magic, Icarus Verilog 13, OpenROAD-flow-scripts under `$FLOW_HOME` with its Yosys and OpenROAD, the sky130A kit under `$PDK_ROOT`, and Python 3.11 with KLayout's Python module for the layout picture. `signoff` judges every row, and only a run whose last line is SIGNOFF PASS is signed off.
 
 Set up, then run the row at typical and every test:
 
