@@ -161,7 +161,7 @@ The figures come from `signoff sim signoff/orcham.toml flow`, on the logic RTL o
 
 The power is far above the 0.5 uW that the energy budget of Orcham architecture (section Budgets) gives the logic, and with the row's 0.77 uW it breaks the specification's 2 uW. Flip-flops take 3.31 uW of it, the gated clock tree 1.16 uW and the other cells 0.75 uW. All 97 flip-flops share one gated clock, which runs for 7.4 % of the ticks, and each clock edge costs a sky130_fd_sc_hd__dfrtp_1 about 41 fJ at its clock pin. The data registers load at most once a search but are clocked at every tick of it. doc/failures.md keeps the record, and the item stands in `signoff/pending`.
 
-The flow took 256 s with `make flow` and 312 s in `signoff sim`.
+The flow took 256 s with `make flow` and 254 s in `signoff sim`.
 
 ## Running it
 
@@ -203,7 +203,7 @@ signoff sim signoff/orcham.toml search --corner tt && make check
 | startup | core, supply ramp, fg preset to 0 V and to VDD, 16-tick auto-zero | residual_mv, inject_mv | 67 s at tt |
 | az_dc | az_inverter and cap_array schematics | trip_v, idd_ua, gain, cin_ff, leak_pa | 70 s at tt |
 | latch | sa_latch from 50 kOhm sources | correct, delay_ns, kick_mv | 28 s at tt |
-| flow | command, the logic through OpenROAD, no corners | violations, setup_slack_ns, hold_slack_ns, power_uw, area_um2 | 312 s alone, not yet timed in CI |
+| flow | command, the logic through OpenROAD, no corners | violations, setup_slack_ns, hold_slack_ns, power_uw, area_um2 | 254 s alone, not yet timed in CI |
 
 The times are wall time in the first `.ci/run` above, with eight runs side by side on 8 cores, and the benches that place the core simulate its extraction. The two runs of `.ci/run` took 2577 s and 2405 s (43 and 40 minutes) on a clean clone with an empty HOME, above our aim of 30 minutes. Most of it is the 60 threshold samples on the extracted core, each about three times as long as on the schematic. The planted faults add one search run at tt and one LVS run.
 
