@@ -64,8 +64,20 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@sed 's/^/  /' signoff/pending
 
+# The configurations run side by side, because the short one (the drawn core alone)
+# would otherwise wait for the whole row. Each log is printed when its run ends.
 signoff: all
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > build/logs/signoff-$$name.log 2>&1; echo $$? > build/logs/signoff-$$name.status ) & \
+	  pids="$$pids $$!"; \
+	done; \
+	wait $$pids; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); cat build/logs/signoff-$$name.log; \
+	  test "$$(cat build/logs/signoff-$$name.status)" = 0 || status=1; \
+	done; exit $$status
 
 check: pending all pytest rtl-test signoff pending
 
