@@ -288,7 +288,7 @@ signoff sim signoff/orcham.toml search --corner tt && make check
 | Bench | What it runs | Prints | Wall time of one run in CI |
 |---|---|---|---|
 | search | whole row, sequencer in d_cosim, 32 searches over 326 us | correct_decisions, delay_ns, power_uw | 276 s at tt |
-| threshold | whole row, phases from PWL sources, bisection of a trim charge on fg (13 transients) | error_mv, step_mv, trim_step_mv, repeat_uv | 166 s at tt, for each of 30 samples |
+| threshold | whole row, phases from PWL sources through kit buffers, static data from DC levels through 1 kOhm, bisection of a trim charge on fg (12 transients), reference distance R as a parameter (15 in the row) | error_mv, step_mv, trim_step_mv, repeat_uv | CI_THRESHOLD_TIME |
 | drift | two rows, sequencer in d_cosim, 16 searches and 160 us of idle, reltol = 1e-4 | drift_mv | 559 s at ff_hot |
 | stability | cap_array and az_inverter schematics, .ac loop gain through a Tian probe between fgr and fg | phase_margin_deg | 1 s at tt |
 | startup | core, supply ramp, fg preset to 0 V and to VDD, 16-tick auto-zero | residual_mv, inject_mv | 67 s at tt |
@@ -302,4 +302,4 @@ The times are wall time in the first `.ci/run` above, with eight runs side by si
 
 Three planted faults live in `tests/faults/` as patches that signoff applies to a copy of the project. latch_inputs_swapped swaps the latch inputs where orcham_row places the latch, so every decision inverts, and decide_tt must fail. fgr_pin_missed moves the metal 3 bar that joins fg and fgr in the layout script off the fgr pin, and LVS of orcham_core must fail. thermometer_off_by_one sets one reference plate too many in orcham_ctrl, and logic_bench must fail. The fault that moves a figure of the model waits for the model's parameter benches.
 
-Every bench drives the row's digital inputs through sky130_fd_sc_hd__buf_2 buffers on their own supply and loads match and match_b with a kit inverter. The d_cosim output delay is 150 ns, above the 100 ns largest time step, because d_cosim cannot take back a step (see `doc/failures.md`); every wire therefore moves 150 ns after the sequencer's clock edge.
+Every bench drives the row's phase wires through sky130_fd_sc_hd__buf_2 buffers on their own supply and loads match and match_b with a kit inverter. The search and drift benches drive the data inputs through such buffers too. The threshold bench and the model bench's row run hold the data still for the whole run, so each data bit comes from a DC level through 1 kOhm, which halves the run time of the extracted row (doc/failures.md, CI time on the extracted core). The d_cosim output delay is 150 ns, above the 100 ns largest time step, because d_cosim cannot take back a step (see `doc/failures.md`); every wire therefore moves 150 ns after the sequencer's clock edge.
