@@ -1,4 +1,4 @@
-// Host registers of an Orcham match row: stored signature, live word, distance code and decision.
+// Host registers of an Orcham match row: stored signature, live word, distance code and decision, each group behind its own clock gate.
 `timescale 1ns/1ps
 
 module orcham_ctrl (
@@ -25,6 +25,8 @@ module orcham_ctrl (
   logic [3:0]  distance, distance_held;
   logic        stored_waiting, distance_waiting, live_waiting;
   logic        window;
+  logic        stored_enable, distance_enable, live_enable, live_held_enable;
+  logic        stored_clk, distance_clk, live_clk, live_held_clk, match_clk;
 
   // SEARCH WINDOW
   // stored and ref stay put from the start tick until sw3 falls. busy covers the
@@ -36,14 +38,52 @@ module orcham_ctrl (
   assign clock_enable = start | write_stored | write_distance | stored_waiting
                       | distance_waiting | live_waiting | search_done | done;
 
+  // GROUP CLOCK GATES
+  // Each gate sits behind the block's gated clock and passes only the edges at
+  // which its group can change, so the enables below must cover every load.
+  assign stored_enable    = write_stored | stored_waiting;
+  assign distance_enable  = write_distance | distance_waiting;
+  assign live_enable      = (start | live_waiting) & !sw3;
+  assign live_held_enable = start & sw3;
+
+  orcham_clock_gate stored_gate (
+    .clk       (gated_clk),
+    .enable    (stored_enable),
+    .gated_clk (stored_clk)
+  );
+
+  orcham_clock_gate distance_gate (
+    .clk       (gated_clk),
+    .enable    (distance_enable),
+    .gated_clk (distance_clk)
+  );
+
+  orcham_clock_gate live_gate (
+    .clk       (gated_clk),
+    .enable    (live_enable),
+    .gated_clk (live_clk)
+  );
+
+  orcham_clock_gate live_held_gate (
+    .clk       (gated_clk),
+    .enable    (live_held_enable),
+    .gated_clk (live_held_clk)
+  );
+
+  orcham_clock_gate match_gate (
+    .clk       (gated_clk),
+    .enable    (search_done),
+    .gated_clk (match_clk)
+  );
+
   // STORED SIGNATURE
-  always_ff @(posedge gated_clk or negedge rst_n)
+  always_ff @(posedge stored_clk or negedge rst_n)
     if (!rst_n)
       stored_held <= '0;
     else if (write_stored && window)
       stored_held <= stored_in;
 
-  always_ff @(posedge gated_clk or negedge rst_n)
+  always_ff @(posedge stored_clk or negedge rst_n)
     if (!rst_n)
       stored <= '0;
     else if (!window && write_stored)
@@ -51,7 +91,7 @@ module orcham_ctrl (
     else if (!window && stored_waiting)
       stored <= stored_held;
 
-  always_ff @(posedge gated_clk or negedge rst_n)
+  always_ff @(posedge stored_clk or negedge rst_n)
     if (!rst_n)
       stored_waiting <= 1'b0;
     else if (write_stored)
@@ -60,13 +100,13 @@ module orcham_ctrl (
       stored_waiting <= 1'b0;
 
   // DISTANCE
-  always_ff @(posedge gated_clk or negedge rst_n)
+  always_ff @(posedge distance_clk or negedge rst_n)
     if (!rst_n)
       distance_held <= '0;
     else if (write_distance && window)
       distance_held <= distance_in;
 
-  always_ff @(posedge gated_clk or negedge rst_n)
+  always_ff @(posedge distance_clk or negedge rst_n)
     if (!rst_n)
       distance <= '0;
     else if (!window && write_distance)
@@ -74,7 +114,7 @@ module orcham_ctrl (
     else if (!window && distance_waiting)
       distance <= distance_held;
 
-  always_ff @(posedge gated_clk or negedge rst_n)
+  always_ff @(posedge distance_clk or negedge rst_n)
     if (!rst_n)
       distance_waiting <= 1'b0;
     else if (write_distance)
@@ -92,19 +132,17 @@ module orcham_ctrl (
   // live_in is sampled in the start tick. A start raised in the fire tick
   // finds sw3 high, so the word waits one tick and reaches the row when sw3
   // is low again, at the latest together with the next rise of sw3.
-  always_ff @(posedge gated_clk or negedge rst_n)
+  always_ff @(posedge live_held_clk or negedge rst_n)
     if (!rst_n)
       live_held <= '0;
-    else if (start && sw3)
+    else
       live_held <= live_in;
 
-  always_ff @(posedge gated_clk or negedge rst_n)
+  always_ff @(posedge live_clk or negedge rst_n)
     if (!rst_n)
       live <= '0;
-    else if (start && !sw3)
-      live <= live_in;
-    else if (live_waiting && !sw3)
-      live <= live_held;
+    else
+      live <= start ? live_in : live_held;
 
   always_ff @(posedge gated_clk or negedge rst_n)
     if (!rst_n)
@@ -115,10 +153,10 @@ module orcham_ctrl (
   // DECISION
   // The row's latch has held match since the fire tick, so it is stable
   // when it is sampled at the end of the done tick.
-  always_ff @(posedge gated_clk or negedge rst_n)
+  always_ff @(posedge match_clk or negedge rst_n)
     if (!rst_n)
       match <= 1'b0;
-    else if (search_done)
+    else
       match <= match_in;
 
   always_ff @(posedge gated_clk or negedge rst_n)
