@@ -21,9 +21,10 @@ export PLACE_DENSITY = 0.65
 # CLOCK TREE
 # The stock tree buffered the free-running clock to the gate's latch and AND gate
 # with clkbuf_16 cells, dummy loads and latency-balancing delay buffers, which drew
-# about 20 uW at 10 MHz. Only the gated clock gets a tree, of small buffers, and the
-# port drives the gate directly.
-export CTS_ARGS = -clk_nets {gate.gated_clk} -sink_clustering_enable -repair_clock_nets \
+# about 20 uW at 10 MHz. Only the gated clocks get a tree, of small buffers, and the
+# port drives the top gate directly. The register groups' gates sit on the top tree.
+export CTS_ARGS = -clk_nets {gate.gated_clk registers.stored_clk registers.distance_clk \
+  registers.live_clk registers.live_held_clk registers.match_clk} -sink_clustering_enable -repair_clock_nets \
   -buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4} \
   -root_buf sky130_fd_sc_hd__clkbuf_4 -dont_use_dummy_load
 

@@ -1,6 +1,8 @@
 current_design $::env(DESIGN_NAME)
 
 # CLOCK
+# The gates' outputs need no clocks of their own, because clk passes through their
+# AND cells with its latency propagated, and the flow reads the netlist flat.
 create_clock -name clk -period 100 [get_ports clk]
 
 # DERATE
