@@ -23,7 +23,7 @@ export PLACE_DENSITY = 0.65
 # with clkbuf_16 cells, dummy loads and latency-balancing delay buffers, which drew
 # about 20 uW at 10 MHz. Only the gated clocks get a tree, of small buffers, and the
 # port drives the top gate directly. The register groups' gates sit on the top tree.
-export CTS_ARGS = -clk_nets {gate.gated_clk registers.stored_clk registers.distance_clk \
+export CTS_ARGS = -clk_nets {gate.gated_clk phases.schedule_clk registers.stored_clk registers.distance_clk \
   registers.live_clk registers.live_held_clk registers.match_clk} -sink_clustering_enable -repair_clock_nets \
   -buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4} \
   -root_buf sky130_fd_sc_hd__clkbuf_4 -dont_use_dummy_load

@@ -25,7 +25,7 @@ module orcham_ctrl (
   logic [3:0]  distance, distance_held;
   logic        stored_waiting, distance_waiting, live_waiting;
   logic        window;
-  logic        stored_enable, distance_enable, live_enable, live_held_enable;
+  logic        stored_enable, distance_enable, live_enable, live_held_enable, match_enable;
   logic        stored_clk, distance_clk, live_clk, live_held_clk, match_clk;
 
   // SEARCH WINDOW
@@ -45,6 +45,7 @@ module orcham_ctrl (
   assign distance_enable  = write_distance | distance_waiting;
   assign live_enable      = (start | live_waiting) & !sw3;
   assign live_held_enable = start & sw3;
+  assign match_enable     = search_done | done;
 
   orcham_clock_gate stored_gate (
     .clk       (gated_clk),
@@ -72,7 +73,7 @@ module orcham_ctrl (
 
   orcham_clock_gate match_gate (
     .clk       (gated_clk),
-    .enable    (search_done),
+    .enable    (match_enable),
     .gated_clk (match_clk)
   );
 
@@ -156,10 +157,10 @@ module orcham_ctrl (
   always_ff @(posedge match_clk or negedge rst_n)
     if (!rst_n)
       match <= 1'b0;
-    else
+    else if (search_done)
       match <= match_in;
 
-  always_ff @(posedge gated_clk or negedge rst_n)
+  always_ff @(posedge match_clk or negedge rst_n)
     if (!rst_n)
       done <= 1'b0;
     else

@@ -28,7 +28,8 @@ module orcham_phases (
   logic        refresh_due, refresh_due_next;
   logic        first_az, first_az_next;     // the long auto-zero after reset is still to run
   logic        held, held_next;             // request waiting for its search
-  logic        sw1_next, sw2_next, sw3_next, sw4_next, busy_next, done_next;
+  logic        sw1_next, sw2_next, sw3_next, sw4_next, done_next;
+  logic        schedule_enable, schedule_clk;
 
   logic [4:0]  hold_ticks;
   logic        request, az_last, search_last, az_begin, refresh_absorbed;
@@ -79,6 +80,17 @@ module orcham_phases (
 
   assign az_begin = (phase == IDLE) && (phase_next == AUTOZERO);
 
+  // SCHEDULE CLOCK GATE
+  // The search count and the auto-zero requests change only in these ticks,
+  // so their flops skip the other ticks of a search.
+  assign schedule_enable = refresh | refresh_due | first_az | az_begin | search_last;
+
+  orcham_clock_gate schedule_gate (
+    .clk       (gated_clk),
+    .enable    (schedule_enable),
+    .gated_clk (schedule_clk)
+  );
+
   // A refresh seen up to the release edge (sw2 rising) is served by the
   // auto-zero under way, so it does not start another one.
   assign refresh_absorbed = az_begin || ((phase == AUTOZERO) && (tick <= hold_ticks));
@@ -106,39 +118,45 @@ module orcham_phases (
     sw2_next  = !((phase_next == AUTOZERO) && (tick_next >= 5'd1) && (tick_next <= hold_ticks));
     sw3_next  = (phase_next == SEARCH);
     sw4_next  = (phase_next == SEARCH) && (tick_next == 5'(FIRE_TICK));
-    busy_next = held_next || (phase_next == SEARCH);
     done_next = search_last;
   end
+
+  // busy is exactly held or sw3, and it goes only to the host and the register
+  // window, which sample it at the clock, so it can be decoded without a flop.
+  assign busy = held | sw3;
 
   // REGISTERS
   always_ff @(posedge gated_clk or negedge rst_n)
     if (!rst_n) begin
-      phase        <= IDLE;
-      tick         <= '0;
+      phase <= IDLE;
+      tick  <= '0;
+      held  <= 1'b0;
+      sw1   <= 1'b0;
+      sw2   <= 1'b1;
+      sw3   <= 1'b0;
+      sw4   <= 1'b0;
+      done  <= 1'b0;
+    end else begin
+      phase <= phase_next;
+      tick  <= tick_next;
+      held  <= held_next;
+      sw1   <= sw1_next;
+      sw2   <= sw2_next;
+      sw3   <= sw3_next;
+      sw4   <= sw4_next;
+      done  <= done_next;
+    end
+
+  always_ff @(posedge schedule_clk or negedge rst_n)
+    if (!rst_n) begin
       search_count <= '0;
       count_due    <= 1'b0;
       refresh_due  <= 1'b0;
       first_az     <= 1'b1;
-      held         <= 1'b0;
-      sw1          <= 1'b0;
-      sw2          <= 1'b1;
-      sw3          <= 1'b0;
-      sw4          <= 1'b0;
-      busy         <= 1'b0;
-      done         <= 1'b0;
     end else begin
-      phase        <= phase_next;
-      tick         <= tick_next;
       search_count <= search_count_next;
       count_due    <= count_due_next;
       refresh_due  <= refresh_due_next;
       first_az     <= first_az_next;
-      held         <= held_next;
-      sw1          <= sw1_next;
-      sw2          <= sw2_next;
-      sw3          <= sw3_next;
-      sw4          <= sw4_next;
-      busy         <= busy_next;
-      done         <= done_next;
     end
 endmodule
