@@ -187,6 +187,7 @@ The routed logic drew 5.22 uW at tt against the 0.5 uW of the energy budget, and
 
 - Cause: all 97 flip-flops shared one gated clock, which runs for 7.4 % of the ticks (a search takes six ticks of a hundred). A clock edge costs a sky130_fd_sc_hd__dfrtp_1 about 41 fJ at its clock pin, so the flip-flops took 3.31 uW, the gated clock tree 1.16 uW and the other cells 0.75 uW. The stored, live and distance registers (70 flip-flops) load at most once a search but were clocked at every tick of it.
 - First attempt: each register group of orcham_ctrl got its own orcham_clock_gate behind the block's gate, enabled only in the ticks where it can load. The stored and distance groups open at a write or while a held write waits, the live word at start (its held copy only at a start with sw3 high) and match at the done tick. The flow builds a small tree for each gated net. The power fell to 2.27 uW (flip-flops and latches 1.25 uW, clock tree 0.43 uW, other cells 0.59 uW) with 0 violations, 26.63 ns of setup slack (slow) and 0.112 ns of hold slack (slow, 0.151 ns fast), in 5624 um2 (`signoff sim signoff/orcham.toml flow`, commit f6b1ce2).
+- Second attempt: in the first attempt's routed design, OpenSTA's power per instance (same activity) gave 0.67 uW to the 20 sequencer flip-flops on the block's gated clock, 0.37 uW to the clock buffers and 0.30 uW to the block gate's latch, which is clocked at the full 10 MHz. The sequencer's search count, count_due, refresh_due and first_az (7 flip-flops) moved behind a gate of their own, which opens only when a refresh is pending, in the long first auto-zero, at the start of an auto-zero and in the fire tick. busy equals held or sw3 at every edge, so its flip-flop was removed and it is decoded. done moved behind match's gate, which now opens in the two ticks where done changes. The power fell to 2.06 uW (sequential 1.04 uW, clock tree 0.43 uW, other cells 0.58 uW) with 0 violations, 27.84 ns of setup slack (slow) and 0.155 ns of hold slack (slow, 0.164 ns fast), in 5625 um2 (`signoff sim signoff/orcham.toml flow`, commit 764d37c).
 
 ## Logic flow: fanout count crashed OpenSTA
 
