@@ -189,7 +189,7 @@ The first routed logic with the clock tree fixed drew 5.22 uW at tt against the 
 - First attempt: each register group of orcham_ctrl got its own orcham_clock_gate behind the block's gate, enabled only in the ticks where it can load. The stored and distance groups open at a write or while a held write waits, the live word at start (its held copy only at a start with sw3 high) and match at the done tick. The flow builds a small tree for each gated net. The power fell to 2.27 uW (flip-flops and latches 1.25 uW, clock tree 0.43 uW, other cells 0.59 uW) with 0 violations, 26.63 ns of setup slack (slow) and 0.112 ns of hold slack (slow, 0.151 ns fast), in 5624 um2 (`signoff sim signoff/orcham.toml flow`, commit f6b1ce2).
 - Second attempt: in the first attempt's routed design, OpenSTA's power per instance (same activity) gave 0.67 uW to the 20 sequencer flip-flops on the block's gated clock, 0.37 uW to the clock buffers and 0.30 uW to the block gate's latch, which is clocked at the full 10 MHz. The sequencer's search count, count_due, refresh_due and first_az (7 flip-flops) moved behind a gate of their own, which opens only when a refresh is pending, in the long first auto-zero, at the start of an auto-zero and in the fire tick. busy equals held or sw3 at every edge, so its flip-flop was removed and it is decoded. done moved behind match's gate, which now opens in the two ticks where done changes. The power fell to 2.06 uW (sequential 1.04 uW, clock tree 0.43 uW, other cells 0.58 uW) with 0 violations, 27.84 ns of setup slack (slow) and 0.155 ns of hold slack (slow, 0.164 ns fast), in 5625 um2 (`signoff sim signoff/orcham.toml flow`, commit 764d37c).
 - Third attempt: the clock buffers still took 0.36 uW of the second attempt's figure, by the same per-instance report. The tree builder puts at least a root and two leaf buffers on every net, and the gated nets hold 2 to 33 sinks, so each tree was rebuilt of sky130_fd_sc_hd__clkbuf_1 instead of clkbuf_2 and clkbuf_4. The power fell to 1.98 uW (sequential 1.05 uW, clock tree 0.33 uW, other cells 0.60 uW) with 0 violations, 26.68 ns of setup slack (slow) and 0.174 ns of hold slack (fast, 0.283 ns slow). Hold repair added 23 buffers, and the area grew to 5777 um2 (`signoff sim signoff/orcham.toml flow`, commit 2a2cc33).
-- Not fixed: in the third attempt's routed design the block gate's latch takes 0.30 uW on the free clock and the output buffers 0.21 uW into the SDC's 50 fF loads, which together exceed the budget before any flip-flop is clocked. The 12 sequencer flip-flops that run at every gated tick take about 0.36 uW. The kit's integrated gate (sky130_fd_sc_hd__dlclkp_1) costs about the same at its clock pin by the typical Liberty (26 fJ a cycle against 28 fJ), so a change of cell will not close the gap. The item stands in `signoff/pending`.
+- Not fixed: in the third attempt's routed design the block gate's latch takes 0.30 uW on the free clock and the output buffers 0.21 uW into the SDC's 50 fF loads, which together exceed the budget before any flip-flop is clocked. The 12 sequencer flip-flops that run at every gated tick take 0.42 uW. The kit's integrated gate (sky130_fd_sc_hd__dlclkp_1) costs about the same at its clock pin by the typical Liberty (26 fJ a cycle against 28 fJ), so a change of cell will not close the gap. The item stands in `signoff/pending`.
 
 ## Logic flow: fanout count crashed OpenSTA
 
