@@ -40,7 +40,7 @@ The figures below come from `.ci/run` on a clean clone, which runs `signoff run`
 | az_phase_margin of the auto-zero loop | at least 45 deg | 59.5 deg (fs_cold), 87.4 to 87.9 deg elsewhere | all four | schematic leaves |
 | az_startup residual after the first auto-zero | at most 1 mV | 0.0002 mV | all four | extracted core |
 | core_startup, the drawn core alone | at most 1 mV | 0.0002 mV | tt, ss_cold, ff_hot | extracted core |
-| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns, at least 0 ns | 0, 26.71 ns, 0.146 ns | slow and fast (own) | routed logic, see Logic flow |
+| flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns, at least 0 ns | 0, 26.68 ns, 0.174 ns | slow and fast (own) | routed logic, see Logic flow |
 | model_step, logic_bench, logic_bench_searches, logic_reset | | see Logic and model | | |
 
 Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C), ff_hot (ff, 1.98 V, 70 C, low R and C) and fs_cold (fs, 1.62 V, 0 C), where the corner crossings found the auto-zero loop's lowest phase margin. The threshold error is +0.86 mV mean with 1.07 mV sigma at tt and +0.50 mV with 0.53 mV sigma at ss_cold, on unit steps of 49.5 to 50.0 mV and 44.5 to 46.2 mV. The drift figure is the larger of two rows run side by side, at D = 16 (+0.45 mV) and at D = 0 (+0.40 mV), both with R = 0. doc/failures.md explains why most of it is capacitive settling rather than leakage.
@@ -124,7 +124,20 @@ Each run gets its own `--out` folder, because `signoff sim` keeps one folder for
 
 ## Logic and model
 
-`rtl/orcham_logic.sv` is the digital block of a row, the one that the OpenROAD flow hardens. It holds the phase sequencer (`orcham_phases`) and the host registers (`orcham_ctrl`) behind one latch-based clock gate (`orcham_clock_gate`). Each of the two blocks gives its own enable term, and the gate runs for the ticks of a search or an auto-zero, for a host write and for the tick that ends done. In 10 ms of refresh with no search the gated clock gave exactly 7 edges per auto-zero. Yosys counts 97 flops (20 in the sequencer, 77 in the registers), all on the gated clock, and the data registers load through enables. `rtl/orcham_seq.sv` keeps the sequencer alone with its own gate for the d_cosim images of the search and drift benches, whose wires are unchanged by the split.
+`rtl/orcham_logic.sv` is the digital block of a row, the one that the OpenROAD flow hardens. It holds the phase sequencer (`orcham_phases`) and the host registers (`orcham_ctrl`) behind one latch-based clock gate (`orcham_clock_gate`). Each of the two blocks gives its own enable term, and the gate runs for the ticks of a search or an auto-zero, for a host write and for the tick that ends done. In 10 ms of refresh with no search the gated clock gave exactly 7 edges per auto-zero.
+
+Six more gates of the same kind sit behind the block's gate. Each passes only the edges at which its group can change, so the wide registers are clocked once a search or not at all. Yosys counts 96 flops (19 in the sequencer, 77 in the registers) and 7 latches, one in each gate. The 13 flops left on the block's gated clock are the sequencer's phase, tick, held, sw1, sw2, sw4 and done (Yosys merges sw3 into phase), and live_waiting. busy is decoded as held or sw3, which it equals at every edge.
+
+| Gate | Flops | Open in |
+|---|---|---|
+| phases.schedule_gate | search_count, count_due, refresh_due, first_az (7) | ticks with refresh or a pending refresh, the first auto-zero, the tick that starts an auto-zero and the fire tick |
+| registers.stored_gate | stored, stored_held, stored_waiting (33) | a write of stored, and while a held write waits |
+| registers.distance_gate | distance, distance_held, distance_waiting (9) | a write of the distance, and while a held write waits |
+| registers.live_gate | live (16) | start or a waiting live word, with sw3 low |
+| registers.live_held_gate | live_held (16) | start with sw3 high |
+| registers.match_gate | match, done (2) | the tick after fire and the done tick |
+
+`rtl/orcham_seq.sv` keeps the sequencer alone with its own gate for the d_cosim images of the search and drift benches, whose wires are unchanged by the split.
 
 | Port | Direction | Width | Function |
 |---|---|---|---|
@@ -210,11 +223,11 @@ These come from `signoff sim signoff/orcham.toml model --corner tt` (extracted c
 | reset.unknown_outputs (logic_reset, at most 0) | 0 | `signoff sim signoff/orcham.toml reset --out ...` |
 | logic.failures with thermometer_off_by_one applied | 2125 | `benches/logic/logic.sh` on a patched copy |
 
-These runs were made on the commit that added the benches, outside `.ci/run`. Both benches compile the RTL themselves, so `make all` builds nothing for them and `make rtl-test` runs only the sequencer's own test.
+These runs were made on the RTL of commit 764d37c, outside `.ci/run`, and the patched copy was taken from the same RTL. Both benches compile the RTL themselves, so `make all` builds nothing for them and `make rtl-test` runs only the sequencer's own test.
 
 ### Logic flow
 
-The logic (`orcham_logic`, which holds the sequencer and the host registers behind one clock gate) is hardened by the kit's stock OpenROAD-flow-scripts. `flow/orcham_logic.sh`, run by `make flow` or by the `flow` bench of `signoff/orcham.toml`, takes every file in `rtl/` from RTL to a routed GDS and then:
+The logic (`orcham_logic`, which holds the sequencer and the host registers behind their clock gates) is hardened by the kit's stock OpenROAD-flow-scripts. `flow/orcham_logic.sh`, run by `make flow` or by the `flow` bench of `signoff/orcham.toml`, takes every file in `rtl/` from RTL to a routed GDS and then:
 
 - runs the flow's KLayout DRC on the GDS;
 - simulates the routed netlist in Icarus with the kit's cell models, at 100 kS/s (a search every 10 us, a refresh every 160 us, so an auto-zero every 16 searches), for ten refresh intervals after one of warm-up, and fails unless all 160 searches decide right with no unknown output;
@@ -234,24 +247,24 @@ Everything is written under `$SIGNOFF_DIR/flow` in signoff and under `build/flow
 | Power corner | tt, 1.80 V, 25 C |
 | HOLD_SLACK_MARGIN | 0.1 ns |
 | Floorplan | CORE_UTILIZATION 50 %, aspect ratio 1, PLACE_DENSITY 0.65 |
-| Clock tree | the gated clock only, clkbuf_2 and clkbuf_4, no dummy loads |
+| Clock tree | the seven gated clocks only, one tree each of clkbuf_1, no dummy loads |
 | NUM_CORES | 2 |
 
 The kit has no Liberty at 1.62 V, 0 C or at 1.98 V, so the timing corners lie just beyond the specification's range. Cold is the slow side at 1.60 V because of temperature inversion. Both port budgets assume a host and a row on the same clock, and 20 ns also covers the row's decision on match_in after sw4 (8.4 ns at ss_cold).
 
-The figures come from `signoff sim signoff/orcham.toml flow`, on the logic RTL of commit dd555b1, and are those of the routed logic at the slow and fast corners (power and area at typical). `make flow` on the same RTL gave the same figures.
+The figures come from `signoff sim signoff/orcham.toml flow` on commit 2a2cc33, and are those of the routed logic at the slow and fast corners (power and area at typical).
 
 | Figure | Value | Corner |
 |---|---|---|
 | violations: routing DRC, GDS DRC, antennas, slew, capacitance, fanout | 0 (0, 0, 0, 0, 0, 0) | slow and fast |
-| setup_slack_ns | 26.71 ns | slow (29.02 ns fast) |
-| hold_slack_ns | 0.146 ns | fast (0.230 ns slow) |
-| power_uw at 100 kS/s | 5.22 uW | tt |
-| area_um2, standard cells without fill and taps | 5919 um2 | |
+| setup_slack_ns | 26.68 ns | slow (28.99 ns fast) |
+| hold_slack_ns | 0.174 ns | fast (0.283 ns slow) |
+| power_uw at 100 kS/s | 1.98 uW | tt |
+| area_um2, standard cells without fill and taps | 5777 um2 | |
 
-The power is far above the 0.5 uW that the energy budget of Orcham architecture (section Budgets) gives the logic, and with the row's 0.77 uW it breaks the specification's 2 uW. Flip-flops take 3.31 uW of it, the gated clock tree 1.16 uW and the other cells 0.75 uW. All 97 flip-flops share one gated clock, which runs for 7.4 % of the ticks, and each clock edge costs a sky130_fd_sc_hd__dfrtp_1 about 41 fJ at its clock pin. The data registers load at most once a search but are clocked at every tick of it. doc/failures.md keeps the record, and the item stands in `signoff/pending`.
+OpenSTA splits the power into 1.05 uW of flops and latches, 0.33 uW of clock tree and 0.60 uW of other cells. That is still far above the 0.5 uW that the energy budget of Orcham architecture (section Budgets) gives the logic, and with the row's 0.77 uW it breaks the specification's 2 uW. OpenSTA's power per instance, on the same routed design and activity, gives 0.30 uW to the block gate's latch, which sees every edge of the free 10 MHz clock, and 0.21 uW to the output buffers, which drive the SDC's 50 fF loads. The 12 sequencer flops clocked at every gated tick take 0.42 uW. Before the group gates, all 97 flops shared one gated clock and the logic drew 5.22 uW. doc/failures.md records the three attempts, and the item stands in `signoff/pending`.
 
-The flow took 256 s with `make flow` and 254 s in `signoff sim`.
+The run took 534 s in `signoff sim` on a shared machine, of which the flow's own steps took 208 s. The runs of the first two attempts took 278 s and 317 s.
 
 ## Running it
 
@@ -296,7 +309,7 @@ signoff sim signoff/orcham.toml search --corner tt && make check
 | latch | sa_latch from 50 kOhm sources | correct, delay_ns, kick_mv | 28 s at tt |
 | logic | orcham_logic and orcham_model in Icarus, 198 ms of simulated time | searches, plate_moves, failures | 11 s, alone |
 | reset | orcham_logic in Icarus from unknown inputs | unknown_outputs | 1.5 s, alone |
-| flow | command, the logic through OpenROAD, no corners | violations, setup_slack_ns, hold_slack_ns, power_uw, area_um2 | 254 s alone, not yet timed in CI |
+| flow | command, the logic through OpenROAD, no corners | violations, setup_slack_ns, hold_slack_ns, power_uw, area_um2 | 278 to 534 s alone, not yet timed in CI |
 
 The times are wall time in the first `.ci/run` above, with eight runs side by side on 8 cores, and the benches that place the core simulate its extraction. The two runs of `.ci/run` took 2577 s and 2405 s (43 and 40 minutes) on a clean clone with an empty HOME, above our aim of 30 minutes. Most of it is the 60 threshold samples on the extracted core, each about three times as long as on the schematic. The planted faults add one search run at tt and one LVS run.
 
