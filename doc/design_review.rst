@@ -41,7 +41,7 @@ First review
      - serious
      - A free-running 50 MHz clock into the registers costs about 37 uW per row, unseen by the search bench.
      - 10 MHz clock behind a clock gate; data registers clocked only when they load.
-     - orcham_logic: the 20 sequencer flops and the 77 register flops on one gated clock, with 7 gated edges per auto-zero in 10 ms of refresh (sequencer test and logic bench). Flow power_uw of the routed logic is 5.22 uW at tt, over the 0.5 uW target (logic_power in signoff/pending).
+     - orcham_logic: one block gate with 7 gated edges per auto-zero in 10 ms of refresh (sequencer test and logic bench), and behind it six group gates, so that the stored, distance, live and schedule registers are clocked only in the ticks where they load. Flow power_uw of the routed logic fell from 5.22 uW to 1.98 uW at tt (flow bench, commit 2a2cc33), still over the 0.5 uW target, because the block gate's latch runs on the free clock and the sequencer's state flops run at every gated tick (logic_power in signoff/pending).
    * - R6
      - moderate
      - A reset switch at L = 8 um injects about 13 mV and leaves 33 degrees of phase margin, with no gain in leakage.
