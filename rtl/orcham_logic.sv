@@ -1,4 +1,4 @@
-// Sequencer and host registers of an Orcham match row behind one clock gate.
+// Sequencer and host registers of an Orcham match row behind a block clock gate.
 `timescale 1ns/1ps
 
 module orcham_logic (
