@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import MeasureError, drift, search, threshold
+from . import MeasureError, drift, kickback, search, threshold
 from .waves import figure, read_table, signal
 
 
@@ -75,6 +75,19 @@ def run_threshold(args):
     figure("error_mv", threshold.error_mv(flip, vdd, step, trim_step))
 
 
+def run_kickback(args):
+    vdd = supply_vdd(args.vdd)
+    runs = {}
+    for side in ("below", "above"):
+        for shot in ("hold", "fire"):
+            table = read_table(bench_file(f"{args.prefix}_{side}_{shot}.txt"))
+            runs[side, shot] = {name: signal(table, name)
+                                for name in ("time", "fg", "inv_out", "inv_ref", "track", "sw1", "sw4")}
+    figures = kickback.kickback(runs, vdd)
+    for name in ("kick_out_mv", "amplify_gain", "kickback_mv", "isolation_ns"):
+        figure(name, figures[name])
+
+
 def parser():
     top = argparse.ArgumentParser(prog="orcham_meas")
     verbs = top.add_subparsers(dest="verb", required=True)
@@ -97,6 +110,11 @@ def parser():
     verb.add_argument("--log", default="run.log")
     verb.add_argument("--vdd", type=float)
     verb.set_defaults(run=run_threshold)
+
+    verb = verbs.add_parser("kickback", help="latch kickback on inv_out, referred to fg")
+    verb.add_argument("--prefix", default="kick")
+    verb.add_argument("--vdd", type=float)
+    verb.set_defaults(run=run_kickback)
     return top
 
 
