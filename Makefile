@@ -7,7 +7,7 @@ SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/netlist/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist layout layout-picture digital rtl-test pytest signoff pending check crossings clean
+.PHONY: all netlist layout layout-picture digital rtl-test pytest signoff pending check crossings datasheet-runs datasheet-threshold datasheet-plots clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -16,6 +16,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSING_BENCHES := search az_dc latch stability startup
 CROSSING_CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' crossings/crossings.toml) fs_cold
 CROSSING_JOBS := 8
+
+# DATASHEET RUNS
+# drift goes first because it is the longest run
+DATASHEET_RUNS := drift.ff_hot noise.tt noise.ss_cold kickback.tt kickback.ss_cold search_waves.tt
+DATASHEET_JOBS ?= 4
+THRESHOLD_RUN ?= build/signoff/orcham
 
 all: netlist layout digital
 
@@ -77,6 +83,28 @@ crossings: all
 	    > build/crossings/$$0.$$1.log 2>&1 || true'
 	python3 crossings/table.py --config crossings/crossings.toml --logs build/crossings \
 	  --benches $(CROSSING_BENCHES) --corners $(CROSSING_CORNERS) --out build/crossings/table.md
+
+# The datasheet's own runs, outside CI. Each run's exit status and time go to the end of its
+# log, and figures.py fails on any run that ended badly or printed no figures.
+datasheet-runs: all
+	rm -rf build/datasheet/runs build/datasheet/logs
+	mkdir -p build/datasheet/runs build/datasheet/logs
+	for run in $(DATASHEET_RUNS); do echo $$run; done | \
+	  xargs -P $(DATASHEET_JOBS) -L 1 sh -c 'echo "datasheet run $$0"; start=$$(date +%s); \
+	    signoff sim -j 1 --samples 0 datasheet/datasheet.toml $${0%.*} --corner $${0#*.} --out build/datasheet/runs/$$0 \
+	    > build/datasheet/logs/$$0.log 2>&1; status=$$?; \
+	    echo "exit $$status after $$(( $$(date +%s) - start )) s" >> build/datasheet/logs/$$0.log'
+	python3 datasheet/figures.py --logs build/datasheet/logs --folders build/datasheet/runs \
+	  --out build/datasheet/figures.md $(DATASHEET_RUNS)
+
+# the 30 mismatch samples of the threshold bench at tt and ss_cold, as sign-off runs them
+datasheet-threshold: all
+	signoff sim -j $(DATASHEET_JOBS) signoff/orcham.toml threshold --samples 30 --out build/datasheet/threshold
+
+# the pictures for the datasheet, committed into doc/ with the runs that made them
+datasheet-plots:
+	python3 doc/plot_datasheet.py --waves build/datasheet/runs/search_waves.tt \
+	  --drift build/datasheet/runs/drift.ff_hot --threshold $(THRESHOLD_RUN) --out doc
 
 clean:
 	rm -rf build
