@@ -55,7 +55,9 @@ option numdgt=9
 save xbench.xrow.fg xbench.xrow.inv_out xbench.xrow.inv_ref xbench.xrow.xlatch.track sw1 sw4 match
 
 * RUNS
-* fg a little below and a little above its decision level, each without and with the fire
+* fg a little below and a little above its decision level, each without and with the fire.
+* The post takes the fire's disturbance where inv_out meets inv_ref, between both sides, so
+* the latch's load on the amplified signal does not count as kick
 foreach side below above
   foreach shot hold fire
     strcmp other $side above
