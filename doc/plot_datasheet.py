@@ -310,7 +310,7 @@ def threshold_chart(run, corners, samples, out):
 
 def drift_chart(run, corner, out, interval=160e-6):
     folder = bench_folder(run, "drift", corner)
-    panel = Panel(f"fg at idle against its level after release (mV), {corner}", (0, interval * 1e6), (0, 1))
+    panel = Panel(f"fg drift at idle (mV), {corner}", (0, interval * 1e6), (0, 1), height=180)
     panel.xlabel = "time after release (us)"
     values = []
     for name, words, colour in (("drift_far.txt", "D = 16, R = 0", BLUE), ("drift_near.txt", "D = 0, R = 0", ORANGE)):
@@ -319,7 +319,7 @@ def drift_chart(run, corner, out, interval=160e-6):
         since, relative, end = idle_drift(signal(table, "time"), signal(table, "fg"), signal(table, "sw2"),
                                           signal(table, "sw3"), vdd, interval)
         panel.lines.append((since * 1e6, relative, colour, 1.4))
-        panel.legend.append((f"{words}: {end:+.2f} mV at 160 us", colour))
+        panel.legend.append((f"{words}: {end:+.2f} mV", colour))
         values.append(relative)
     low, high = padded(np.concatenate(values), 0.15)
     panel.ylim = (min(low, -0.1), max(high, 0.1))

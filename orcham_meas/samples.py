@@ -61,11 +61,12 @@ def error_statistics(values):
     return mean, sigma, abs(mean) + 3 * sigma
 
 
-def idle_drift(time, fg, sw2, sw3, vdd, interval, settle=300e-9):
+def idle_drift(time, fg, sw2, sw3, vdd, interval, settle=300e-9, guard=0.5e-6):
     """fg in mV against its level just after the release, over one refresh interval, with searches blanked.
 
-    Times are counted from the release. Points where sw3 is high are NaN, so a
-    plot breaks its line there. The last point agrees with drift_mv.
+    Times are counted from the release. Points from `guard` before sw3 rises to
+    `guard` after it falls are NaN, so a plot breaks its line there and leaves out
+    the plate edges. The last point agrees with drift_mv.
     """
     falls = crossings(time, sw2, vdd / 2, rising=False)
     releases = crossings(time, sw2, vdd / 2, rising=True)
@@ -79,5 +80,11 @@ def idle_drift(time, fg, sw2, sw3, vdd, interval, settle=300e-9):
     since = time[inside] - release
     level = np.interp(release + settle, time, fg)
     relative = (fg[inside] - level) * 1e3
-    relative[sw3[inside] > vdd / 2] = np.nan
+    blank = sw3 > vdd / 2
+    for rise in crossings(time, sw3, vdd / 2, rising=True):
+        falls = crossings(time, sw3, vdd / 2, rising=False)
+        later = falls[falls > rise]
+        stop = later[0] if len(later) else time[-1]
+        blank |= (time > rise - guard) & (time < stop + guard)
+    relative[blank[inside]] = np.nan
     return since, relative, end

@@ -70,9 +70,10 @@ def test_idle_drift_known_slope_with_searches_blanked():
     assert since[0] == pytest.approx(0.3e-6, abs=20e-9)
     assert end == pytest.approx(-20.0 * (160e-6 - 0.3e-6) * 1e3, rel=1e-3)
     assert relative[-1] == pytest.approx(end, rel=1e-3)
-    during = (since > 48.1e-6) & (since < 48.3e-6)
+    during = (since > 47.6e-6) & (since < 48.8e-6)
     assert np.all(np.isnan(relative[during]))
-    assert np.all(np.isfinite(relative[since < 47e-6]))
+    assert np.all(np.isfinite(relative[since < 47.4e-6]))
+    assert np.all(np.isfinite(relative[since > 49.0e-6]))
 
 
 def test_idle_drift_without_release_fails():
