@@ -134,6 +134,8 @@ signoff sim signoff/orcham.toml search --corner tt && make check
 
 `make all` netlists the five leaf schematics into `build/netlist/` (with `orcham_core.spice`, the drawn core's schematic that holds cap_array and az_inverter), draws the core into `build/layout/orcham_core.gds` and compiles the sequencer images for d_cosim into `build/digital/`. `make check` runs the measurement tests (pytest), the sequencer test (Icarus), `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. CI runs `.ci/run`, which checks the tools, installs the Python packages and calls `make check`. `make crossings` and `make layout-picture` run outside CI.
 
+The datasheet's own runs are kept outside CI in `datasheet/datasheet.toml`, which includes `signoff/orcham.toml` and adds three benches: noise (the .noise estimate of the noise on fg at the auto-zero and amplify operating points), kickback (the latch's kick on inv_out against inv_ref, referred to fg) and search_waves (one search at D = R and one at D = R + 1). `make datasheet-runs` runs them and the drift bench at their corners and writes `build/datasheet/figures.md`, `make datasheet-threshold` runs the 30 threshold samples at tt and ss_cold, and `make datasheet-plots THRESHOLD_RUN=build/datasheet/threshold` draws the pictures in `doc/` with `doc/plot_datasheet.py`. matplotlib is not installed on the development machines, so that script draws with KLayout's Python module.
+
 ## Layout of the repository
 
 | Path | Contents |
@@ -147,7 +149,8 @@ signoff sim signoff/orcham.toml search --corner tt && make check
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `layout/` | the Magic script that draws orcham_core, and the script that pictures it |
 | `crossings/` | configuration of the corner crossings and the script that tables their runs |
-| `doc/` | design review and design failures |
+| `datasheet/` | configuration of the datasheet's own benches and the script that tables their runs |
+| `doc/` | design review, design failures, the datasheet pictures and the script that draws them |
 
 ## Testbenches
 
