@@ -44,6 +44,7 @@ LEFT = 64
 RIGHT = 16
 TITLE = 20
 ROW = 14
+CHARACTER = 7           # width of the view's text font in pixels
 BOTTOM = 30
 
 
@@ -62,8 +63,13 @@ class Panel:
         self.xlabel = ""
         self.yticks = True
 
+    def legend_below_title(self):
+        widest = max((len(words) for words, _ in self.legend), default=0)
+        return CHARACTER * (len(self.title) + widest) + 60 > WIDTH - LEFT - RIGHT
+
     def header(self):
-        return TITLE + ROW * max(0, len(self.legend) - 1)
+        rows = len(self.legend) if self.legend_below_title() else max(0, len(self.legend) - 1)
+        return TITLE + ROW * rows
 
 
 def nice_ticks(low, high, count=5):
@@ -205,7 +211,8 @@ def draw(panels, path, comment):
 
         # LEGEND
         right = WIDTH - RIGHT
-        for row, (words, colour) in enumerate(panel.legend):
+        first = 1 if panel.legend_below_title() else 0
+        for row, (words, colour) in enumerate(panel.legend, start=first):
             y = top - 14 - ROW * row
             canvas.polyline([(right - 16, y + 5), (right, y + 5)], colour, 3.0)
             canvas.text(right - 22, y, words, align=2)
@@ -219,6 +226,18 @@ def draw(panels, path, comment):
 
 # SEARCH WAVES
 
+def core_words(folders):
+    """How the runs in these folders simulated the core, from the cell netlists that signoff wrote."""
+    kinds = set()
+    for folder in folders:
+        cells = Path(folder) / "cells.spice"
+        if not cells.is_file():
+            raise MeasureError(f"no cell netlist {cells}")
+        kinds.add("extracted core" if "orcham_core, extracted by Magic" in cells.read_text(errors="replace")
+                  else "core not extracted")
+    return " and ".join(sorted(kinds))
+
+
 def bench_folder(run, bench, corner):
     folder = Path(run) / "spec" / bench / corner
     if not folder.is_dir():
@@ -226,7 +245,7 @@ def bench_folder(run, bench, corner):
     return folder
 
 
-def search_chart(run, corner, out):
+def search_chart(run, corner):
     folder = bench_folder(run, "search_waves", corner)
     table = read_table(folder / "search_waves.txt")
     time = signal(table, "time") * 1e6
@@ -264,8 +283,8 @@ def search_chart(run, corner, out):
     phases.xlabel = "time (us)"
 
     comment = (f"Made by doc/plot_datasheet.py from {folder}, bench search_waves of datasheet/datasheet.toml "
-               f"at {corner} (extracted core)")
-    return draw([fg_panel, inverter, latch, phases], out, comment)
+               f"at {corner} ({core_words([folder])})")
+    return [fg_panel, inverter, latch, phases], comment
 
 
 def padded(values, fraction):
@@ -280,13 +299,13 @@ def padded(values, fraction):
 
 # THRESHOLD ERROR
 
-def threshold_chart(run, corners, samples, out):
+def threshold_chart(run, corners, samples):
     errors = threshold_errors(run)
     colours = {corners[0]: BLUE, corners[1]: ORANGE} if len(corners) == 2 else {}
     panel = Panel("threshold error on fg (mV)", (0, samples + 1), (-12, 12), height=200)
     panel.xlabel = "mismatch sample"
-    panel.lines.append(((0, samples + 1), (6, 6), GREY, 1.0))
-    panel.lines.append(((0, samples + 1), (-6, -6), GREY, 1.0))
+    panel.lines.append(((0, samples + 1), (6, 6), RED, 1.0))
+    panel.lines.append(((0, samples + 1), (-6, -6), RED, 1.0))
     for corner in corners:
         if corner not in errors:
             raise MeasureError(f"no threshold samples at {corner} in {run}")
@@ -295,20 +314,22 @@ def threshold_chart(run, corners, samples, out):
             raise MeasureError(f"{len(values)} threshold samples at {corner} in {run}, expected {samples}")
         colour = colours.get(corner, BLACK)
         mean, sigma, spread = error_statistics(values)
+        shift = 0.15 * (2 * corners.index(corner) - 1) if len(corners) == 2 else 0.0
         for number, value in enumerate(values, start=1):
-            panel.marks.append((number, value, colour))
+            panel.marks.append((number + shift, value, colour))
         panel.lines.append(((0, samples + 1), (mean, mean), colour, 1.0))
         panel.legend.append((f"{corner}: mean {mean:+.2f}, sigma {sigma:.2f}, |mean| + 3 sigma {spread:.2f} mV", colour))
         print(f"{corner}: {len(values)} samples, mean {mean:+.3f} mV, sigma {sigma:.3f} mV, |mean| + 3 sigma {spread:.3f} mV")
-    panel.notes.append((0.4, 6.4, "stretch limit 6 mV, limit 12 mV at the frame"))
+    panel.notes.append((0.4, 6.6, "stretch limit 6 mV (red), limit 12 mV at the frame"))
+    folders = [folder for folder in (Path(run) / "spec" / "threshold").iterdir() if folder.is_dir()]
     comment = (f"Made by doc/plot_datasheet.py from {Path(run) / 'spec' / 'threshold'}, bench threshold of "
-               f"signoff/orcham.toml, {samples} mismatch samples at {', '.join(corners)} (extracted core)")
-    return draw([panel], out, comment)
+               f"signoff/orcham.toml, {samples} mismatch samples at {', '.join(corners)} ({core_words(folders)})")
+    return [panel], comment
 
 
 # DRIFT
 
-def drift_chart(run, corner, out, interval=160e-6):
+def drift_chart(run, corner, interval=160e-6):
     folder = bench_folder(run, "drift", corner)
     panel = Panel(f"fg drift at idle (mV), {corner}", (0, interval * 1e6), (0, 1), height=180)
     panel.xlabel = "time after release (us)"
@@ -324,8 +345,8 @@ def drift_chart(run, corner, out, interval=160e-6):
     low, high = padded(np.concatenate(values), 0.15)
     panel.ylim = (min(low, -0.1), max(high, 0.1))
     comment = (f"Made by doc/plot_datasheet.py from {folder}, bench drift of signoff/orcham.toml at {corner} "
-               "(extracted core); searches are blanked")
-    return draw([panel], out, comment)
+               f"({core_words([folder])}), searches blanked")
+    return [panel], comment
 
 
 def main(argv=None):
@@ -339,15 +360,17 @@ def main(argv=None):
 
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
+    # every input is read before the first picture is drawn, so a missing run leaves doc/ as it was
     try:
-        sizes = [
-            search_chart(args.waves, "tt", out / "datasheet_search.png"),
-            threshold_chart(args.threshold, ["tt", "ss_cold"], args.samples, out / "datasheet_threshold.png"),
-            drift_chart(args.drift, "ff_hot", out / "datasheet_drift.png"),
+        charts = [
+            (search_chart(args.waves, "tt"), out / "datasheet_search.png"),
+            (threshold_chart(args.threshold, ["tt", "ss_cold"], args.samples), out / "datasheet_threshold.png"),
+            (drift_chart(args.drift, "ff_hot"), out / "datasheet_drift.png"),
         ]
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
+    sizes = [draw(panels, path, comment) for (panels, comment), path in charts]
     if max(sizes) > 60000:
         print("error: a picture is larger than 60 kB", file=sys.stderr)
         return 1
