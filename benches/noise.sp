@@ -79,8 +79,8 @@ set reset_uv = "$&value"
 
 * AMPLIFY NOISE
 * vcore loses its AC value so that vhold is the only input
-* 1 kHz to 2.5 MHz: the inverter integrates fg over the 200 ns amplify window, whose noise bandwidth is 1 / (2 * 200 ns)
 alter @vcore[acmag] = 0
+* 1 kHz to 2.5 MHz: the inverter integrates fg over the 200 ns amplify window, whose noise bandwidth is 1 / (2 * 200 ns)
 noise v(out_amplify, ref_amplify) vhold dec 20 1k 2.5meg
 let fg_reset_uv = $reset_uv
 let fg_amplify_uv = inoise_total * 1e6
