@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import MeasureError, codes, drift, model, search, threshold
+from . import MeasureError, codes, drift, kickback, model, samples, search, threshold
 from .waves import figure, read_table, signal
 
 
@@ -86,10 +86,23 @@ def run_codes(args):
     for code in args.codes:
         for corner in args.corners:
             errors = codes.sample_errors(Path(args.runs) / f"r{code}.{corner}", corner)
-            mean, sigma, bound = codes.statistics(errors.values())
+            mean, sigma, bound = samples.error_statistics(list(errors.values()))
             worst = max(errors.values(), key=abs)
             rows.append(f"| {code} | {corner} | {len(errors)} | {mean:+.2f} | {sigma:.2f} | {bound:.2f} | {worst:+.2f} |")
     print("\n".join(rows))
+
+
+def run_kickback(args):
+    vdd = supply_vdd(args.vdd)
+    runs = {}
+    for side in ("below", "above"):
+        for shot in ("hold", "fire"):
+            table = read_table(bench_file(f"{args.prefix}_{side}_{shot}.txt"))
+            runs[side, shot] = {name: signal(table, name)
+                                for name in ("time", "fg", "inv_out", "inv_ref", "track", "sw1", "sw4")}
+    figures = kickback.kickback(runs, vdd)
+    for name in ("kick_out_mv", "amplify_gain", "kickback_mv", "isolation_ns"):
+        figure(name, figures[name])
 
 
 def parser():
@@ -123,6 +136,11 @@ def parser():
 
     verb = verbs.add_parser("model", help="model parameters from the core and its step against the row's")
     verb.set_defaults(run=run_model)
+
+    verb = verbs.add_parser("kickback", help="latch kickback on inv_out, referred to fg")
+    verb.add_argument("--prefix", default="kick")
+    verb.add_argument("--vdd", type=float)
+    verb.set_defaults(run=run_kickback)
     return top
 
 

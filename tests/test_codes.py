@@ -1,7 +1,7 @@
 import pytest
 
 from orcham_meas import MeasureError
-from orcham_meas.codes import sample_errors, statistics
+from orcham_meas.codes import sample_errors
 
 
 def write_sample(root, corner, sample, text):
@@ -30,13 +30,3 @@ def test_missing_corner_fails(tmp_path):
     write_sample(tmp_path, "tt", 1, "error_mv = 1\n")
     with pytest.raises(MeasureError):
         sample_errors(tmp_path, "ss_cold")
-
-
-def test_statistics():
-    mean, sigma, bound = statistics([1.0, 3.0])
-    assert mean == pytest.approx(2.0)
-    assert sigma == pytest.approx(2 ** 0.5)
-    assert bound == pytest.approx(2.0 + 3 * 2 ** 0.5)
-    assert statistics([-1.0, -3.0])[2] == pytest.approx(bound)
-    with pytest.raises(MeasureError):
-        statistics([1.0])
