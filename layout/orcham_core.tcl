@@ -527,18 +527,19 @@ namespace eval orcham::inverter_layout {
 }
 
 # SIZE AND PINS
-# Cell 37.27 um wide and 13.065 um high (486.9 um2), origin at the lower-left
-# corner. Coordinates in um.
+# Cell 42.27 um wide and 13.065 um high (552.3 um2), origin at the lower-left
+# corner. Coordinates in um. The width follows the device table, and the
+# procedure returns it for the core.
 #
 #   pin      layer   edge              x             y
 #   fgr      metal3  left              0 to 0.55     3.93 to 4.43
 #   fg       metal3  left              0 to 0.55     6.23 to 6.73
-#   inv_out  metal2  right             36.87 to end  4.51 to 4.77
-#   sw3      metal2  right             36.87 to end  4.97 to 5.23
-#   inv_ref  metal2  right             36.87 to end  6.35 to 6.61
-#   sw1      metal2  right             36.87 to end  6.81 to 7.07
-#   sw2      metal2  right             36.87 to end  7.27 to 7.53
-#   VDD      metal2  right             36.57 to end  9.28 to 12.865
+#   inv_out  metal2  right             41.87 to end  4.51 to 4.77
+#   sw3      metal2  right             41.87 to end  4.97 to 5.23
+#   inv_ref  metal2  right             41.87 to end  6.35 to 6.61
+#   sw1      metal2  right             41.87 to end  6.81 to 7.07
+#   sw2      metal2  right             41.87 to end  7.27 to 7.53
+#   VDD      metal2  right             41.57 to end  9.28 to 12.865
 #   VSS      metal2  bottom and right  0.2 to end    0 to 0.63
 
 proc orcham::draw_az_inverter {} {
@@ -554,14 +555,14 @@ proc orcham::draw_az_inverter {} {
         {}
         {Mreset            nfet_01v8     1.26 0.5  fgr            reset       inv_out}
         {}
-        {Mend_n_left       nfet_01v8_lvt 0.42 2.5  VSS            VSS         VSS}
-        {Mend_p_left       pfet_01v8_lvt 0.6  1.5  VDD            VDD         VDD}
-        {Mmain_n           nfet_01v8_lvt 0.42 2.5  inv_out        fg          main_bottom}
-        {Mmain_p           pfet_01v8_lvt 0.6  1.5  inv_out        fg          main_top}
-        {Mreplica_n        nfet_01v8_lvt 0.42 2.5  inv_ref        inv_ref     replica_bottom}
-        {Mreplica_p        pfet_01v8_lvt 0.6  1.5  inv_ref        inv_ref     replica_top}
-        {Mend_n_right      nfet_01v8_lvt 0.42 2.5  VSS            VSS         VSS}
-        {Mend_p_right      pfet_01v8_lvt 0.6  1.5  VDD            VDD         VDD}
+        {Mend_n_left       nfet_01v8_lvt 0.42 3.75 VSS            VSS         VSS}
+        {Mend_p_left       pfet_01v8_lvt 0.6  2.25 VDD            VDD         VDD}
+        {Mmain_n           nfet_01v8_lvt 0.42 3.75 inv_out        fg          main_bottom}
+        {Mmain_p           pfet_01v8_lvt 0.6  2.25 inv_out        fg          main_top}
+        {Mreplica_n        nfet_01v8_lvt 0.42 3.75 inv_ref        inv_ref     replica_bottom}
+        {Mreplica_p        pfet_01v8_lvt 0.6  2.25 inv_ref        inv_ref     replica_top}
+        {Mend_n_right      nfet_01v8_lvt 0.42 3.75 VSS            VSS         VSS}
+        {Mend_p_right      pfet_01v8_lvt 0.6  2.25 VDD            VDD         VDD}
         {Mmain_foot        nfet_01v8     1.0  0.15 main_bottom    power       VSS}
         {Mmain_head        pfet_01v8     1.0  0.15 main_top       power_b     VDD}
         {Mreplica_foot     nfet_01v8     1.0  0.15 replica_bottom power       VSS}
@@ -852,7 +853,7 @@ proc orcham::draw_az_inverter {} {
 
     select clear
     box values 0 0 0 0
-    return
+    return $cell_width
 }
 
 # CORE
@@ -883,7 +884,7 @@ namespace eval orcham::core_layout {
     }
 }
 
-proc orcham::draw_core {} {
+proc orcham::draw_core {inverter_width} {
     set lib orcham::core_layout
 
     # BLOCK PLACEMENT
@@ -894,7 +895,6 @@ proc orcham::draw_core {} {
     set gap 5.0
     set inverter_x [expr {$array_width + $gap}]
     set inverter_y [expr {31.065 - 6.48}]    ;# fg pin centre on the strap centre
-    set inverter_width 37.27
     set inverter_height 13.065
 
     load orcham_core
@@ -951,8 +951,7 @@ proc orcham::draw_core {} {
 
 # MAIN
 orcham::draw_cap_array
-orcham::draw_az_inverter
-orcham::draw_core
+orcham::draw_core [orcham::draw_az_inverter]
 load orcham_core
 gds write build/layout/orcham_core.gds
 quit -noprompt

@@ -142,20 +142,22 @@ C {lab_pin.sym} -1330 310 0 1 {name=l83 lab=main_top}
 C {lab_pin.sym} -1330 280 0 1 {name=l84 lab=VDD}
 T {header: about 2 kOhm,
 small against the inverter} -1410 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -1350 480 0 0 {name=Mmain_p L=1.5 W=0.6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -1350 480 0 0 {name=Mmain_p L=2.25 W=0.6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -1330 450 0 1 {name=l85 lab=main_top}
 C {lab_pin.sym} -1370 480 0 0 {name=l86 lab=fg}
 C {lab_pin.sym} -1330 510 0 1 {name=l87 lab=inv_out}
 C {lab_pin.sym} -1330 480 0 1 {name=l88 lab=VDD}
-T {lvt at moderate L: trip point
-near mid-supply at every corner} -1410 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -1350 680 0 0 {name=Mmain_n L=2.5 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {lvt: trip point near mid-supply at every
+corner. L = 2.25 um, 1.5 times the first
+length, cuts the bias current at ff_hot} -1410 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -1350 680 0 0 {name=Mmain_n L=3.75 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -1330 650 0 1 {name=l89 lab=inv_out}
 C {lab_pin.sym} -1370 680 0 0 {name=l90 lab=fg}
 C {lab_pin.sym} -1330 710 0 1 {name=l91 lab=main_bottom}
 C {lab_pin.sym} -1330 680 0 1 {name=l92 lab=VSS}
-T {L = 2.5 um sets about 3 uA at tt
-and keeps the gate small on fg} -1410 590 0 0 0.2 0.2 {}
+T {L = 3.75 um, 1.5 times the first length,
+holds the row near 0.8 uW at ff_hot while
+the gate on fg stays small} -1410 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -1350 880 0 0 {name=Mmain_foot L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -1330 850 0 1 {name=l93 lab=main_bottom}
 C {lab_pin.sym} -1370 880 0 0 {name=l94 lab=power}
@@ -176,14 +178,14 @@ C {lab_pin.sym} -670 280 0 0 {name=l102 lab=power_b}
 C {lab_pin.sym} -630 310 0 1 {name=l103 lab=replica_top}
 C {lab_pin.sym} -630 280 0 1 {name=l104 lab=VDD}
 T {header: same as the main inverter} -710 190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -650 480 0 0 {name=Mreplica_p L=1.5 W=0.6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -650 480 0 0 {name=Mreplica_p L=2.25 W=0.6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -630 450 0 1 {name=l105 lab=replica_top}
 C {lab_pin.sym} -670 480 0 0 {name=l106 lab=inv_ref}
 C {lab_pin.sym} -630 510 0 1 {name=l107 lab=inv_ref}
 C {lab_pin.sym} -630 480 0 1 {name=l108 lab=VDD}
 T {replica: input on output
 gives its own trip point} -710 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -650 680 0 0 {name=Mreplica_n L=2.5 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -650 680 0 0 {name=Mreplica_n L=3.75 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -630 650 0 1 {name=l109 lab=inv_ref}
 C {lab_pin.sym} -670 680 0 0 {name=l110 lab=inv_ref}
 C {lab_pin.sym} -630 710 0 1 {name=l111 lab=replica_bottom}
