@@ -147,17 +147,17 @@ C {lab_pin.sym} -1330 450 0 1 {name=l85 lab=main_top}
 C {lab_pin.sym} -1370 480 0 0 {name=l86 lab=fg}
 C {lab_pin.sym} -1330 510 0 1 {name=l87 lab=inv_out}
 C {lab_pin.sym} -1330 480 0 1 {name=l88 lab=VDD}
-T {lvt: trip point near mid-supply at every
-corner. L = 2.25 um, 1.5 times the first
-length, cuts the bias current at ff_hot} -1410 390 0 0 0.2 0.2 {}
+T {lvt: trip point near mid-supply
+at every corner. L = 2.25 um trims
+the bias for power at ff_hot} -1410 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -1350 680 0 0 {name=Mmain_n L=3.75 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -1330 650 0 1 {name=l89 lab=inv_out}
 C {lab_pin.sym} -1370 680 0 0 {name=l90 lab=fg}
 C {lab_pin.sym} -1330 710 0 1 {name=l91 lab=main_bottom}
 C {lab_pin.sym} -1330 680 0 1 {name=l92 lab=VSS}
-T {L = 3.75 um, 1.5 times the first length,
-holds the row near 0.8 uW at ff_hot while
-the gate on fg stays small} -1410 590 0 0 0.2 0.2 {}
+T {L = 3.75 um sets about 1.7 uA at tt,
+which keeps the row near 1 uW at ff_hot
+and the gate on fg small} -1410 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -1350 880 0 0 {name=Mmain_foot L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -1330 850 0 1 {name=l93 lab=main_bottom}
 C {lab_pin.sym} -1370 880 0 0 {name=l94 lab=power}
