@@ -98,7 +98,30 @@ The row drew 1.88 uW at ff_hot and the bench's input buffers 0.09 uW (search ben
 - Fix: that device and the two input-inverter PMOS of xor_driver, which are off at idle when their input is high, are 0.25 um long. At L = 0.25 um the 0.84 um device leaks 1 pA and still drives 44 uA at ss, 1.62 V, 0 C, half of the 0.15 um device, which lifts a plate in about 0.5 ns.
 - Result: the row draws 1.18 uW at ff_hot and the input buffers 0.09 uW (power_uw 1.27 uW, same command). The project's row supply_power_hot now holds power_uw to 2 uW at ff_hot.
 
-We aimed at 1.0 uW for the row at ff_hot and missed it with this one attempt. What is left is almost all the two inverters' bias. They draw 10.5 uA together at ff_hot (az_dc bench) for the four powered ticks of a search, which is 0.83 uW at 100 kS/s, and the auto-zero adds 0.08 uW. Less would need the inverters unpowered through the fire tick, which takes sw4 into az_inverter, or weaker inverters, which cost speed at ss_cold. Neither was done. On the extracted core, whose wiring adds switched capacitance, the row draws 1.35 uW at ff_hot and 0.72 uW at tt (search bench in `.ci/run`).
+We aimed at 1.0 uW for the row at ff_hot and missed it with this one attempt. What is left is almost all the two inverters' bias. They draw 10.5 uA together at ff_hot (az_dc bench) for the four powered ticks of a search, which is 0.83 uW at 100 kS/s, and the auto-zero adds 0.08 uW. Less would need the inverters unpowered through the fire tick, which takes sw4 into az_inverter, or weaker inverters, which cost speed at ss_cold. The first was not done, and the second is recorded under inverter bias at the hot corner below. On the extracted core, whose wiring adds switched capacitance, the row draws 1.35 uW at ff_hot and 0.72 uW at tt (search bench in `.ci/run`).
+
+## Inverter bias at the hot corner
+
+With the plate drivers mended, the row still drew 1.17 uW at ff_hot on the schematic and 1.35 uW on the extracted core, against our aim of 1.0 uW. Most of it is the bias of the main and replica inverters while they are powered, so we lengthened their channels at the same widths (pfet_01v8_lvt W = 0.6 um, nfet_01v8_lvt W = 0.42 um). The table lists the three attempts on the row's power at ff_hot (search bench, row_power_uw).
+
+| Attempt | Change | Row at ff_hot | Run |
+|---|---|---|---|
+| 1 | plate-driver PMOS that are off at idle at L = 0.25 um (plate-driver leakage above) | 1.88 to 1.18 uW, schematic | `signoff sim signoff/orcham.toml search --corner ff_hot` |
+| 2 | replica inverter alone at twice its length (PMOS 3.0 um, NMOS 5.0 um) | 0.929 uW, schematic | `signoff sim signoff/orcham.toml search --schematic --samples 0 --corner ff_hot` |
+| 3 | both inverters at 1.5 times their length (PMOS 2.25 um, NMOS 3.75 um) | 0.836 uW, schematic (1.172 uW before it, same command) | same |
+| 3 | as above, drawn | 1.004 uW, extracted core | `signoff sim signoff/orcham.toml search --samples 0 --corner ff_hot` |
+
+- Attempts 2 and 3 both decided all 32 searches right at ss_cold on the schematic, with 8.07 ns and 8.18 ns from sw4 to match.
+- We kept attempt 3. It saves more, and the replica keeps the main inverter's sizes, whose trip point it must track.
+- The two inverters now draw 6.52 uA together at the trip point at ff_hot, against 10.52 uA before (az_dc bench, schematic). The extracted core adds 0.17 uW to the schematic's figure at ff_hot, about as much as before (0.18 uW).
+- The aim is still missed on the extracted core, by 3.5 nW (1.0035 uW). The longer gates add 5.2 to 5.5 fF to fg (cin_ff 17.8 to 18.4 fF, az_dc bench, schematic), and the unit step at tt is 49.0 mV in the nominal threshold run (extracted core, `--samples 0`), against 49.5 to 50.0 mV over the 30 mismatch samples before.
+
+## Core pins after the inverter block widened
+
+The first draw of attempt 3 above passed DRC but failed LVS. In the layout, port VDD lacked 13 pfet_01v8 bodies, 12 pfet_01v8 sources or drains and 3 pfet_01v8_lvt bodies, and a net named well@(46.86,34.125) matched nothing.
+
+- Cause: the n-well of the inverter block is one rectangle and was not split. The core placed its right-edge pins at a fixed block width of 37.27 um, and the longer devices widened the block to 42.27 um. The core's VDD label then landed inside the block with no metal 2 under it, so the block's VDD net (n-well, n+ tap ring and every PMOS body) had no name, and Netgen named it after the lower-left corner of the well.
+- Fix: draw_az_inverter returns its width, and draw_core places the right-edge pins from it. DRC and LVS are clean (96 devices and 40 ports match), and `signoff run signoff/orcham_core.toml` passes with core_startup at -0.0003 mV and fgr_pin_missed caught.
 
 ## Auto-zero phase margin at fs, 1.62 V, 0 C
 
