@@ -21,12 +21,12 @@ First review
      - serious
      - At ss_cold an inverter starting from the park level cannot reach inv_ref within the amplify window, so a search at D = R reads as a miss and the threshold moves by 11 mV or more.
      - One equalize tick at the start of every search and a 200 ns amplify window. lvt inverters sized for current at ss_cold.
-     - az_dc at ss_cold: 2.1 uA for both inverters, gain 83. threshold_error at ss_cold and search at ss_cold: see the README results.
+     - az_dc at ss_cold: 1.3 uA for both inverters, gain 151, with the lengthened inverters (2.1 uA and gain 83 before). threshold_error at ss_cold and search at ss_cold: see the README results.
    * - R2
      - serious
      - Long-channel 01v8 inverters trip at 0.5 to 0.76 V, run in weak inversion at ss_cold and put up to 0.5 pF on fg.
-     - nfet_01v8_lvt and pfet_01v8_lvt inverters at L of 2.5 and 1.5 um.
-     - az_dc: trip point 0.75 V at ss_cold, 0.86 V at tt, 0.97 V at ff_hot; cin_ff 12.6 to 13.0 fF with the resized reset switch.
+     - nfet_01v8_lvt and pfet_01v8_lvt inverters at L of 2.5 and 1.5 um, later 3.75 and 2.25 um for power at ff_hot.
+     - az_dc with the lengthened inverters: trip point 0.74 V at ss_cold, 0.84 V at tt, 0.96 V at ff_hot; cin_ff 17.8 to 18.4 fF (12.6 to 13.0 fF before).
    * - R3
      - serious
      - An NMOS StrongARM with inputs near 0.55 V at ss_cold resolves too slowly and the SR latch keeps the old decision.

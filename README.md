@@ -28,44 +28,47 @@ The phase wires sw1 to sw4 come from the sequencer `orcham_seq` (a 100 ns tick f
 
 The figures below come from `.ci/run` on a clean clone, which runs `signoff run` on `signoff/orcham.toml` and `signoff/orcham_core.toml`. Two such runs (commits 57f0472 and 632e474, whose circuits, layout and benches are the same) gave the same figures. Every bench that places the core (search, threshold, drift, startup) simulated the extraction of the drawn core, with the plate drivers, the latch and the kit buffers as schematics. The stability and az_dc benches simulate the cap_array and az_inverter schematics, because the drawn core joins fg and fgr into one net and the auto-zero loop can only be opened between the leaves. signoff's own table marks every row of this configuration "met on the schematic", also the rows of the four benches that place the core, whose drivers and latch stay schematics. We read those four benches' decks in the run folders, and each holds the extracted core with its 726 wiring capacitors. The logic rows were run later and are given under Logic and model.
 
+The main and replica inverters were later lengthened to L = 2.25 um (PMOS) and 3.75 um (NMOS) for power at ff_hot (Design failures, inverter bias at the hot corner). The figures that this changed were taken again on the lengthened design outside `.ci/run`, with `signoff sim signoff/orcham.toml BENCH --samples 0 --corner C` for each bench and corner, `--samples 30` for the threshold error, `--samples 5 --corner ss_cold` for decide_mismatch and `signoff run signoff/orcham_core.toml` for the drawn core. The tables below give those figures, on the extracted core or the schematic leaves as before.
+
 | Row of the specification | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
 | decide_tt: right decisions of 32 searches | 32 of 32 | 32 | tt | extracted core |
 | decide_corners: the same at every corner | 32 of 32 | 32, 32, 32, 32 | tt, ss_cold, ff_hot, fs_cold | extracted core |
-| decision_delay: sw4 rising to latched output | at most 100 ns | 8.4 ns | ss_cold | extracted core |
-| supply_power at 100 kS/s, auto-zero every 16 searches | at most 2 uW | 0.77 uW | tt | extracted core |
+| decision_delay: sw4 rising to latched output | at most 100 ns | 8.2 ns | ss_cold | extracted core |
+| supply_power at 100 kS/s, auto-zero every 16 searches | at most 2 uW | 0.61 uW | tt | extracted core |
 | threshold_error, abs(mean) + 3 sigma of 30 samples | at most 12 mV | 4.06 mV, 2.09 mV | tt, ss_cold | extracted core |
 | threshold_error_stretch | at most 6 mV | met, as above | tt, ss_cold | extracted core |
-| node_drift over 160 us | at most 5 mV | +0.45 mV | ff_hot | extracted core |
-| az_phase_margin of the auto-zero loop | at least 45 deg | 59.5 deg (fs_cold), 87.4 to 87.9 deg elsewhere | all four | schematic leaves |
-| az_startup residual after the first auto-zero | at most 1 mV | 0.0002 mV | all four | extracted core |
-| core_startup, the drawn core alone | at most 1 mV | 0.0002 mV | tt, ss_cold, ff_hot | extracted core |
-| model_step and flow rows | | not built yet | | |
+| node_drift over 160 us | at most 5 mV | -0.41 mV | ff_hot | extracted core |
+| az_phase_margin of the auto-zero loop | at least 45 deg | 73.8 deg (fs_cold), 88.2 to 88.3 deg elsewhere | all four | schematic leaves |
+| az_startup residual after the first auto-zero | at most 1 mV | 0.0003 mV | all four | extracted core |
+| core_startup, the drawn core alone | at most 1 mV | 0.0003 mV | tt, ss_cold, ff_hot | extracted core |
+| model_step: model step per bit against the transistors | within 2 mV | 0.09 mV | tt | model against extracted core |
+| flow rows | | not built yet | | |
 
-Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C), ff_hot (ff, 1.98 V, 70 C, low R and C) and fs_cold (fs, 1.62 V, 0 C), where the corner crossings found the auto-zero loop's lowest phase margin. The threshold error is +0.86 mV mean with 1.07 mV sigma at tt and +0.50 mV with 0.53 mV sigma at ss_cold, on unit steps of 49.5 to 50.0 mV and 44.5 to 46.2 mV. The drift figure is the larger of two rows run side by side, at D = 16 (+0.45 mV) and at D = 0 (+0.40 mV), both with R = 0. doc/failures.md explains why most of it is capacitive settling rather than leakage.
+Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C), ff_hot (ff, 1.98 V, 70 C, low R and C) and fs_cold (fs, 1.62 V, 0 C), where the corner crossings found the auto-zero loop's lowest phase margin. The threshold error is +0.86 mV mean with 1.07 mV sigma at tt and +0.50 mV with 0.53 mV sigma at ss_cold, on unit steps of 49.5 to 50.0 mV and 44.5 to 46.2 mV. The drift figure is the larger of two rows run side by side, at D = 16 (-0.30 mV) and at D = 0 (-0.41 mV), both with R = 0. doc/failures.md explains why most of it is capacitive settling rather than leakage.
 
-The project adds rows of its own, all met in the same run:
+The project adds rows of its own, all met in the same runs:
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
-| supply_power_hot | at most 2 uW | 1.45 uW | ff_hot | extracted core |
+| supply_power_hot | at most 2 uW | 1.11 uW | ff_hot | extracted core |
 | decide_mismatch, 5 fixed-seed mismatch samples | 32 of 32 in each | 32 in each | ss_cold | extracted core |
 | latch_decisions, 100 mV down to 1 mV either way | 11 of 11 | 11 | all four | schematic |
 | latch_delay at 1 mV | at most 100 ns | 10.1 ns | ss_cold | schematic |
-| inverter_input_capacitance | at most 50 fF | 12.6 to 13.0 fF | all four | schematic |
-| inverter_current | at most 6 uA | 5.50 uA | tt | schematic |
+| inverter_input_capacitance | at most 50 fF | 17.8 to 18.4 fF | all four | schematic |
+| inverter_current | at most 6 uA | 3.42 uA | tt | schematic |
 | node_leakage, gmin 1e-15 | within 5 pA | -0.34 pA | ff_hot | schematic |
 
-The search bench splits the power between the row and the kit buffers that drive its inputs (same run, extracted core):
+The search bench splits the power between the row and the kit buffers that drive its inputs (same runs, extracted core):
 
 | Corner | Row (uW) | Input buffers (uW) | Total (uW) |
 |---|---|---|---|
-| tt | 0.72 | 0.05 | 0.77 |
-| ss_cold | 0.39 | 0.04 | 0.43 |
-| ff_hot | 1.35 | 0.10 | 1.45 |
-| fs_cold | 0.54 | 0.04 | 0.58 |
+| tt | 0.56 | 0.05 | 0.61 |
+| ss_cold | 0.33 | 0.04 | 0.38 |
+| ff_hot | 1.004 | 0.10 | 1.11 |
+| fs_cold | 0.42 | 0.04 | 0.47 |
 
-On the schematic, with estimated wire loads, the row drew 0.59 uW at tt and 1.18 uW at ff_hot (`signoff sim signoff/orcham.toml search`, before the core was drawn). We aimed at 1.0 uW for the row at ff_hot and missed it. Almost all of the rest is the inverters' bias, and doc/failures.md records the attempt.
+On the schematic, with estimated wire loads and the shorter inverters, the row drew 0.59 uW at tt and 1.18 uW at ff_hot (`signoff sim signoff/orcham.toml search`, before the core was drawn). We aimed at 1.0 uW for the row at ff_hot. With the lengthened inverters the row draws 0.836 uW there on the schematic (`signoff sim signoff/orcham.toml search --schematic --samples 0 --corner ff_hot`) and 1.004 uW on the extracted core, so the aim is still missed. Design failures records the three attempts.
 
 Open rows and parts are listed in `signoff/pending`, which CI prints.
 
@@ -81,29 +84,29 @@ Open rows and parts are listed in `signoff/pending`, which CI prints.
 
 | Figure | Value | Run |
 |---|---|---|
-| orcham_core.area_um2 | 4379.6 um2 | `signoff run signoff/orcham_core.toml`, in `.ci/run` |
-| orcham_core.wiring_fF | 439.1 fF | same |
+| orcham_core.area_um2 | 4630.9 um2 | `signoff run signoff/orcham_core.toml` |
+| orcham_core.wiring_fF | 446.2 fF | same |
 | DRC (Magic full rules and the kit's KLayout deck), LVS | clean, 96 devices and 40 ports match | same |
-| Injection at release (startup inject_mv) | +0.76, +1.00, +0.66, +1.31 mV at tt, ss_cold, ff_hot, fs_cold | `signoff sim signoff/orcham.toml startup`, extracted core |
+| Injection at release (startup inject_mv) | +0.77, +1.04, +0.65, +1.39 mV at tt, ss_cold, ff_hot, fs_cold | `signoff sim signoff/orcham.toml startup`, extracted core |
 
 Each plate line couples 1.13 to 1.18 fF to fg outside its own capacitors (0.57 fF for the offset line), about 11 % of a unit for every line, so the weights keep their ratios and the step grows with them.
 
 ### Block benches
 
-These figures back findings R1 to R3 of the design review (`doc/design_review.rst`). They come from the az_dc and latch benches of the same run, on the schematic leaves.
+These figures back findings R1 to R3 of the design review (`doc/design_review.rst`). They come from the az_dc and latch benches, on the schematic leaves, in the runs of the lengthened design.
 
 | Figure | tt | ss_cold | ff_hot | fs_cold |
 |---|---|---|---|---|
-| inverter trip point (V) | 0.856 | 0.747 | 0.971 | 0.838 |
-| both inverters' current at the trip point (uA) | 5.50 | 2.11 | 10.52 | 4.15 |
-| main inverter gain at the trip point | 72.6 | 83.0 | 55.6 | 69.7 |
-| capacitance added to fg, equalize state (fF) | 13.0 | 12.6 | 12.9 | 13.0 |
+| inverter trip point (V) | 0.841 | 0.735 | 0.955 | 0.818 |
+| both inverters' current at the trip point (uA) | 3.42 | 1.32 | 6.52 | 2.50 |
+| main inverter gain at the trip point | 132.5 | 151.0 | 104.3 | 127.5 |
+| capacitance added to fg, equalize state (fF) | 18.4 | 17.8 | 18.4 | 18.4 |
 | latch: cases right of 11, inputs at 0.55 V | 11 | 11 | 11 | 11 |
 | latch: clock to output at 1 mV (ns) | 4.6 | 10.1 | 3.0 | 8.0 |
 
 ### Corner crossings
 
-The sign-off corners pair slow with cold and low supply, and fast with hot and high supply. `make crossings` runs the search, az_dc, latch, stability and startup benches at the other crossings of the specification's ranges (1.62 to 1.98 V, 0 to 70 C) with `signoff sim` and `crossings/crossings.toml`, which includes `signoff/orcham.toml` and adds the corners below. CI does not run it. Every run passed (`make crossings`, after the core was drawn, so search and startup are on the extracted core and the rest on the schematic leaves):
+The sign-off corners pair slow with cold and low supply, and fast with hot and high supply. `make crossings` runs the search, az_dc, latch, stability and startup benches at the other crossings of the specification's ranges (1.62 to 1.98 V, 0 to 70 C) with `signoff sim` and `crossings/crossings.toml`, which includes `signoff/orcham.toml` and adds the corners below. CI does not run it. These runs were made with the shorter inverters and were not repeated after the inverters were lengthened. Every run passed (`make crossings`, after the core was drawn, so search and startup are on the extracted core and the rest on the schematic leaves):
 
 | Crossing | Process, VDD, temperature, R and C | Decisions of 32 | sw4 to match (ns) | Power (uW) | Trip point (V) | Inverter current (uA) | Gain | Latch at 1 mV (ns) | Phase margin (deg) | Injection (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
