@@ -36,7 +36,7 @@ The main and replica inverters were later lengthened to L = 2.25 um (PMOS) and 3
 | decide_corners: the same at every corner | 32 of 32 | 32, 32, 32, 32 | tt, ss_cold, ff_hot, fs_cold | extracted core |
 | decision_delay: sw4 rising to latched output | at most 100 ns | 8.2 ns | ss_cold | extracted core |
 | supply_power at 100 kS/s, auto-zero every 16 searches | at most 2 uW | 0.61 uW | tt | extracted core |
-| threshold_error, abs(mean) + 3 sigma of 30 samples | at most 12 mV | 4.06 mV, 2.09 mV | tt, ss_cold | extracted core |
+| threshold_error, abs(mean) + 3 sigma of 30 samples | at most 12 mV | 3.78 mV, 3.65 mV | tt, ss_cold | extracted core |
 | threshold_error_stretch | at most 6 mV | met, as above | tt, ss_cold | extracted core |
 | node_drift over 160 us | at most 5 mV | -0.41 mV | ff_hot | extracted core |
 | az_phase_margin of the auto-zero loop | at least 45 deg | 73.8 deg (fs_cold), 88.2 to 88.3 deg elsewhere | all four | schematic leaves |
@@ -45,7 +45,7 @@ The main and replica inverters were later lengthened to L = 2.25 um (PMOS) and 3
 | model_step: model step per bit against the transistors | within 2 mV | 0.09 mV | tt | model against extracted core |
 | flow rows | | not built yet | | |
 
-Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C), ff_hot (ff, 1.98 V, 70 C, low R and C) and fs_cold (fs, 1.62 V, 0 C), where the corner crossings found the auto-zero loop's lowest phase margin. The threshold error is +0.86 mV mean with 1.07 mV sigma at tt and +0.50 mV with 0.53 mV sigma at ss_cold, on unit steps of 49.5 to 50.0 mV and 44.5 to 46.2 mV. The drift figure is the larger of two rows run side by side, at D = 16 (-0.30 mV) and at D = 0 (-0.41 mV), both with R = 0. doc/failures.md explains why most of it is capacitive settling rather than leakage.
+Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C), ff_hot (ff, 1.98 V, 70 C, low R and C) and fs_cold (fs, 1.62 V, 0 C), where the corner crossings found the auto-zero loop's lowest phase margin. The threshold error is +0.46 mV mean with 1.10 mV sigma at tt and -1.21 mV with 0.81 mV sigma at ss_cold, on unit steps of 48.7 to 49.3 mV and 43.7 to 45.5 mV. The drift figure is the larger of two rows run side by side, at D = 16 (-0.30 mV) and at D = 0 (-0.41 mV), both with R = 0. doc/failures.md explains why most of it is capacitive settling rather than leakage.
 
 The project adds rows of its own, all met in the same runs:
 

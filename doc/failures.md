@@ -114,8 +114,8 @@ With the plate drivers mended, the row still drew 1.17 uW at ff_hot on the schem
 - Attempts 2 and 3 both decided all 32 searches right at ss_cold on the schematic, with 8.07 ns and 8.18 ns from sw4 to match.
 - We kept attempt 3. It saves more, and the replica keeps the main inverter's sizes, whose trip point it must track.
 - The two inverters now draw 6.52 uA together at the trip point at ff_hot, against 10.52 uA before (az_dc bench, schematic). The extracted core adds 0.17 uW to the schematic's figure at ff_hot, about as much as before (0.18 uW).
-- The aim is still missed on the extracted core, by 3.5 nW (1.0035 uW). The longer gates add 5.2 to 5.5 fF to fg (cin_ff 17.8 to 18.4 fF, az_dc bench, schematic), and the unit step at tt is 49.0 mV in the nominal threshold run (extracted core, `--samples 0`), against 49.5 to 50.0 mV over the 30 mismatch samples before.
-- The threshold error at ss_cold grew from 2.09 mV to 3.65 mV as abs(mean) + 3 sigma of 30 samples (mean -1.21 mV, sigma 0.81 mV, `signoff sim signoff/orcham.toml threshold --samples 30 --corner ss_cold`, extracted core), which is inside the stretch limit of 6 mV. Its cause was not looked into.
+- The aim is still missed on the extracted core, by 3.5 nW (1.0035 uW). The longer gates add 5.2 to 5.5 fF to fg (cin_ff 17.8 to 18.4 fF, az_dc bench, schematic), and the unit step at tt is 48.7 to 49.3 mV over 30 mismatch samples (threshold bench, extracted core), against 49.5 to 50.0 mV before.
+- The threshold error at ss_cold grew from 2.09 mV to 3.65 mV as abs(mean) + 3 sigma of 30 samples (mean -1.21 mV, sigma 0.81 mV, `signoff sim signoff/orcham.toml threshold --samples 30 --corner ss_cold`, extracted core), which is inside the stretch limit of 6 mV. Its cause was not looked into. At tt it fell from 4.06 mV to 3.78 mV (mean +0.46 mV, sigma 1.10 mV, same command at tt).
 
 ## Core pins after the inverter block widened
 
