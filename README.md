@@ -280,7 +280,7 @@ python3 -m pip install -r requirements.txt && make all
 signoff sim signoff/orcham.toml search --corner tt && make check
 ```
 
-`make all` netlists the five leaf schematics into `build/netlist/` (with `orcham_core.spice`, the drawn core's schematic that holds cap_array and az_inverter), draws the core into `build/layout/orcham_core.gds` and compiles the sequencer images for d_cosim into `build/digital/`. `make check` runs the measurement tests (pytest), the sequencer test (Icarus), `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. CI runs `.ci/run`, which checks the tools, installs the Python packages and calls `make check`. `make crossings` and `make layout-picture` run outside CI.
+`make all` netlists the five leaf schematics into `build/netlist/` (with `orcham_core.spice`, the drawn core's schematic that holds cap_array and az_inverter), draws the core into `build/layout/orcham_core.gds` and compiles the sequencer images for d_cosim into `build/digital/`. `make check` runs the measurement tests (pytest), the sequencer test (Icarus), `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. CI runs `.ci/run`, which checks the tools, installs the Python packages and calls `make check`. `make crossings`, `make threshold-codes`, `make flow`, `make layout-picture` and the datasheet targets below run outside CI.
 
 The datasheet's own runs are kept outside CI in `datasheet/datasheet.toml`, which includes `signoff/orcham.toml` and adds three benches: noise (the .noise estimate of the noise on fg at the auto-zero and amplify operating points), kickback (the latch's kick on inv_out against inv_ref, referred to fg) and search_waves (one search at D = R and one at D = R + 1). `make datasheet-runs` runs them and the drift bench at their corners and writes `build/datasheet/figures.md`, `make datasheet-threshold` runs the 30 threshold samples at tt and ss_cold, and `make datasheet-plots THRESHOLD_RUN=build/datasheet/threshold` draws the pictures in `doc/` with `doc/plot_datasheet.py`. matplotlib is not installed on the development machines, so that script draws with KLayout's Python module.
 
@@ -291,9 +291,9 @@ The datasheet's own runs are kept outside CI in `datasheet/datasheet.toml`, whic
 | `xschem/` | leaf cells: xor_driver, ref_driver, cap_array, az_inverter, sa_latch |
 | `spice/` | orcham_core, orcham_row and the estimated wire loads, hand-written SPICE |
 | `rtl/` | orcham_logic with the sequencer (orcham_seq is the sequencer alone with its own gate, for d_cosim), orcham_ctrl and the clock gate |
-| `model/` | orcham_model, the real-number model of the row |
+| `model/` | orcham_model, the real-number model of the row (its bench is in `benches/model/`) |
 | `flow/` | OpenROAD flow script, its configuration and SDC, the activity testbench of the routed logic |
-| `benches/` | ngspice testbenches; `benches/lib/` has the bench-side input buffers, `benches/digital/` the d_cosim stimulus, `benches/logic/` the logic bench and the reset test |
+| `benches/` | ngspice testbenches; `benches/lib/` has the bench-side input buffers, `benches/digital/` the d_cosim stimulus, `benches/logic/` the logic bench and the reset test, `benches/model/` the model bench's decks and its model testbench |
 | `orcham_meas/` | waveform measurements that the benches call after each run |
 | `tests/` | pytest tests of the measurements; `tests/rtl/` the sequencer test; `tests/faults/` the planted faults |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
@@ -319,6 +319,6 @@ The datasheet's own runs are kept outside CI in `datasheet/datasheet.toml`, whic
 
 The times are wall time in the first `.ci/run` above, with eight runs side by side on 8 cores, and the benches that place the core simulate its extraction. The two runs of `.ci/run` took 2577 s and 2405 s (43 and 40 minutes) on a clean clone with an empty HOME, above our aim of 30 minutes. Most of it is the 60 threshold samples on the extracted core, each about three times as long as on the schematic. The planted faults add one search run at tt and one LVS run.
 
-Three planted faults live in `tests/faults/` as patches that signoff applies to a copy of the project. latch_inputs_swapped swaps the latch inputs where orcham_row places the latch, so every decision inverts, and decide_tt must fail. fgr_pin_missed moves the metal 3 bar that joins fg and fgr in the layout script off the fgr pin, and LVS of orcham_core must fail. thermometer_off_by_one sets one reference plate too many in orcham_ctrl, and logic_bench must fail. The fault that moves a figure of the model waits for the model's parameter benches.
+Four planted faults live in `tests/faults/` as patches that signoff applies to a copy of the project. latch_inputs_swapped swaps the latch inputs where orcham_row places the latch, so every decision inverts, and decide_tt must fail. weak_plate_pulldown draws the plate pull-down stack of xor_driver at L = 20 um, so a data plate is still falling when the equalize tick ends, and model_step must fail. fgr_pin_missed moves the metal 3 bar that joins fg and fgr in the layout script off the fgr pin, and LVS of orcham_core must fail. thermometer_off_by_one sets one reference plate too many in orcham_ctrl, and logic_bench must fail.
 
 Every bench drives the row's phase wires through sky130_fd_sc_hd__buf_2 buffers on their own supply and loads match and match_b with a kit inverter. The search and drift benches drive the data inputs through such buffers too. The threshold bench and the model bench's row run hold the data still for the whole run, so each data bit comes from a DC level through 1 kOhm, which halves the run time of the extracted row (doc/failures.md, CI time on the extracted core). The d_cosim output delay is 150 ns, above the 100 ns largest time step, because d_cosim cannot take back a step (see `doc/failures.md`); every wire therefore moves 150 ns after the sequencer's clock edge.
