@@ -26,9 +26,9 @@ The phase wires sw1 to sw4 come from the sequencer `orcham_seq` (a 100 ns tick f
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone, which runs `signoff run` on `signoff/orcham.toml` and `signoff/orcham_core.toml`. Two such runs (commits 57f0472 and 632e474, whose circuits, layout and benches are the same) gave the same figures. Every bench that places the core (search, threshold, drift, startup) simulated the extraction of the drawn core, with the plate drivers, the latch and the kit buffers as schematics. The stability and az_dc benches simulate the cap_array and az_inverter schematics, because the drawn core joins fg and fgr into one net and the auto-zero loop can only be opened between the leaves. signoff's own table marks every row of this configuration "met on the schematic", also the rows of the four benches that place the core, whose drivers and latch stay schematics. We read those four benches' decks in the run folders, and each holds the extracted core with its 726 wiring capacitors. The logic rows were run later and are given under Logic and model.
+The figures below come from `.ci/run` on a clean clone of commit 044901c, which runs `signoff run` on `signoff/orcham.toml` and `signoff/orcham_core.toml`; both ended in SIGNOFF PASS. Every bench that places the core (search, threshold, drift, startup and the model bench) simulated the extraction of the drawn core, with the plate drivers, the latch and the kit buffers as schematics. The stability and az_dc benches simulate the cap_array and az_inverter schematics, because the drawn core joins fg and fgr into one net and the auto-zero loop can only be opened between the leaves. signoff's own table marks the analog rows "met on the schematic", also those of the benches that place the core, whose drivers and latch stay schematics. We read the cell netlist of one run folder of each of those benches, and each holds the extracted core with its 726 wiring capacitors. The same figures came from single-bench runs of the same design before that run (`signoff sim signoff/orcham.toml BENCH --corner C`), which are deterministic at a given seed.
 
-The main and replica inverters were later lengthened to L = 2.25 um (PMOS) and 3.75 um (NMOS) for power at ff_hot (Design failures, inverter bias at the hot corner). The figures that this changed were taken again on the lengthened design outside `.ci/run`, with `signoff sim signoff/orcham.toml BENCH --samples 0 --corner C` for each bench and corner, `--samples 30` for the threshold error, `--samples 5 --corner ss_cold` for decide_mismatch and `signoff run signoff/orcham_core.toml` for the drawn core. The tables below give those figures, on the extracted core or the schematic leaves as before.
+The main and replica inverters were lengthened to L = 2.25 um (PMOS) and 3.75 um (NMOS) for power at ff_hot just before that run (Design failures, inverter bias at the hot corner).
 
 | Row of the specification | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
@@ -107,23 +107,23 @@ These figures back findings R1 to R3 of the design review (`doc/design_review.rs
 
 ### Corner crossings
 
-The sign-off corners pair slow with cold and low supply, and fast with hot and high supply. `make crossings` runs the search, az_dc, latch, stability and startup benches at the other crossings of the specification's ranges (1.62 to 1.98 V, 0 to 70 C) with `signoff sim` and `crossings/crossings.toml`, which includes `signoff/orcham.toml` and adds the corners below. CI does not run it. These runs were made with the shorter inverters and were not repeated after the inverters were lengthened. Every run passed (`make crossings`, after the core was drawn, so search and startup are on the extracted core and the rest on the schematic leaves):
+The sign-off corners pair slow with cold and low supply, and fast with hot and high supply. `make crossings` runs the search, az_dc, latch, stability and startup benches at the other crossings of the specification's ranges (1.62 to 1.98 V, 0 to 70 C) with `signoff sim` and `crossings/crossings.toml`, which includes `signoff/orcham.toml` and adds the corners below. CI does not run it. Every run passed (`make crossings` on the design with the lengthened inverters, the commit of the last `.ci/run` below, so search and startup are on the extracted core and the rest on the schematic leaves). Power is the row with its input buffers:
 
 | Crossing | Process, VDD, temperature, R and C | Decisions of 32 | sw4 to match (ns) | Power (uW) | Trip point (V) | Inverter current (uA) | Gain | Latch at 1 mV (ns) | Phase margin (deg) | Injection (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss_low_hot | ss, 1.62 V, 70 C, high | 32 | 7.3 | 0.48 | 0.781 | 2.77 | 76.1 | 7.5 | 86.5 | 0.82 |
-| ff_low_hot | ff, 1.62 V, 70 C, low | 32 | 5.1 | 0.73 | 0.807 | 5.49 | 57.4 | 5.5 | 84.1 | 1.12 |
-| ff_high_cold | ff, 1.98 V, 0 C, low | 32 | 3.1 | 1.30 | 0.933 | 10.26 | 68.2 | 3.0 | 88.2 | 0.46 |
-| ss_cold_lowrc | ss, 1.62 V, 0 C, low | 32 | 8.0 | 0.40 | 0.747 | 2.11 | 83.0 | 9.9 | 87.3 | 1.37 |
-| ff_hot_highrc | ff, 1.98 V, 70 C, high | 32 | 3.4 | 1.49 | 0.971 | 10.52 | 55.6 | 3.1 | 88.2 | 0.49 |
-| sf_low_cold | sf, 1.62 V, 0 C, nominal | 32 | 7.3 | 0.44 | 0.684 | 2.43 | 81.4 | 8.9 | 89.1 | 0.21 |
-| sf_high_hot | sf, 1.98 V, 70 C, nominal | 32 | 3.7 | 1.02 | 0.882 | 7.01 | 69.7 | 3.4 | 89.1 | -0.49 |
-| fs_high_hot | fs, 1.98 V, 70 C, nominal | 32 | 3.8 | 1.39 | 1.037 | 9.21 | 51.2 | 3.3 | 85.4 | 1.47 |
-| fs_cold | fs, 1.62 V, 0 C, nominal | 32 | 6.2 | 0.58 | 0.838 | 4.15 | 69.7 | 8.0 | 59.5 | 1.31 |
+| ss_low_hot | ss, 1.62 V, 70 C, high | 32 | 7.1 | 0.41 | 0.768 | 1.74 | 139.0 | 7.5 | 87.8 | 0.86 |
+| ff_low_hot | ff, 1.62 V, 70 C, low | 32 | 5.0 | 0.58 | 0.791 | 3.35 | 107.1 | 5.5 | 86.4 | 1.16 |
+| ff_high_cold | ff, 1.98 V, 0 C, low | 32 | 3.0 | 0.97 | 0.919 | 6.43 | 125.5 | 3.0 | 88.4 | 0.44 |
+| ss_cold_lowrc | ss, 1.62 V, 0 C, low | 32 | 7.7 | 0.35 | 0.735 | 1.32 | 151.0 | 9.9 | 88.1 | 1.43 |
+| ff_hot_highrc | ff, 1.98 V, 70 C, high | 32 | 3.3 | 1.14 | 0.955 | 6.52 | 104.3 | 3.1 | 88.5 | 0.50 |
+| sf_low_cold | sf, 1.62 V, 0 C, nominal | 32 | 7.1 | 0.38 | 0.674 | 1.52 | 146.7 | 8.9 | 89.0 | 0.22 |
+| sf_high_hot | sf, 1.98 V, 70 C, nominal | 32 | 3.7 | 0.81 | 0.872 | 4.46 | 127.2 | 3.4 | 89.0 | -0.50 |
+| fs_high_hot | fs, 1.98 V, 70 C, nominal | 32 | 3.7 | 1.09 | 1.015 | 5.67 | 95.8 | 3.3 | 87.2 | 1.49 |
+| fs_cold | fs, 1.62 V, 0 C, nominal | 32 | 6.1 | 0.47 | 0.818 | 2.50 | 127.5 | 8.0 | 73.8 | 1.39 |
 
-The startup residual was 0.0002 mV or less at every crossing. The first run of the crossings, before the reset switch was widened, found 40.7 degrees of phase margin at fs, 1.62 V, 0 C, so that corner (fs_cold) joined the sign-off configuration, where every row that holds at every corner is judged. The inverter current row (6 uA at tt) reads up to 10.5 uA at the high-supply crossings, where it does not apply.
+The startup residual was 0.0003 mV or less at every crossing. The first run of the crossings, before the reset switch was widened, found 40.7 degrees of phase margin at fs, 1.62 V, 0 C, so that corner (fs_cold) joined the sign-off configuration, where every row that holds at every corner is judged. The inverter current row (6 uA at tt) reads up to 6.5 uA at the high-supply crossings, where it does not apply.
 
-Each run gets its own `--out` folder, because `signoff sim` keeps one folder for each bench of a configuration and refuses a second run while the first holds it. The target fails when a run printed no figures, ended in an error or could not be read, or when a row that holds at every corner is missed. The 45 runs took about 12 minutes on 8 cores.
+Each run gets its own `--out` folder, because `signoff sim` keeps one folder for each bench of a configuration and refuses a second run while the first holds it. The target fails when a run printed no figures, ended in an error or could not be read, or when a row that holds at every corner is missed. The 45 runs took about 28 minutes on 8 cores, beside other runs.
 
 ## Logic and model
 

@@ -43,7 +43,26 @@ Every input is a full-swing CMOS level from the kit's standard cells.
 
 ### Logic (orcham_logic)
 
-PINS_LOGIC
+orcham_logic holds the sequencer and the host registers behind one clock gate, with a second level of gates on the register groups, so each group is clocked only in the ticks where it loads.
+
+| Pin | Direction | Width | Function |
+|---|---|---|---|
+| clk | in | 1 | 10 MHz clock |
+| rst_n | in | 1 | asynchronous reset, active low; clears every register and starts the 16-tick auto-zero |
+| start | in | 1 | search request for one tick; live_in is sampled in the same tick |
+| refresh | in | 1 | auto-zero request for one tick |
+| write_stored, stored_in | in | 1, 16 | host write of the stored signature |
+| write_distance, distance_in | in | 1, 4 | host write of R |
+| live_in | in | 16 | live word from the sensor |
+| match_in | in | 1 | the row's match |
+| sw1 to sw4 | out | 4 | phase wires |
+| stored, live | out | 16, 16 | the row's stored[15:0] and live[15:0] |
+| reference | out | 15 | the row's ref[14:0] |
+| busy | out | 1 | a request is waiting or its search is under way |
+| done | out | 1 | high for the first tick in which match holds the new decision |
+| match | out | 1 | decision of the last search |
+
+Every input is synchronous to clk.
 
 ## Timing
 
@@ -59,7 +78,7 @@ The sequencer runs from a 10 MHz clock (a 100 ns tick) behind a clock gate, so i
 | amplify | 2 | 0 | 1 | 1 | 0 | inv_out leaves the trip point by the inverter's gain times dV |
 | fire | 1 | 0 | 1 | 1 | 1 | StrongARM decides, then sw3 and sw4 fall together |
 
-A search therefore takes 4 ticks (400 ns), and an auto-zero 6 ticks (18 after reset). done rises on the tick after fire, when match holds the new decision. At 100 kS/s a search starts every 10 us.
+A search therefore takes 4 ticks (400 ns) on the row, and an auto-zero 6 ticks (18 after reset). orcham_logic loads match from the row at the end of the tick after fire, 200 ns after sw4 rises, and raises done at the same edge. At 100 kS/s a search starts every 10 us.
 
 ### Host rules
 
@@ -78,10 +97,101 @@ A search therefore takes 4 ticks (400 ns), and an auto-zero 6 ticks (18 after re
 | Search rate | | | 100 kS/s |
 | Refresh interval | | | 160 us |
 
-CHARACTERISTICS
+## Characteristics
 
-ERROR_BUDGET
+Each figure names its bench and says where it comes from. "Extracted" means the drawn core's extraction with the plate drivers, the latch and the kit buffers as schematics, "schematic" the leaf schematics with estimated wire loads, and "model" the real-number model. Corner figures come from the clean-clone CI run of the commit that this datasheet describes (`.ci/run`, which runs `signoff run signoff/orcham.toml`), the crossings from `make crossings` on the same design. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C), ff_hot (1.98 V, 70 C, low R and C) and fs_cold (fs, 1.62 V, 0 C).
 
-AREA_POWER
+| Parameter | Min | Typ (tt) | Max | Unit | Bench, source |
+|---|---|---|---|---|---|
+| Right decisions of 32 searches (D = R and R + 1, R = 0 to 15) | 32 | 32 | 32 | | search, extracted, every corner and crossing |
+| sw4 rising to match valid | 3.0 (ff, 1.98 V, 0 C) | 4.5 | 8.2 (ss_cold) | ns | search, extracted |
+| Row power at 100 kS/s, auto-zero every 16 searches | 0.33 (ss_cold) | 0.56 | 1.00 (ff_hot) | uW | search, extracted, the four corners |
+| Row and its input buffers at 100 kS/s | 0.35 (ss, 1.62 V, 0 C, low R and C) | 0.61 | 1.14 (ff, 1.98 V, 70 C, high R and C) | uW | search, extracted |
+| Unit step at the end of equalize | 43.7 (ss_cold) | 48.7 to 49.3 | 49.3 | mV | threshold, extracted, 30 samples |
+| Threshold error, abs(mean) + 3 sigma of 30 samples | | 3.78 | 3.65 (ss_cold) | mV | threshold, extracted |
+| fg drift over 160 us at idle | | | -0.41 (ff_hot) | mV | drift, extracted |
+| Injection at release (fg after minus before) | -0.50 (sf, 1.98 V, 70 C) | 0.77 | 1.49 (fs, 1.98 V, 70 C) | mV | startup, extracted |
+| Auto-zero residual after the first auto-zero | | 0.0001 | 0.0003 | mV | startup, extracted |
+| Auto-zero loop phase margin | 73.8 (fs_cold) | 88.3 | 89.0 | deg | stability, schematic leaves |
+| Inverter trip point | 0.674 (sf, 1.62 V, 0 C) | 0.841 | 1.015 (fs, 1.98 V, 70 C) | V | az_dc, schematic |
+| Main and replica inverter current at the trip point | 1.32 (ss_cold) | 3.42 | 6.52 (ff_hot) | uA | az_dc, schematic |
+| Main inverter gain at the trip point | 96 (fs, 1.98 V, 70 C) | 132 | 151 (ss_cold) | | az_dc, schematic |
+| Capacitance the inverter adds to fg at equalize | 17.4 (sf, 1.62 V, 0 C) | 18.4 | 18.7 (fs, 1.98 V, 70 C) | fF | az_dc, schematic |
+| Current into fg at idle, gmin 1e-15 | -0.34 (ff_hot) | -0.006 | | pA | az_dc, schematic |
+| StrongARM clock to output at 1 mV | 3.0 (ff_hot) | 4.6 | 10.1 (ss_cold) | ns | latch, schematic |
+| Unit capacitor Cu (mean data unit, drawn) | | 10.76 | | fF | model, extracted |
+| Ctot on fg, Cpar | | 385.3, 46.3 | | fF | model, extracted |
+| Model step per bit minus the row's (worst of R = 0, 7, 15) | | +0.09 | | mV | model, extracted row against the model |
+| Logic power at 100 kS/s | | 1.98 | | uW | flow, routed logic at tt |
+| Logic setup and hold slack, 5 % derate | | | | ns | flow: 26.68 setup, 0.174 hold (worst of slow and fast) |
 
-PLOTS
+Min and max are taken over the four corners and the nine crossings of `make crossings` (ss, ff, sf and fs at the other ends of 1.62 to 1.98 V and 0 to 70 C, and ss and ff with the opposite R and C), where every search decided 32 of 32 and every bench passed. The crossing that sets a figure is named. The leakage line and the StrongARM delay were also run at every crossing and stay within the corner figures. The threshold error, drift and model lines are from the corners that their rows name.
+
+## Error budget at 1.62 V
+
+A decision is right as long as fg ends on its side of the trip point, so every error on fg is held against half a unit step. The margin is smallest at 1.62 V, where the step is smallest, so the budget is taken at ss_cold (1.62 V, 0 C). The threshold bench measures the decision threshold itself, node-referred, after a 4-tick auto-zero, so its figure already holds the injection of the reset switch, the latch's kickback, the slew residue after equalize and the mismatch of the array and the inverters. Noise and the drift over a whole refresh interval are outside it, because ngspice's devices are silent in transient and the measured search follows its auto-zero by 1 us. The lines that the threshold figure holds are listed first, for reference.
+
+| Line | At 1.62 V | Source |
+|---|---|---|
+| Half of the unit step | 21.84 mV | threshold step_mv at ss_cold, extracted, smallest of 30 samples, halved |
+| Reset-switch injection after compensation | +1.04 mV (+1.39 mV at fs_cold) | startup inject_mv, extracted |
+| Latch kickback referred to fg through the inverter's gain | 0.26 mV (0.17 mV at tt) | kickback bench, extracted, `make datasheet-runs`: the fire moves inv_out by -3.3 mV against inv_ref where the two meet, and the inverter amplifies fg by 12.7 over the window at that moment |
+| Threshold error, abs(mean) + 3 sigma of 30 samples (holds the two lines above and the mismatch) | 3.65 mV (mean -1.21 mV, sigma 0.81 mV) | threshold, extracted, `.ci/run` |
+| kT/C and inverter noise on fg, 3 sigma | 0.39 mV | noise bench (.noise at the auto-zero and amplify operating points), extracted. An estimate |
+| Leakage over one 160 us refresh interval | 0.41 mV | drift at ff_hot, extracted; leakage is largest there, so this bounds the 1.62 V corners too |
+| Sum of the errors (threshold error, noise, drift) | 4.45 mV | |
+| Margin left against half a step | 17.39 mV | |
+
+The noise lines are estimates, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench freezes each phase at its operating point. The sampled noise is fg's output noise with the auto-zero loop closed, integrated from 1 kHz to 10 GHz (118.9 uV rms at tt, 102.5 uV at ss_cold), and the amplify noise is the inverter's noise referred to fg, integrated up to 2.5 MHz, the noise bandwidth of the 200 ns amplify window (68.2 uV and 78.8 uV). Three times their root sum of squares gives 0.41 mV at tt and 0.39 mV at ss_cold (`make datasheet-runs`, extracted core).
+
+At tt (1.8 V) the same sum is 4.60 mV against a half step of 24.37 mV.
+
+## Threshold error at every code
+
+The threshold bench takes R = 15, where every capacitor moves. `make threshold-codes` runs the same bench at R = 0, 7 and 15 with 10 fixed-seed mismatch samples each at tt and ss_cold on the extracted core (`signoff sim --samples 10 --at reference=R`), outside CI.
+
+| R | Corner | Samples | Mean (mV) | Sigma (mV) | abs(mean) + 3 sigma (mV) | Worst sample (mV) |
+|---|---|---|---|---|---|---|
+| 0 | tt | 10 | +0.83 | 0.97 | 3.73 | +3.01 |
+| 0 | ss_cold | 10 | -1.06 | 0.82 | 3.53 | -2.06 |
+| 7 | tt | 10 | +0.46 | 0.58 | 2.21 | +1.66 |
+| 7 | ss_cold | 10 | -1.61 | 0.55 | 3.28 | -2.59 |
+| 15 | tt | 30 | +0.46 | 1.10 | 3.78 | +3.42 |
+| 15 | ss_cold | 30 | -1.21 | 0.81 | 3.65 | -2.71 |
+
+R = 15 takes the 30 samples of the threshold row in `.ci/run` in place of a run of its own. Every code stays within the specification's 12 mV and within the 6 mV stretch. The mean moves by about 2 mV between tt and ss_cold at every code, which is the injection and the inverter's offset changing with the corner, while sigma stays within 0.55 to 1.10 mV.
+
+## Area and power
+
+| Block | Area | Source |
+|---|---|---|
+| Core (capacitor array, fg, inverters, reset switch) | 4630.9 um2 | drawn, `signoff run signoff/orcham_core.toml` (orcham_core.area_um2) |
+| 16 xor_driver, 16 ref_driver and sa_latch | about 1030 um2 | estimate, not drawn: each device counted as (W + 0.9 um) (L + 0.8 um), doubled for wiring; the latch's two hold capacitors (106 um2 of MIM) can sit over its devices |
+| orcham_logic | 5777 um2 of standard cells | routed by the flow (area_um2) |
+| Row and logic | about 11440 um2 | sum of the above |
+
+| Power at 100 kS/s, auto-zero every 16 searches | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|
+| Row | 0.56 uW | 0.33 uW | 1.00 uW | search, extracted |
+| Kit buffers driving the row's inputs | 0.05 uW | 0.04 uW | 0.10 uW | search, extracted |
+| orcham_logic | 1.98 uW | | | flow, routed logic with gate-level activity |
+
+The row meets the specification's 2 uW at every corner. With its logic it draws 2.54 uW at tt, so the product's 2 uW holds for the row alone and not for the row with its own sequencer and registers. In an array the sequencer's four wires are shared by every row, but the registers are per row. The logic's budget was 0.5 uW, and the three attempts that brought it from 5.22 uW down are recorded in the design failure notes (logic flow, power over its budget).
+
+## Plots
+
+![fg and the latch outputs through a search at D = R and D = R + 1](datasheet_search.png)
+
+The search at D = R moves fg half a step above the trip point and the one at D = R + 1 half a step below it, and match follows (search_waves bench at tt, extracted, from `make datasheet-runs`).
+
+![Threshold error of the 30 mismatch samples at tt and ss_cold](datasheet_threshold.png)
+
+The 30 samples of the threshold bench at tt and ss_cold (extracted, the run of `.ci/run`), with the specification's 12 mV limit and the 6 mV stretch.
+
+![fg over one refresh interval at ff_hot](datasheet_drift.png)
+
+fg at idle over one 160 us refresh interval at ff_hot, with the 16 searches blanked (drift bench, extracted, from `make datasheet-runs`).
+
+![Drawn core](orcham_core_layout.png)
+
+The drawn core: capacitor array on the left, inverter block on the right (`make layout-picture`).
