@@ -159,7 +159,7 @@ The threshold bench takes R = 15, where every capacitor moves. `make threshold-c
 | 15 | tt | 30 | +0.46 | 1.10 | 3.78 | +3.42 |
 | 15 | ss_cold | 30 | -1.21 | 0.81 | 3.65 | -2.71 |
 
-R = 15 takes the 30 samples of the threshold row in `.ci/run` in place of a run of its own. Every code stays within the specification's 12 mV and within the 6 mV stretch. The mean moves by about 2 mV between tt and ss_cold at every code, which is the injection and the inverter's offset changing with the corner, while sigma stays within 0.55 to 1.10 mV.
+R = 15 takes the 30 samples of the threshold row in `.ci/run` in place of a run of its own. Every code stays within the specification's 12 mV and within the 6 mV stretch. The mean moves by about 2 mV between tt and ss_cold at every code, a shift we have not traced, while sigma stays within 0.55 to 1.10 mV.
 
 ## Area and power
 
