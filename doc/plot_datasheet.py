@@ -5,8 +5,9 @@ them, each named in its PNG's Comment chunk:
 
 - datasheet_search.png: `signoff sim datasheet/datasheet.toml search_waves --corner tt`
   (extracted core), from `make datasheet-runs`.
-- datasheet_threshold.png: `signoff sim -j 1 signoff/orcham.toml threshold --samples 30`
-  (30 samples at tt and at ss_cold, extracted core), from `make datasheet-threshold`.
+- datasheet_threshold.png: the 30 threshold samples at tt and at ss_cold (extracted core)
+  of a `signoff run signoff/orcham.toml`, as in `.ci/run`, or of `make datasheet-threshold`,
+  given as THRESHOLD_RUN.
 - datasheet_drift.png: `signoff sim datasheet/datasheet.toml drift --corner ff_hot`
   (extracted core), from `make datasheet-runs`.
 

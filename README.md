@@ -26,7 +26,7 @@ The phase wires sw1 to sw4 come from the sequencer `orcham_seq` (a 100 ns tick f
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 044901c, which runs `signoff run` on `signoff/orcham.toml` and `signoff/orcham_core.toml`; both ended in SIGNOFF PASS. Every bench that places the core (search, threshold, drift, startup and the model bench) simulated the extraction of the drawn core, with the plate drivers, the latch and the kit buffers as schematics. The stability and az_dc benches simulate the cap_array and az_inverter schematics, because the drawn core joins fg and fgr into one net and the auto-zero loop can only be opened between the leaves. signoff's own table marks the analog rows "met on the schematic", also those of the benches that place the core, whose drivers and latch stay schematics. We read the cell netlist of one run folder of each of those benches, and each holds the extracted core with its 726 wiring capacitors. The same figures came from single-bench runs of the same design before that run (`signoff sim signoff/orcham.toml BENCH --corner C`), which are deterministic at a given seed.
+The figures below come from `.ci/run` on clean clones of commits 044901c and bf0bf9f (the second differs from the first only in documents and pictures), which run `signoff run` on `signoff/orcham.toml` and `signoff/orcham_core.toml`. Both configurations ended in SIGNOFF PASS in both runs, with the same figures. Every bench that places the core (search, threshold, drift, startup and the model bench) simulated the extraction of the drawn core, with the plate drivers, the latch and the kit buffers as schematics. The stability and az_dc benches simulate the cap_array and az_inverter schematics, because the drawn core joins fg and fgr into one net and the auto-zero loop can only be opened between the leaves. signoff's own table marks the analog rows "met on the schematic", also those of the benches that place the core, whose drivers and latch stay schematics. We read the cell netlist of one run folder of each of those benches, and each holds the extracted core with its 726 wiring capacitors. The same figures came from single-bench runs of the same design before that run (`signoff sim signoff/orcham.toml BENCH --corner C`), which are deterministic at a given seed.
 
 The main and replica inverters were lengthened to L = 2.25 um (PMOS) and 3.75 um (NMOS) for power at ff_hot just before that run (Design failures, inverter bias at the hot corner).
 
@@ -194,16 +194,16 @@ The model takes its four parameters from block benches of the drawn core at the 
 
 | Figure at tt | Value |
 |---|---|
-| trip point | 0.856 V |
+| trip point | 0.841 V |
 | Cu (mean data unit, drawn) | 10.76 fF |
-| Ctot, Cpar | 379.1 fF, 40.2 fF |
+| Ctot, Cpar | 385.3 fF, 46.3 fF |
 | Voff | +0.76 mV |
-| Ileak | -0.11 pA |
-| row step at R = 0, 7, 15 | 51.01, 51.10, 51.22 mV |
-| model step | 51.09 mV |
-| step_error_mv (model_step, within 2 mV) | -0.14 mV |
+| Ileak | -0.0004 pA |
+| row step at R = 0, 7, 15 | 50.18, 50.33, 50.31 mV |
+| model step | 50.27 mV |
+| step_error_mv (model_step, within 2 mV) | +0.09 mV |
 
-These come from `signoff sim signoff/orcham.toml model --corner tt` (extracted core), which took 46 s. The planted fault weak_plate_pulldown draws the plate pull-down stack of xor_driver at L = 20 um, so a data plate is still falling when the equalize tick ends. The AC benches drive the core's plates directly and do not see it, while the row's step falls to 45.0 mV at R = 0, and step_error_mv reads +6.1 mV (the same run on a patched copy).
+These come from the model bench in `.ci/run` of commit 044901c (extracted core). The planted fault weak_plate_pulldown draws the plate pull-down stack of xor_driver at L = 20 um, so a data plate is still falling when the equalize tick ends. The AC benches drive the core's plates directly and do not see it, while the row's step falls to 44.3 mV at R = 0, and step_error_mv reads +6.0 mV (the fault's rerun in the same `.ci/run`, which signoff counted as caught).
 
 ### Logic bench and reset test
 
@@ -306,18 +306,19 @@ The datasheet's own runs are kept outside CI in `datasheet/datasheet.toml`, whic
 
 | Bench | What it runs | Prints | Wall time of one run in CI |
 |---|---|---|---|
-| search | whole row, sequencer in d_cosim, 32 searches over 326 us | correct_decisions, delay_ns, power_uw | 276 s at tt |
-| threshold | whole row, phases from PWL sources through kit buffers, static data from DC levels through 1 kOhm, bisection of a trim charge on fg (12 transients), reference distance R as a parameter (15 in the row) | error_mv, step_mv, trim_step_mv, repeat_uv | CI_THRESHOLD_TIME |
-| drift | two rows, sequencer in d_cosim, 16 searches and 160 us of idle, reltol = 1e-4 | drift_mv | 559 s at ff_hot |
+| search | whole row, sequencer in d_cosim, 32 searches over 326 us | correct_decisions, delay_ns, power_uw | 384 s at tt |
+| threshold | whole row, phases from PWL sources through kit buffers, static data from DC levels through 1 kOhm, bisection of a trim charge on fg (12 transients), reference distance R as a parameter (15 in the row) | error_mv, step_mv, trim_step_mv, repeat_uv | 79 to 153 s for each of 60 samples |
+| drift | two rows, sequencer in d_cosim, 16 searches and 160 us of idle, reltol = 1e-4 | drift_mv | 1483 s at ff_hot |
 | stability | cap_array and az_inverter schematics, .ac loop gain through a Tian probe between fgr and fg | phase_margin_deg | 1 s at tt |
-| startup | core, supply ramp, fg preset to 0 V and to VDD, 16-tick auto-zero | residual_mv, inject_mv | 67 s at tt |
-| az_dc | az_inverter and cap_array schematics | trip_v, idd_ua, gain, cin_ff, leak_pa | 70 s at tt |
-| latch | sa_latch from 50 kOhm sources | correct, delay_ns, kick_mv | 28 s at tt |
-| logic | orcham_logic and orcham_model in Icarus, 198 ms of simulated time | searches, plate_moves, failures | 11 s, alone |
-| reset | orcham_logic in Icarus from unknown inputs | unknown_outputs | 1.5 s, alone |
-| flow | command, the logic through OpenROAD, no corners | violations, setup_slack_ns, hold_slack_ns, power_uw, area_um2 | 278 to 534 s alone, not yet timed in CI |
+| startup | core, supply ramp, fg preset to 0 V and to VDD, 16-tick auto-zero | residual_mv, inject_mv | 65 s at tt |
+| model | command: AC, release and idle decks of the core, the row's step at R = 0, 7 and 15, and the model in Icarus | cu_ff, cpar_ff, voff_mv, ileak_pa, step_error_mv | 44 s at tt |
+| az_dc | az_inverter and cap_array schematics | trip_v, idd_ua, gain, cin_ff, leak_pa | 54 s at tt |
+| latch | sa_latch from 50 kOhm sources | correct, delay_ns, kick_mv | 20 s at tt |
+| logic | orcham_logic and orcham_model in Icarus, 198 ms of simulated time | searches, plate_moves, failures | 13 s |
+| reset | orcham_logic in Icarus from unknown inputs | unknown_outputs | under 1 s |
+| flow | command, the logic through OpenROAD, no corners | violations, setup_slack_ns, hold_slack_ns, power_uw, area_um2 | 319 s |
 
-The times are wall time in the first `.ci/run` above, with eight runs side by side on 8 cores, and the benches that place the core simulate its extraction. The two runs of `.ci/run` took 2577 s and 2405 s (43 and 40 minutes) on a clean clone with an empty HOME, above our aim of 30 minutes. Most of it is the 60 threshold samples on the extracted core, each about three times as long as on the schematic. The planted faults add one search run at tt and one LVS run.
+The times are wall time in the second `.ci/run` above (commit bf0bf9f), from each run folder's first and last file, with eight runs side by side on 8 cores. The benches that place the core simulate its extraction. That run took 1733 s (29 minutes) on a clean clone with an empty HOME. signoff gave 1446 s to the rows of `signoff/orcham.toml` and 240 s to its three planted faults, while `signoff/orcham_core.toml` ran beside it (110 s of rows). The first run took 2975 s while other simulations shared the machine. The two runs before the threshold deck was reworked took 2577 s and 2405 s (doc/failures.md, CI time on the extracted core).
 
 Four planted faults live in `tests/faults/` as patches that signoff applies to a copy of the project. latch_inputs_swapped swaps the latch inputs where orcham_row places the latch, so every decision inverts, and decide_tt must fail. weak_plate_pulldown draws the plate pull-down stack of xor_driver at L = 20 um, so a data plate is still falling when the equalize tick ends, and model_step must fail. fgr_pin_missed moves the metal 3 bar that joins fg and fgr in the layout script off the fgr pin, and LVS of orcham_core must fail. thermometer_off_by_one sets one reference plate too many in orcham_ctrl, and logic_bench must fail.
 

@@ -99,7 +99,7 @@ A search therefore takes 4 ticks (400 ns) on the row, and an auto-zero 6 ticks (
 
 ## Characteristics
 
-Each figure names its bench and says where it comes from. "Extracted" means the drawn core's extraction with the plate drivers, the latch and the kit buffers as schematics, "schematic" the leaf schematics with estimated wire loads, and "model" the real-number model. Corner figures come from the clean-clone CI run of the commit that this datasheet describes (`.ci/run`, which runs `signoff run signoff/orcham.toml`), the crossings from `make crossings` on the same design. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C), ff_hot (1.98 V, 70 C, low R and C) and fs_cold (fs, 1.62 V, 0 C).
+Each figure names its bench and says where it comes from. "Extracted" means the drawn core's extraction with the plate drivers, the latch and the kit buffers as schematics, "schematic" the leaf schematics with estimated wire loads, and "model" the real-number model. Corner figures come from `.ci/run` (which runs `signoff run signoff/orcham.toml`) on clean clones of commits 044901c and bf0bf9f, which hold the same circuits and gave the same figures, and the crossings from `make crossings` on the same design. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C), ff_hot (1.98 V, 70 C, low R and C) and fs_cold (fs, 1.62 V, 0 C).
 
 | Parameter | Min | Typ (tt) | Max | Unit | Bench, source |
 |---|---|---|---|---|---|
@@ -108,7 +108,7 @@ Each figure names its bench and says where it comes from. "Extracted" means the 
 | Row power at 100 kS/s, auto-zero every 16 searches | 0.33 (ss_cold) | 0.56 | 1.00 (ff_hot) | uW | search, extracted, the four corners |
 | Row and its input buffers at 100 kS/s | 0.35 (ss, 1.62 V, 0 C, low R and C) | 0.61 | 1.14 (ff, 1.98 V, 70 C, high R and C) | uW | search, extracted |
 | Unit step at the end of equalize | 43.7 (ss_cold) | 48.7 to 49.3 | 49.3 | mV | threshold, extracted, 30 samples |
-| Threshold error, abs(mean) + 3 sigma of 30 samples | | 3.78 | 3.65 (ss_cold) | mV | threshold, extracted |
+| Threshold error, abs(mean) + 3 sigma of 30 samples | 3.65 (ss_cold) | 3.78 | 3.78 (tt) | mV | threshold, extracted |
 | fg drift over 160 us at idle | | | -0.41 (ff_hot) | mV | drift, extracted |
 | Injection at release (fg after minus before) | -0.50 (sf, 1.98 V, 70 C) | 0.77 | 1.49 (fs, 1.98 V, 70 C) | mV | startup, extracted |
 | Auto-zero residual after the first auto-zero | | 0.0001 | 0.0003 | mV | startup, extracted |

@@ -170,6 +170,7 @@ The first CI run with the planted fault that swaps the latch inputs failed its f
 - Cause: each threshold sample (13 transients) takes about 166 s of wall time on the extracted core with eight runs side by side, about three times its schematic time, and there are 60. The drift run (559 s) starts only after the threshold samples, and the fault rerun of the search bench (258 s) comes after the whole run. Listing the drift bench first in the configuration did not change the order in which signoff starts runs.
 - Not fixed at first. Fewer bisection trials would coarsen the threshold figure, and the samples are the specification's.
 - A profile of one threshold transient on the extracted core showed that the 47 kit buffers that drive the static data inputs took half of the device evaluation time (12.5 s of analysis against 6.0 s without them). The threshold deck now drives each data bit from a DC level through 1 kOhm, keeps the kit buffers on the four phase wires, and takes its first trim trial from the unit-step run (12 transients in place of 13). With the mismatch off, fg at the end of equalize moved by 2 uV between the two decks and the flip stayed within one bisection step (0.98 mV against 0.81 mV of error at tt, one step being 0.17 mV). With mismatch on, a sample draws its devices in netlist order, so removing the buffers gives every sample a new draw of the row. One threshold run now takes about 94 s at tt.
+- Fixed: with this deck, the model bench and the flow added, `.ci/run` took 1733 s on a clean clone of commit bf0bf9f with nothing else on the machine (79 to 153 s for a threshold sample with eight runs side by side). The two configurations now run side by side in `make signoff`. A run of commit 044901c took 2975 s while other simulations shared the 8 cores.
 
 ## Logic bench hung on its first run
 
