@@ -265,7 +265,7 @@ The figures come from `signoff sim signoff/orcham.toml flow` on commit 2a2cc33, 
 | power_uw at 100 kS/s | 1.98 uW | tt |
 | area_um2, standard cells without fill and taps | 5777 um2 | |
 
-OpenSTA splits the power into 1.05 uW of flops and latches, 0.33 uW of clock tree and 0.60 uW of other cells. That is still far above the 0.5 uW that the energy budget of Orcham architecture (section Budgets) gives the logic, and with the row's 0.77 uW it breaks the specification's 2 uW. OpenSTA's power per instance, on the same routed design and activity, gives 0.30 uW to the block gate's latch, which sees every edge of the free 10 MHz clock, and 0.21 uW to the output buffers, which drive the SDC's 50 fF loads. The 12 sequencer flops clocked at every gated tick take 0.42 uW. Before the group gates, all 97 flops shared one gated clock and the logic drew 5.22 uW. doc/failures.md records the three attempts, and the item stands in `signoff/pending`.
+OpenSTA splits the power into 1.05 uW of flops and latches, 0.33 uW of clock tree and 0.60 uW of other cells. That is still far above the 0.5 uW that the energy budget of Orcham architecture (section Budgets) gives the logic, and with the row's 0.56 uW (search row_power_uw at tt, with the lengthened inverters) the two draw 2.54 uW, above the product's 2 uW. OpenSTA's power per instance, on the same routed design and activity, gives 0.30 uW to the block gate's latch, which sees every edge of the free 10 MHz clock, and 0.21 uW to the output buffers, which drive the SDC's 50 fF loads. The 12 sequencer flops clocked at every gated tick take 0.42 uW. Before the group gates, all 97 flops shared one gated clock and the logic drew 5.22 uW. doc/failures.md records the three attempts, and the item stands in `signoff/pending`.
 
 The run took 534 s in `signoff sim` on a shared machine, of which the flow's own steps took 208 s. The runs of the first two attempts took 278 s and 317 s.
 

@@ -208,7 +208,7 @@ The first routed orcham_logic drew 24 uW at 100 kS/s at tt (flow power_uw), and 
 
 ## Logic flow: power over its budget
 
-The first routed logic with the clock tree fixed drew 5.22 uW at tt against the 0.5 uW of the energy budget, and with the row's 0.77 uW the specification's 2 uW was missed. It now draws 1.98 uW, and with the row the total is 2.75 uW.
+The first routed logic with the clock tree fixed drew 5.22 uW at tt against the 0.5 uW of the energy budget, and with the row's 0.77 uW the specification's 2 uW was missed. It now draws 1.98 uW, and with the row (0.56 uW at tt after the inverters were lengthened) the total is 2.54 uW.
 
 - Cause: all 97 flip-flops shared one gated clock, which runs for 7.4 % of the ticks (a search takes six ticks of a hundred). A clock edge costs a sky130_fd_sc_hd__dfrtp_1 about 41 fJ at its clock pin, so the flip-flops took 3.31 uW, the gated clock tree 1.16 uW and the other cells 0.75 uW. The stored, live and distance registers (70 flip-flops) load at most once a search but were clocked at every tick of it.
 - First attempt: each register group of orcham_ctrl got its own orcham_clock_gate behind the block's gate, enabled only in the ticks where it can load. The stored and distance groups open at a write or while a held write waits, the live word at start (its held copy only at a start with sw3 high) and match at the done tick. The flow builds a small tree for each gated net. The power fell to 2.27 uW (flip-flops and latches 1.25 uW, clock tree 0.43 uW, other cells 0.59 uW) with 0 violations, 26.63 ns of setup slack (slow) and 0.112 ns of hold slack (slow, 0.151 ns fast), in 5624 um2 (`signoff sim signoff/orcham.toml flow`, commit f6b1ce2).
