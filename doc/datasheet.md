@@ -117,7 +117,7 @@ Each figure names its bench and says where it comes from. "Extracted" means the 
 | Main and replica inverter current at the trip point | 1.32 (ss_cold) | 3.42 | 6.52 (ff_hot) | uA | az_dc, schematic |
 | Main inverter gain at the trip point | 96 (fs, 1.98 V, 70 C) | 132 | 151 (ss_cold) | | az_dc, schematic |
 | Capacitance the inverter adds to fg at equalize | 17.4 (sf, 1.62 V, 0 C) | 18.4 | 18.7 (fs, 1.98 V, 70 C) | fF | az_dc, schematic |
-| Current into fg at idle, gmin 1e-15 | -0.34 (ff_hot) | -0.006 | | pA | az_dc, schematic |
+| Current into fg at idle, gmin 1e-15 | -0.34 (ff_hot, and -0.344 at fs, 1.98 V, 70 C) | -0.006 | | pA | az_dc, schematic |
 | StrongARM clock to output at 1 mV | 3.0 (ff_hot) | 4.6 | 10.1 (ss_cold) | ns | latch, schematic |
 | Unit capacitor Cu (mean data unit, drawn) | | 10.76 | | fF | model, extracted |
 | Ctot on fg, Cpar | | 385.3, 46.3 | | fF | model, extracted |
@@ -125,7 +125,7 @@ Each figure names its bench and says where it comes from. "Extracted" means the 
 | Logic power at 100 kS/s | | 1.98 | | uW | flow, routed logic at tt |
 | Logic setup and hold slack, 5 % derate | | | | ns | flow: 26.68 setup, 0.174 hold (worst of slow and fast) |
 
-Min and max are taken over the four corners and the nine crossings of `make crossings` (ss, ff, sf and fs at the other ends of 1.62 to 1.98 V and 0 to 70 C, and ss and ff with the opposite R and C), where every search decided 32 of 32 and every bench passed. The crossing that sets a figure is named. The leakage line and the StrongARM delay were also run at every crossing and stay within the corner figures. The threshold error, drift and model lines are from the corners that their rows name.
+Min and max are taken over the four corners and the nine crossings of `make crossings` (ss, ff, sf and fs at the other ends of 1.62 to 1.98 V and 0 to 70 C, and ss and ff with the opposite R and C), where every search decided 32 of 32 and every bench passed. The crossing that sets a figure is named. The StrongARM delay was also run at every crossing and stays within the corner figures. The threshold error, drift and model lines are from the corners that their rows name.
 
 ## Error budget at 1.62 V
 

@@ -229,3 +229,14 @@ The first activity run of the routed netlist counted every one of its 16000 tick
 
 - Cause: Icarus 13 gives a wrong `$isunknown` of a concatenation, like the faults recorded under Sequencer stimulus in Icarus.
 - Fix: the testbench tests the XOR reduction of the outputs against x instead.
+
+## Model bench first runs
+
+- The first core_ac deck stopped with "indexing a scalar": a one-point AC run gives scalar vectors, so `i(vfg)[0]` fails. The deck divides the scalars directly.
+- The first model command then stopped on "fg_near is given twice", because ngspice's own measure lines have the same "name = value" form as the deck's echoes. The reader keeps every value under its name and refuses only a figure that it needs and that appears other than once.
+- The planted weak pull-down was first tried at L = 15 um in one stack device (step error 0.42 mV, not caught) and in both (1.67 mV, not caught), then at L = 30 um, which lies outside the kit's nfet_01v8 model bins and stopped ngspice. L = 20 um in both devices gives +6.0 mV and is caught.
+
+## Threshold code table found no samples
+
+The first `make threshold-codes` ran every sample and then failed with "no tt samples". Under `--at reference=R` signoff names a run folder CORNER_reference_R_sample_N, not CORNER_sample_N. The table now accepts parameter parts between the corner and the sample number, and a test covers both names.
+
