@@ -7,7 +7,7 @@ SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/netlist/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist layout layout-picture digital rtl-test flow pytest signoff pending check crossings threshold-codes datasheet-runs datasheet-threshold datasheet-plots clean
+.PHONY: all energy-row netlist layout layout-picture digital rtl-test flow pytest signoff pending check crossings threshold-codes datasheet-runs datasheet-threshold datasheet-plots clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -19,13 +19,13 @@ CROSSING_JOBS := 8
 
 # DATASHEET RUNS
 # drift goes first because it is the longest run
-DATASHEET_RUNS := drift.ff_hot noise.tt noise.ss_cold kickback.tt kickback.ss_cold search_waves.tt
+DATASHEET_RUNS := drift.ff_hot energy.tt noise.tt noise.ss_cold kickback.tt kickback.ss_cold search_waves.tt
 DATASHEET_JOBS ?= 4
 THRESHOLD_RUN ?= build/signoff/orcham
 
 all: netlist layout digital
 
-netlist: $(NETLISTS) build/netlist/orcham_core.spice
+netlist: $(NETLISTS) build/netlist/orcham_core.spice build/netlist/orcham_row.spice
 
 # xschem comments out the top-level subckt lines, joins bus ports with commas
 # and keeps vector brackets in instance names, so all three are rewritten
@@ -40,6 +40,10 @@ build/netlist/%.spice: xschem/%.sch
 
 # the drawn core's schematic holds its two leaves, whose own .end lines must go
 build/netlist/orcham_core.spice: build/netlist/cap_array.spice build/netlist/az_inverter.spice spice/orcham_core.spice
+	sed '/^\.end$$/d' $^ > $@
+
+# the row tile's schematic holds every leaf, the core and the estimated wire loads
+build/netlist/orcham_row.spice: $(NETLISTS) spice/orcham_core.spice spice/orcham_wires.spice spice/orcham_row.spice
 	sed '/^\.end$$/d' $^ > $@
 
 layout: build/layout/orcham_core.gds
@@ -117,9 +121,15 @@ threshold-codes: all
 	  --corners $(THRESHOLD_CORNERS) > build/threshold-codes/table.md
 	cat build/threshold-codes/table.md
 
+# the row with one supply for each block, for the energy bench
+energy-row: build/energy/orcham_row_split.spice
+
+build/energy/orcham_row_split.spice: spice/orcham_row.spice orcham_meas/energy.py
+	python3 -m orcham_meas split-row --source $< --out $@
+
 # The datasheet's own runs, outside CI. Each run's exit status and time go to the end of its
 # log, and figures.py fails on any run that ended badly or printed no figures.
-datasheet-runs: all
+datasheet-runs: all energy-row
 	rm -rf build/datasheet/runs build/datasheet/logs
 	mkdir -p build/datasheet/runs build/datasheet/logs
 	for run in $(DATASHEET_RUNS); do echo $$run; done | \

@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import MeasureError, codes, drift, kickback, model, samples, search, threshold
+from . import MeasureError, codes, drift, energy, kickback, model, samples, search, threshold
 from .waves import figure, read_table, signal
 
 
@@ -105,6 +105,37 @@ def run_kickback(args):
         figure(name, figures[name])
 
 
+ENERGY_BLOCKS = (("plate drivers", "i(vdrivers)"), ("core", "i(vcore)"), ("latch", "i(vlatch)"),
+                 ("phase inputs", "i(vphase)"), ("data inputs", "i(vdata)"))
+
+
+def run_split_row(args):
+    source = Path(args.source)
+    if not source.is_file():
+        raise MeasureError(f"no netlist {source}")
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(energy.split_supplies(source.read_text()))
+
+
+def run_energy(args):
+    vdd = supply_vdd(args.vdd)
+    table = read_table(bench_file(args.file))
+    time = signal(table, "time")
+    wires = {name: signal(table, f"v({name})") for name in ("sw1", "sw3", "sw4")}
+    currents = {block: signal(table, vector) for block, vector in ENERGY_BLOCKS}
+    start, stop = search.power_window(time, wires["sw3"], vdd, args.searches, args.period)
+    split = energy.energy_split(time, wires, currents, vdd, start, stop)
+    blocks = [block for block, _ in ENERGY_BLOCKS]
+    for block in blocks:
+        total = sum(split[block, kind] for kind in energy.TICKS)
+        figure(block.replace(" ", "_") + "_pj", total / args.searches * 1e12)
+    row = sum(split[block, kind] for block in blocks[:3] for kind in energy.TICKS)
+    figure("row_pj", row / args.searches * 1e12)
+    figure("row_power_uw", row / (stop - start) * 1e6)
+    print(energy.table(split, args.searches, blocks))
+
+
 def parser():
     top = argparse.ArgumentParser(prog="orcham_meas")
     verbs = top.add_subparsers(dest="verb", required=True)
@@ -141,6 +172,18 @@ def parser():
     verb.add_argument("--prefix", default="kick")
     verb.add_argument("--vdd", type=float)
     verb.set_defaults(run=run_kickback)
+
+    verb = verbs.add_parser("split-row", help="copy of orcham_row with one supply for each block")
+    verb.add_argument("--source", default="spice/orcham_row.spice")
+    verb.add_argument("--out", required=True)
+    verb.set_defaults(run=run_split_row)
+
+    verb = verbs.add_parser("energy", help="supply energy of a search by tick and by block")
+    verb.add_argument("--file", default="energy.txt")
+    verb.add_argument("--vdd", type=float)
+    verb.add_argument("--searches", type=int, default=32)
+    verb.add_argument("--period", type=float, default=10e-6)
+    verb.set_defaults(run=run_energy)
     return top
 
 
