@@ -527,19 +527,19 @@ namespace eval orcham::inverter_layout {
 }
 
 # SIZE AND PINS
-# Cell 42.27 um wide and 13.065 um high (552.3 um2), origin at the lower-left
+# Cell 49.1 um wide and 14.905 um high (731.8 um2), origin at the lower-left
 # corner. Coordinates in um. The width follows the device table, and the
 # procedure returns it for the core.
 #
 #   pin      layer   edge              x             y
 #   fgr      metal3  left              0 to 0.55     3.93 to 4.43
-#   fg       metal3  left              0 to 0.55     6.23 to 6.73
-#   inv_out  metal2  right             41.87 to end  4.51 to 4.77
-#   sw3      metal2  right             41.87 to end  4.97 to 5.23
-#   inv_ref  metal2  right             41.87 to end  6.35 to 6.61
-#   sw1      metal2  right             41.87 to end  6.81 to 7.07
-#   sw2      metal2  right             41.87 to end  7.27 to 7.53
-#   VDD      metal2  right             41.57 to end  9.28 to 12.865
+#   fg       metal3  left              0 to 0.55     6.69 to 7.19
+#   inv_out  metal2  right             48.7 to end   4.97 to 5.23
+#   sw3      metal2  right             48.7 to end   5.43 to 5.69
+#   inv_ref  metal2  right             48.7 to end   6.81 to 7.07
+#   sw1      metal2  right             48.7 to end   7.27 to 7.53
+#   sw2      metal2  right             48.7 to end   7.73 to 7.99
+#   VDD      metal2  right             48.4 to end   11.12 to 14.705
 #   VSS      metal2  bottom and right  0.2 to end    0 to 0.63
 
 proc orcham::draw_az_inverter {} {
@@ -551,10 +551,12 @@ proc orcham::draw_az_inverter {} {
     # order is chosen so that no NMOS column meets a PMOS column of another
     # net at the reset NAND. Fields are name, model, W, L, left, gate, right.
     set slots {
-        {Mdummy            nfet_01v8     0.6  0.15 fgr            reset_b     fgr}
+        {Mdummy            nfet_01v8     0.69 0.5  fgr            dummy_on    fgr}
         {}
         {Mreset            nfet_01v8     1.26 0.5  fgr            reset       inv_out}
         {}
+        {Mdummy_inv_n      nfet_01v8     0.42 0.15 dummy_on       reset       VSS}
+        {Mdummy_inv_p      pfet_01v8     0.42 0.15 dummy_on       reset       VDD}
         {Mend_n_left       nfet_01v8_lvt 0.42 3.75 VSS            VSS         VSS}
         {Mend_p_left       pfet_01v8_lvt 0.6  2.25 VDD            VDD         VDD}
         {Mmain_n           nfet_01v8_lvt 0.42 3.75 inv_out        fg          main_bottom}
@@ -565,8 +567,8 @@ proc orcham::draw_az_inverter {} {
         {Mend_p_right      pfet_01v8_lvt 0.6  2.25 VDD            VDD         VDD}
         {Mmain_foot        nfet_01v8     1.0  0.15 main_bottom    power       VSS}
         {Mmain_head        pfet_01v8     1.0  0.15 main_top       power_b     VDD}
-        {Mreplica_foot     nfet_01v8     1.0  0.15 replica_bottom power       VSS}
-        {Mreplica_head     pfet_01v8     1.0  0.15 replica_top    power_b     VDD}
+        {Mreplica_foot     nfet_01v8     1.0  0.15 replica_bottom replica_on  VSS}
+        {Mreplica_head     pfet_01v8     1.0  0.15 replica_top    replica_on_b VDD}
         {Mequalize_n       nfet_01v8_lvt 0.42 0.15 inv_out        equalize    inv_ref}
         {Mequalize_p       pfet_01v8_lvt 0.42 0.35 inv_out        equalize_b  inv_ref}
         {}
@@ -577,7 +579,7 @@ proc orcham::draw_az_inverter {} {
         {Mreset_nand_p2    pfet_01v8     0.42 0.15 VDD            sw2_b       reset_b}
         {Mreset_nand_n1    nfet_01v8     0.42 0.15 reset_b        sw1         reset_stack}
         {Mreset_nand_p1    pfet_01v8     0.42 0.15 reset_b        sw1         VDD}
-        {Mreset_inv_n      nfet_01v8     0.42 0.15 reset          reset_b     VSS}
+        {Mreset_inv_n      nfet_01v8     1.0  0.15 reset          reset_b     VSS}
         {Mreset_inv_p      pfet_01v8     0.42 0.15 reset          reset_b     VDD}
         {Mpower_nor_n1     nfet_01v8     0.42 0.15 power_b        sw1         VSS}
         {Mpower_nor_p1     pfet_01v8     0.42 0.15 VDD            sw1         power_stack}
@@ -591,10 +593,17 @@ proc orcham::draw_az_inverter {} {
         {Mequalize_nand_p2 pfet_01v8     0.42 0.15 VDD            sw3         equalize_b}
         {Mequalize_inv_n   nfet_01v8     0.42 0.15 equalize       equalize_b  VSS}
         {Mequalize_inv_p   pfet_01v8     0.42 0.15 equalize       equalize_b  VDD}
+        {Mreplica_nor_n1   nfet_01v8     0.42 0.15 replica_on_b   sw1         VSS}
+        {Mreplica_nor_p1   pfet_01v8     0.42 0.15 VDD            sw1         replica_stack}
+        {Mreplica_nor_n2   nfet_01v8     0.42 0.15 VSS            equalize    replica_on_b}
+        {Mreplica_nor_p2   pfet_01v8     0.42 0.15 replica_stack  equalize    replica_on_b}
+        {Mreplica_inv_n    nfet_01v8     0.42 0.15 replica_on     replica_on_b VSS}
+        {Mreplica_inv_p    pfet_01v8     0.42 0.15 replica_on     replica_on_b VDD}
     }
     # Source and drain columns of the reset pair sit further out from the
-    # gate column, to keep reset and reset_b off fgr.
-    set spread {Mdummy 0.25 Mreset 0.15}
+    # gate column, to keep reset and dummy_on off fgr. Every 0.1 fF from
+    # dummy_on to fg moves the injection by about 0.6 mV at ff_hot.
+    set spread {Mdummy 1.0 Mreset 0.15}
 
     set left_pins {fg fgr}
     set right_pins {inv_out inv_ref sw1 sw2 sw3}
@@ -675,26 +684,35 @@ proc orcham::draw_az_inverter {} {
     # TRACKS
     # Metal 2 level of each net in the channel, counted up from the NMOS row.
     # Where an NMOS column meets a PMOS column of another net at one x, the
-    # NMOS net sits lower. fgr takes the lowest level at the left edge with
-    # level 1 empty above it, and fg runs above the tracks of the reset
-    # switch, so no column of that switch crosses fg. Up to the main inverter,
-    # level 4 carries a VSS shield under fg and levels 3 and 6 stay empty there.
+    # NMOS net sits lower. fgr and reset take the lowest level, and fg runs
+    # above the tracks of the reset switch and its dummy, so only the PMOS
+    # gate column of the dummy's inverter (reset) crosses fg. Level 1 carries
+    # a VSS shield between reset and inv_out along the whole reset track,
+    # because the falling edge of reset would otherwise kick inv_out while the
+    # switch is still closing. The dummy's inverter sits beside the switch, so
+    # dummy_on is a short stub on level 4, below the fg shield and clear of
+    # inv_out. Up to the main inverter, level 5 carries a VSS shield under fg,
+    # and levels 4 and 7 stay empty there apart from that stub.
     set levels {
-        fgr 0  reset 0  power_stack 0  equalize_stack 0
-        inv_out 1
-        sw3 2
-        main_bottom 3  equalize 3
-        main_top 4  equalize_b 4
-        fg 5  inv_ref 5
-        replica_bottom 6  sw2_b 6  sw1 6
-        replica_top 7  sw2 7
-        power 8
-        power_b 9
-        reset_stack 10
-        reset_b 11
+        fgr 0  reset 0  power_stack 0  equalize_stack 0  replica_stack 0
+        inv_out 2
+        sw3 3
+        main_bottom 4  equalize 4  dummy_on 4
+        main_top 5  equalize_b 5
+        fg 6  inv_ref 6
+        replica_bottom 7  sw2_b 7  sw1 7
+        replica_top 8  sw2 8
+        power 9
+        power_b 10
+        reset_stack 11
+        reset_b 12
+        replica_on 13
+        replica_on_b 14
     }
     set floating_end [lindex [dict get $spans fg] 1]
-    set shield_level 4
+    set reset_end [lindex [dict get $spans reset] 1]
+    set reset_shield_level 1
+    set shield_level 5
     set level_count [expr {[tcl::mathfunc::max {*}[dict values $levels]] + 1}]
 
     # Y PLACEMENT
@@ -819,12 +837,15 @@ proc orcham::draw_az_inverter {} {
         ${lib}::rect metal2 $low [expr {$track - 0.13}] $high [expr {$track + 0.13}]
     }
 
-    # fg shield, fed from the left side of the NMOS ring
+    # fg and reset shields, fed from the left side of the NMOS ring
     set shield [expr {$first_track + $shield_level * $pitch}]
+    set reset_shield [expr {$first_track + $reset_shield_level * $pitch}]
     set x [expr {$ring_left + $ring / 2.0}]
     ${lib}::rect metal1 [expr {$x - 0.13}] $nmos_ring_top [expr {$x + 0.13}] [expr {$shield + 0.16}]
     ${lib}::via1 $x $shield
     ${lib}::rect metal2 $ring_left [expr {$shield - 0.13}] $floating_end [expr {$shield + 0.13}]
+    ${lib}::via1 $x $reset_shield
+    ${lib}::rect metal2 $ring_left [expr {$reset_shield - 0.13}] $reset_end [expr {$reset_shield + 0.13}]
 
     # PINS
     foreach net $left_pins {
@@ -894,8 +915,8 @@ proc orcham::draw_core {inverter_width} {
     set array_vss {0.0 30.56 1.405 31.57}
     set gap 5.0
     set inverter_x [expr {$array_width + $gap}]
-    set inverter_y [expr {31.065 - 6.48}]    ;# fg pin centre on the strap centre
-    set inverter_height 13.065
+    set inverter_y [expr {31.065 - 6.94}]    ;# fg pin centre on the strap centre
+    set inverter_height 14.905
 
     load orcham_core
     ${lib}::place cap_array 0 0
@@ -905,7 +926,7 @@ proc orcham::draw_core {inverter_width} {
     lassign $array_fg x1 y1 x2 y2
     ${lib}::rect metal4 $x2 $y1 [expr {$inverter_x + 0.55}] $y2
     set fgr_bottom [expr {$inverter_y + 3.93}]
-    set fg_top [expr {$inverter_y + 6.73}]
+    set fg_top [expr {$inverter_y + 7.19}]
     ${lib}::rect metal3 $inverter_x $fgr_bottom [expr {$inverter_x + 0.55}] $fg_top
     foreach y [list [expr {$y1 + 0.35}] [expr {$y1 + 0.9}]] {
         ${lib}::rect via3 [expr {$inverter_x + 0.115}] [expr {$y - 0.16}] [expr {$inverter_x + 0.435}] [expr {$y + 0.16}]
@@ -929,7 +950,7 @@ proc orcham::draw_core {inverter_width} {
     ${lib}::pin fg metal4 $x2 $y1 $inverter_x $y2
     ${lib}::pin VSS metal2 $drop $inverter_y [expr {$drop + 1.0}] [expr {$inverter_y + 0.63}]
     set right [expr {$inverter_x + $inverter_width}]
-    foreach {net y1 y2} {inv_out 4.51 4.77 sw3 4.97 5.23 inv_ref 6.35 6.61 sw1 6.81 7.07 sw2 7.27 7.53 VDD 9.28 12.865} {
+    foreach {net y1 y2} {inv_out 4.97 5.23 sw3 5.43 5.69 inv_ref 6.81 7.07 sw1 7.27 7.53 sw2 7.73 7.99 VDD 11.12 14.705} {
         ${lib}::pin $net metal2 [expr {$right - 0.4}] [expr {$inverter_y + $y1}] $right [expr {$inverter_y + $y2}]
     }
     foreach {centre net} {

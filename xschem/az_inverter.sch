@@ -55,13 +55,15 @@ C {lab_pin.sym} -490 -430 0 1 {name=l25 lab=VDD}
 C {lab_pin.sym} -530 -400 0 0 {name=l26 lab=reset_b}
 C {lab_pin.sym} -490 -370 0 1 {name=l27 lab=reset}
 C {lab_pin.sym} -490 -400 0 1 {name=l28 lab=VDD}
-T {minimum, slow edge for the charge split} -570 -490 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -510 -250 0 0 {name=Mreset_inv_n L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {minimum, reset rises at the start of auto-zero only} -570 -490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -510 -250 0 0 {name=Mreset_inv_n L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -490 -280 0 1 {name=l29 lab=reset}
 C {lab_pin.sym} -530 -250 0 0 {name=l30 lab=reset_b}
 C {lab_pin.sym} -490 -220 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} -490 -250 0 1 {name=l32 lab=VSS}
-T {minimum, slow edge for the charge split} -570 -340 0 0 0.2 0.2 {}
+T {W = 1 um: a fast fall of reset leaves a share
+of the switch's charge on fg that varies less
+over the corners} -570 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -230 -400 0 0 {name=Mpower_nor_p1 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -210 -430 0 1 {name=l33 lab=VDD}
 C {lab_pin.sym} -250 -400 0 0 {name=l34 lab=sw1}
@@ -134,6 +136,54 @@ C {lab_pin.sym} 870 -250 0 0 {name=l78 lab=equalize_b}
 C {lab_pin.sym} 910 -220 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 910 -250 0 1 {name=l80 lab=VSS}
 T {minimum, equalize inverter} 830 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1170 -400 0 0 {name=Mdummy_inv_p L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1190 -430 0 1 {name=l133 lab=VDD}
+C {lab_pin.sym} 1150 -400 0 0 {name=l134 lab=reset}
+C {lab_pin.sym} 1190 -370 0 1 {name=l135 lab=dummy_on}
+C {lab_pin.sym} 1190 -400 0 1 {name=l136 lab=VDD}
+T {minimum, dummy gate after reset} 1110 -490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1170 -250 0 0 {name=Mdummy_inv_n L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1190 -280 0 1 {name=l137 lab=dummy_on}
+C {lab_pin.sym} 1150 -250 0 0 {name=l138 lab=reset}
+C {lab_pin.sym} 1190 -220 0 1 {name=l139 lab=VSS}
+C {lab_pin.sym} 1190 -250 0 1 {name=l140 lab=VSS}
+T {minimum, dummy gate after reset} 1110 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1730 -400 0 0 {name=Mreplica_nor_p1 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1750 -430 0 1 {name=l301 lab=VDD}
+C {lab_pin.sym} 1710 -400 0 0 {name=l302 lab=sw1}
+C {lab_pin.sym} 1750 -370 0 1 {name=l303 lab=replica_stack}
+C {lab_pin.sym} 1750 -400 0 1 {name=l304 lab=VDD}
+T {minimum, replica NOR} 1670 -490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1730 -250 0 0 {name=Mreplica_nor_p2 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1750 -280 0 1 {name=l305 lab=replica_stack}
+C {lab_pin.sym} 1710 -250 0 0 {name=l306 lab=equalize}
+C {lab_pin.sym} 1750 -220 0 1 {name=l307 lab=replica_on_b}
+C {lab_pin.sym} 1750 -250 0 1 {name=l308 lab=VDD}
+T {minimum, replica NOR} 1670 -340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1730 -100 0 0 {name=Mreplica_nor_n1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1750 -130 0 1 {name=l309 lab=replica_on_b}
+C {lab_pin.sym} 1710 -100 0 0 {name=l310 lab=sw1}
+C {lab_pin.sym} 1750 -70 0 1 {name=l311 lab=VSS}
+C {lab_pin.sym} 1750 -100 0 1 {name=l312 lab=VSS}
+T {minimum, replica NOR} 1670 -190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2010 -100 0 0 {name=Mreplica_nor_n2 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2030 -130 0 1 {name=l313 lab=replica_on_b}
+C {lab_pin.sym} 1990 -100 0 0 {name=l314 lab=equalize}
+C {lab_pin.sym} 2030 -70 0 1 {name=l315 lab=VSS}
+C {lab_pin.sym} 2030 -100 0 1 {name=l316 lab=VSS}
+T {minimum, replica NOR} 1950 -190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2010 -400 0 0 {name=Mreplica_inv_p L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2030 -430 0 1 {name=l317 lab=VDD}
+C {lab_pin.sym} 1990 -400 0 0 {name=l318 lab=replica_on_b}
+C {lab_pin.sym} 2030 -370 0 1 {name=l319 lab=replica_on}
+C {lab_pin.sym} 2030 -400 0 1 {name=l320 lab=VDD}
+T {minimum, replica inverter} 1950 -490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2010 -250 0 0 {name=Mreplica_inv_n L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2030 -280 0 1 {name=l321 lab=replica_on}
+C {lab_pin.sym} 1990 -250 0 0 {name=l322 lab=replica_on_b}
+C {lab_pin.sym} 2030 -220 0 1 {name=l323 lab=VSS}
+C {lab_pin.sym} 2030 -250 0 1 {name=l324 lab=VSS}
+T {minimum, replica inverter} 1950 -340 0 0 0.2 0.2 {}
 T {MAIN INVERTER} -1400 100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1350 280 0 0 {name=Mmain_head L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -1330 250 0 1 {name=l81 lab=VDD}
@@ -174,10 +224,11 @@ at VDD while unpowered} -990 390 0 0 0.2 0.2 {}
 T {REPLICA INVERTER} -700 100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} -650 280 0 0 {name=Mreplica_head L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -630 250 0 1 {name=l101 lab=VDD}
-C {lab_pin.sym} -670 280 0 0 {name=l102 lab=power_b}
+C {lab_pin.sym} -670 280 0 0 {name=l102 lab=replica_on_b}
 C {lab_pin.sym} -630 310 0 1 {name=l103 lab=replica_top}
 C {lab_pin.sym} -630 280 0 1 {name=l104 lab=VDD}
-T {header: same as the main inverter} -710 190 0 0 0.2 0.2 {}
+T {header: same as the main inverter, on from auto-zero
+until just after equalize ends} -710 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -650 480 0 0 {name=Mreplica_p L=2.25 W=0.6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -630 450 0 1 {name=l105 lab=replica_top}
 C {lab_pin.sym} -670 480 0 0 {name=l106 lab=inv_ref}
@@ -194,10 +245,11 @@ T {replica: same sizes
 as the main inverter} -710 590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -650 880 0 0 {name=Mreplica_foot L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -630 850 0 1 {name=l113 lab=replica_bottom}
-C {lab_pin.sym} -670 880 0 0 {name=l114 lab=power}
+C {lab_pin.sym} -670 880 0 0 {name=l114 lab=replica_on}
 C {lab_pin.sym} -630 910 0 1 {name=l115 lab=VSS}
 C {lab_pin.sym} -630 880 0 1 {name=l116 lab=VSS}
-T {footer: same as the main inverter} -710 790 0 0 0.2 0.2 {}
+T {footer: off once the equalize switch has opened,
+because the latch then holds inv_ref} -710 790 0 0 0.2 0.2 {}
 T {RESET SWITCH} -100 100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} -50 480 0 0 {name=Mreset L=0.5 W=1.26 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -30 450 0 1 {name=l117 lab=inv_out}
@@ -210,15 +262,17 @@ bin left 41 degrees. L = 0.5 um holds the channel
 charge near that of the first 0.42 x 1 um switch.
 Parked at negative Vgs it leaks only through
 its junction, so a longer channel buys nothing} -110 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -50 730 0 0 {name=Mdummy L=0.15 W=0.6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -50 730 0 0 {name=Mdummy L=0.5 W=0.69 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -30 700 0 1 {name=l121 lab=fgr}
-C {lab_pin.sym} -70 730 0 0 {name=l122 lab=reset_b}
+C {lab_pin.sym} -70 730 0 0 {name=l122 lab=dummy_on}
 C {lab_pin.sym} -30 760 0 1 {name=l123 lab=fgr}
 C {lab_pin.sym} -30 730 0 1 {name=l124 lab=VSS}
-T {dummy: W = 0.6 um at minimum L, set by the
-startup bench on the drawn core, whose wiring on
-reset and reset_b slows their edges, so the switch
-puts less of its charge on fg than in this schematic} -110 640 0 0 0.2 0.2 {}
+T {dummy: at the switch's length, so its charge
+tracks the switch's over the corners. Its gate
+follows reset through its own inverter and turns
+on only once the switch is off. W = 0.69 um, a
+little over half the switch, because the slow
+switch edge leaves more than half its charge on fg} -110 640 0 0 0.2 0.2 {}
 T {EQUALIZE SWITCH} 500 100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 550 480 0 0 {name=Mequalize_n L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 570 450 0 1 {name=l125 lab=inv_out}
