@@ -52,12 +52,12 @@ Xarray fg
 Xdut fg fg inv_out inv_ref sw1 sw2 sw3 vdd_cell 0 az_inverter
 
 * LOADS
-Xlatch inv_ref inv_out sw4 match match_b vdd_digital 0 sa_latch
+Xlatch inv_ref inv_out sw4 sw3 match match_b sw3_core vdd_digital 0 sa_latch
 Xwires fg
 + vdd_cap vdd_cap vdd_cap vdd_cap vdd_cap vdd_cap vdd_cap vdd_cap
 + vdd_cap vdd_cap vdd_cap vdd_cap vdd_cap vdd_cap vdd_cap vdd_cap
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ inv_out inv_ref sw1 sw2 sw3 sw4 0 orcham_wires
++ inv_out inv_ref sw1 sw2 sw3 sw4 sw3_core 0 orcham_wires
 
 * INPUT CAPACITANCE
 * equalize state (sw1 = sw3 = 1, sw2 = 1) with fg held at the auto-zero level by Vcin
@@ -67,20 +67,20 @@ Xbuf_high high_source 0 0 vdd_digital vdd_digital phase_high sky130_fd_sc_hd__bu
 Xbuf_low low_source 0 0 vdd_digital vdd_digital phase_low sky130_fd_sc_hd__buf_2
 Vcin fg_cin 0 {vfg} ac 1
 Xcin fg_cin fg_cin cin_out cin_ref phase_high phase_high phase_high vdd_cin 0 az_inverter
-Xcin_latch cin_ref cin_out phase_low cin_match cin_match_b vdd_digital 0 sa_latch
+Xcin_latch cin_ref cin_out phase_low phase_high cin_match cin_match_b cin_sw3_core vdd_digital 0 sa_latch
 
 * GAIN
 * powered with the reset switch open (sw1 = 1, sw2 = 1, sw3 = 0) and fg held at the
 * auto-zero level by Vgain, so inv_out sits at the trip point
 Vgain fg_gain 0 {vfg} ac 1
 Xgain fg_gain fg_gain gain_out gain_ref phase_high phase_high phase_low vdd_gain 0 az_inverter
-Xgain_latch gain_ref gain_out phase_low gain_match gain_match_b vdd_digital 0 sa_latch
+Xgain_latch gain_ref gain_out phase_low phase_low gain_match gain_match_b gain_sw3_core vdd_digital 0 sa_latch
 
 * LEAKAGE
 * idle state (sw1 = 0, sw2 = 1, sw3 = 0) with fg held at the auto-zero level by Vleak
 Vleak fg_leak 0 {vfg}
 Xleak fg_leak fg_leak leak_out leak_ref phase_low phase_high phase_low vdd_leak 0 az_inverter
-Xleak_latch leak_ref leak_out phase_low leak_match leak_match_b vdd_digital 0 sa_latch
+Xleak_latch leak_ref leak_out phase_low phase_low leak_match leak_match_b leak_sw3_core vdd_digital 0 sa_latch
 
 .control
 set num_threads=1

@@ -13,6 +13,11 @@ Vdigital vdd_digital 0 {vdd}
 Vclock clk_source 0 PWL(0 0 1u 0 1.0005u {vdd} 1.1u {vdd} 1.1005u 0 3u 0) r=1u
 Xclock clk_source 0 0 vdd_digital vdd_digital clk sky130_fd_sc_hd__buf_2
 
+* SW3
+* high for the three ticks before each fire and through it, as in a search
+Vsw3 sw3_source 0 PWL(0 0 0.7u 0 0.7005u {vdd} 1u {vdd} 1.1u {vdd} 1.1005u 0 2.7u 0 2.7005u {vdd} 3u {vdd}) r=1u
+Xsw3 sw3_source 0 0 vdd_digital vdd_digital sw3 sky130_fd_sc_hd__buf_2
+
 * INPUTS
 * inn steps one period before each decision. The first decision presets match low,
 * then every decision flips it so each one gives a measurable output edge.
@@ -33,17 +38,18 @@ Xsource_p inp_drive inp 0 sky130_fd_pr__res_high_po_0p35 L={rsource} mult=1
 Xsource_n inn_drive inn 0 sky130_fd_pr__res_high_po_0p35 L={rsource} mult=1
 
 * DEVICE UNDER TEST
-Xdut inp inn clk match match_b vdd_latch 0 sa_latch
+Xdut inp inn clk sw3 match match_b sw3_core vdd_latch 0 sa_latch
 
 * LOADS
 Xload_p match 0 0 vdd_digital vdd_digital match_next sky130_fd_sc_hd__inv_1
 Xload_n match_b 0 0 vdd_digital vdd_digital match_b_next sky130_fd_sc_hd__inv_1
+Xload_core sw3_core 0 0 vdd_digital vdd_digital sw3_core_next sky130_fd_sc_hd__inv_1
 
 .option method=gear reltol=1e-4
 
 .control
 set num_threads=1
-save v(clk) v(inn) v(inn_drive) v(match) v(vdd_latch) i(Vlatch) i(Vinn)
+save v(clk) v(inn) v(inn_drive) v(match) v(vdd_latch) i(Vlatch) i(Vinn) v(xdut.track) v(sw3_core)
 tran 0.5n 23u
 
 * DECISIONS
@@ -103,8 +109,28 @@ while k < cases
   let k = k + 1
 end
 
+* POWER-OFF
+* the inverters must stay powered until the isolation gates are off, so
+* sw3_core may fall only after track is down to 10 % of the supply
+let lead_worst = 1
+let k = 0
+while k < cases
+  let t_start = 1u + k*2u - 20n
+  let low = supply/10
+  unlet isolated
+  unlet unpowered
+  meas tran isolated when v(xdut.track)=$&low fall=1 td=$&t_start
+  meas tran unpowered when v(sw3_core)=$&half fall=1 td=$&t_start
+  let lead = unpowered - isolated
+  if lead lt lead_worst
+    let lead_worst = lead
+  end
+  let k = k + 1
+end
+
 * IDLE CURRENT
-meas tran idle avg i(Vlatch) from=21.5u to=22.9u
+* between sw3 falling after one fire and rising before the next
+meas tran idle avg i(Vlatch) from=21.5u to=22.5u
 
 * A run with no timed decision leaves delay_ns undefined, so its print fails
 if timed gt 0
@@ -112,7 +138,8 @@ if timed gt 0
 end
 let kick_mv = kick*1e3
 let kick_fc = charge_worst*1e15
+let poweroff_ns = lead_worst*1e9
 let idle_na = -idle*1e9
-print correct delay_ns kick_mv kick_fc idle_na
+print correct delay_ns kick_mv kick_fc poweroff_ns idle_na
 .endc
 .end

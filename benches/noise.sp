@@ -32,12 +32,12 @@ xzero fg_zero
 + vdd_core vdd_core vdd_core vdd_core vdd_core vdd_core vdd_core vdd_core
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + out_zero ref_zero phase_high phase_low phase_low vdd_core 0 orcham_core
-xlatch_zero ref_zero out_zero phase_low match_zero match_b_zero vdd_core 0 sa_latch
+xlatch_zero ref_zero out_zero phase_low phase_low match_zero match_b_zero sw3_core_zero vdd_core 0 sa_latch
 xwires_zero fg_zero
 + vdd_core vdd_core vdd_core vdd_core vdd_core vdd_core vdd_core vdd_core
 + vdd_core vdd_core vdd_core vdd_core vdd_core vdd_core vdd_core vdd_core
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ out_zero ref_zero phase_high phase_low phase_low phase_low 0 orcham_wires
++ out_zero ref_zero phase_high phase_low phase_low phase_low sw3_core_zero 0 orcham_wires
 
 * AMPLIFY
 * sw1 = 0, sw2 = 1, sw3 = 1: inverter powered, reset and equalize switches open. fg is
@@ -48,12 +48,12 @@ xamplify fg_amplify
 + vdd_core vdd_core vdd_core vdd_core vdd_core vdd_core vdd_core vdd_core
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + out_amplify ref_amplify phase_low phase_high phase_high vdd_core 0 orcham_core
-xlatch_amplify ref_amplify out_amplify phase_low match_amplify match_b_amplify vdd_core 0 sa_latch
+xlatch_amplify ref_amplify out_amplify phase_low phase_high match_amplify match_b_amplify sw3_core_amplify vdd_core 0 sa_latch
 xwires_amplify fg_amplify
 + vdd_core vdd_core vdd_core vdd_core vdd_core vdd_core vdd_core vdd_core
 + vdd_core vdd_core vdd_core vdd_core vdd_core vdd_core vdd_core vdd_core
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ out_amplify ref_amplify phase_low phase_high phase_high phase_low 0 orcham_wires
++ out_amplify ref_amplify phase_low phase_high phase_high phase_low sw3_core_amplify 0 orcham_wires
 vhold fg_amplify 0 {level} ac 1
 
 .control

@@ -46,12 +46,12 @@ Vprobe fg fgr dc 0 ac 1
 Iprobe 0 fg dc 0 ac 0
 
 * LOADS
-Xlatch inv_ref inv_out sw4 match match_b vdd_digital 0 sa_latch
+Xlatch inv_ref inv_out sw4 sw3 match match_b sw3_core vdd_digital 0 sa_latch
 Xwires fg
 + vdd_digital vdd_digital vdd_digital vdd_digital vdd_digital vdd_digital vdd_digital vdd_digital
 + vdd_digital vdd_digital vdd_digital vdd_digital vdd_digital vdd_digital vdd_digital vdd_digital
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ inv_out inv_ref sw1 sw2 sw3 sw4 0 orcham_wires
++ inv_out inv_ref sw1 sw2 sw3 sw4 sw3_core 0 orcham_wires
 
 .control
 set num_threads=1

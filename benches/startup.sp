@@ -47,12 +47,12 @@ Xcore fg
 + inv_out inv_ref sw1 sw2 sw3 vdd_ramp 0 orcham_core
 
 * LOADS
-Xlatch inv_ref inv_out sw4 match match_b vdd_ramp 0 sa_latch
+Xlatch inv_ref inv_out sw4 sw3 match match_b sw3_core vdd_ramp 0 sa_latch
 Xwires fg
 + vdd_ramp vdd_ramp vdd_ramp vdd_ramp vdd_ramp vdd_ramp vdd_ramp vdd_ramp
 + vdd_ramp vdd_ramp vdd_ramp vdd_ramp vdd_ramp vdd_ramp vdd_ramp vdd_ramp
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
-+ inv_out inv_ref sw1 sw2 sw3 sw4 0 orcham_wires
++ inv_out inv_ref sw1 sw2 sw3 sw4 sw3_core 0 orcham_wires
 
 .control
 set num_threads=1

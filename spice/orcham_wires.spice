@@ -1,7 +1,7 @@
 .subckt orcham_wires fg
 + bd[15] bd[14] bd[13] bd[12] bd[11] bd[10] bd[9] bd[8] bd[7] bd[6] bd[5] bd[4] bd[3] bd[2] bd[1] bd[0]
 + br[14] br[13] br[12] br[11] br[10] br[9] br[8] br[7] br[6] br[5] br[4] br[3] br[2] br[1] br[0] bo
-+ inv_out inv_ref sw1 sw2 sw3 sw4 VSS
++ inv_out inv_ref sw1 sw2 sw3 sw4 sw3_core VSS
 
 * every value here is an estimate from the planned floorplan, not an extraction.
 * fg and the lines inside the drawn core come from its extraction, so fg has no load here
@@ -51,5 +51,9 @@ csw1 sw1 VSS 15f
 csw2 sw2 VSS 15f
 csw3 sw3 VSS 20f
 csw4 sw4 VSS 15f
+
+* LATCH TO CORE
+* about 40 um of metal 2 from the latch's power-off gate to the core's sw3 pin
+csw3_core sw3_core VSS 4f
 
 .ends orcham_wires

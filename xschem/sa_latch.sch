@@ -11,8 +11,10 @@ T {SR LATCH} 860 -420 0 0 0.3 0.3 {}
 C {ipin.sym} -900 -700 0 0 {name=p1 lab=inp}
 C {ipin.sym} -900 -660 0 0 {name=p2 lab=inn}
 C {ipin.sym} -900 -620 0 0 {name=p3 lab=clk}
+C {ipin.sym} -900 -580 0 0 {name=p8 lab=sw3}
 C {opin.sym} -700 -700 0 0 {name=p4 lab=match}
 C {opin.sym} -700 -660 0 0 {name=p5 lab=match_b}
+C {opin.sym} -700 -740 0 0 {name=p9 lab=sw3_core}
 C {iopin.sym} -700 -620 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -700 -580 0 0 {name=p7 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} -1500 -300 0 0 {name=MCLKP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -130,21 +132,21 @@ C {lab_pin.sym} -20 -520 0 0 {name=l182 lab=fire_b}
 C {lab_pin.sym} 20 -490 0 1 {name=l183 lab=tail}
 C {lab_pin.sym} 20 -520 0 1 {name=l184 lab=VDD}
 T {tail switch: the pair sets the current, L = 0.5 um cuts its leakage at ff_hot} 60 -570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -700 350 0 0 {name=CHOLDP model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -700 350 0 0 {name=CHOLDP model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {lab_pin.sym} -700 320 0 0 {name=l185 lab=hold_p}
 C {lab_pin.sym} -700 380 0 0 {name=l186 lab=VSS}
-T {about 110 fF holds the sampled input, so the floating gate keeps most of it when the pair turns on} -680 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -400 350 0 0 {name=CHOLDN model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+T {about 38 fF keeps most of the sampled input on the floating gate when the pair turns on. Larger plates load inv_out during the amplify window and cost gain and equalize settling at ss_cold} -680 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -400 350 0 0 {name=CHOLDN model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {lab_pin.sym} -400 320 0 0 {name=l187 lab=hold_n}
 C {lab_pin.sym} -400 380 0 0 {name=l188 lab=VSS}
 T {matches CHOLDP} -380 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -400 0 0 {name=MINP L=1.75 W=7.2 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -400 0 0 {name=MINP L=1.75 W=3.6 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -80 -430 0 1 {name=l13 lab=tail}
 C {lab_pin.sym} -120 -400 0 0 {name=l14 lab=hold_p}
 C {lab_pin.sym} -80 -370 0 1 {name=l15 lab=side_a}
 C {lab_pin.sym} -80 -400 0 1 {name=l16 lab=VDD}
-T {lvt for 0.5 V common mode at ss_cold. 12.6 um2 gives sigma(dVt) of 4.3 mV, L = 1.75 um keeps the decision near 10 ns at ss_cold} -560 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -400 0 0 {name=MINN L=1.75 W=7.2 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt for 0.5 V common mode at ss_cold. 6.3 um2 gives sigma(dVt) of about 6 mV, under 0.3 mV on fg at the window gain of 25. W = 3.6 um keeps the gate load on inv_out small in the amplify window} -560 -480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -400 0 0 {name=MINN L=1.75 W=3.6 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 -430 0 1 {name=l17 lab=tail}
 C {lab_pin.sym} 80 -400 0 0 {name=l18 lab=hold_n}
 C {lab_pin.sym} 120 -370 0 1 {name=l19 lab=side_b}
@@ -278,3 +280,41 @@ C {lab_pin.sym} 1220 -130 0 1 {name=l97 lab=reset_stack}
 C {lab_pin.sym} 1180 -100 0 0 {name=l98 lab=match}
 C {lab_pin.sym} 1220 -70 0 1 {name=l99 lab=VSS}
 C {lab_pin.sym} 1220 -100 0 1 {name=l100 lab=VSS}
+T {INVERTER POWER-OFF} -1560 340 0 0 0.3 0.3 {}
+T {sw3_core follows sw3 but falls with fire_b, after the isolation gates are off. The core's park device lifts inv_out within a few ns of power-down, so an earlier edge such as sw4 would move the sample} -1560 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1500 500 0 0 {name=MCOREP1 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1480 470 0 1 {name=l189 lab=VDD}
+C {lab_pin.sym} -1520 500 0 0 {name=l190 lab=sw3}
+C {lab_pin.sym} -1480 530 0 1 {name=l191 lab=sw3_core_b}
+C {lab_pin.sym} -1480 500 0 1 {name=l192 lab=VDD}
+T {NAND2: minimum, no drain voltage across it at idle} -1540 440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1400 500 0 0 {name=MCOREP2 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {same as MCOREP1} -1440 535 0 0 0.15 0.15 {}
+C {lab_pin.sym} -1380 470 0 1 {name=l193 lab=VDD}
+C {lab_pin.sym} -1420 500 0 0 {name=l194 lab=fire_b}
+C {lab_pin.sym} -1380 530 0 1 {name=l195 lab=sw3_core_b}
+C {lab_pin.sym} -1380 500 0 1 {name=l196 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} -1500 600 0 0 {name=MCOREN1 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1480 570 0 1 {name=l197 lab=sw3_core_b}
+C {lab_pin.sym} -1520 600 0 0 {name=l198 lab=sw3}
+C {lab_pin.sym} -1480 630 0 1 {name=l199 lab=core_stack}
+C {lab_pin.sym} -1480 600 0 1 {name=l200 lab=VSS}
+T {series NMOS at twice the PMOS width} -1540 660 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1500 700 0 0 {name=MCOREN2 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {same as MCOREN1} -1540 735 0 0 0.15 0.15 {}
+C {lab_pin.sym} -1480 670 0 1 {name=l201 lab=core_stack}
+C {lab_pin.sym} -1520 700 0 0 {name=l202 lab=fire_b}
+C {lab_pin.sym} -1480 730 0 1 {name=l203 lab=VSS}
+C {lab_pin.sym} -1480 700 0 1 {name=l204 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -1200 500 0 0 {name=MCOREP L=0.5 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1180 470 0 1 {name=l205 lab=VDD}
+C {lab_pin.sym} -1220 500 0 0 {name=l206 lab=sw3_core_b}
+C {lab_pin.sym} -1180 530 0 1 {name=l207 lab=sw3_core}
+C {lab_pin.sym} -1180 500 0 1 {name=l208 lab=VDD}
+T {L = 0.5 um, off at idle, so it must not leak. Its rising edge only follows sw1} -1240 440 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1200 600 0 0 {name=MCOREN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1180 570 0 1 {name=l209 lab=sw3_core}
+C {lab_pin.sym} -1220 600 0 0 {name=l210 lab=sw3_core_b}
+C {lab_pin.sym} -1180 630 0 1 {name=l211 lab=VSS}
+C {lab_pin.sym} -1180 600 0 1 {name=l212 lab=VSS}
+T {minimum, drives the core's power and equalize gates} -1240 640 0 0 0.15 0.15 {}
