@@ -6,7 +6,7 @@ vdrivers vdd_drivers 0 {vdd}
 vcore vdd_core 0 {vdd}
 vlatch vdd_latch 0 {vdd}
 vphase vdd_phase 0 {vdd}
-vdata vdd_data 0 {vdd}
+vloads vdd_loads 0 {vdd}
 
 * SEQUENCER AND HOST
 * d_cosim cannot take back a step, so its output delay is kept above the largest
@@ -42,26 +42,20 @@ xrow
 + sw1 sw2 sw3 sw4 match match_b vdd_drivers vdd_core vdd_latch 0 orcham_row_split
 
 * INPUT BUFFERS
-* the data buffers' own phase buffers idle with grounded inputs, and four
-* buffers on their own supply drive the phase wires
 .include $ROOT/benches/lib/row_drivers.spice
-xdata
+xinputs
 + d_st15 d_st14 d_st13 d_st12 d_st11 d_st10 d_st9 d_st8 d_st7 d_st6 d_st5 d_st4 d_st3 d_st2 d_st1 d_st0
 + d_lv15 d_lv14 d_lv13 d_lv12 d_lv11 d_lv10 d_lv9 d_lv8 d_lv7 d_lv6 d_lv5 d_lv4 d_lv3 d_lv2 d_lv1 d_lv0
 + d_rf14 d_rf13 d_rf12 d_rf11 d_rf10 d_rf9 d_rf8 d_rf7 d_rf6 d_rf5 d_rf4 d_rf3 d_rf2 d_rf1 d_rf0
-+ 0 0 0 0
++ d_sw1 d_sw2 d_sw3 d_sw4
 + stored[15] stored[14] stored[13] stored[12] stored[11] stored[10] stored[9] stored[8] stored[7] stored[6] stored[5] stored[4] stored[3] stored[2] stored[1] stored[0]
 + live[15] live[14] live[13] live[12] live[11] live[10] live[9] live[8] live[7] live[6] live[5] live[4] live[3] live[2] live[1] live[0]
 + ref[14] ref[13] ref[12] ref[11] ref[10] ref[9] ref[8] ref[7] ref[6] ref[5] ref[4] ref[3] ref[2] ref[1] ref[0]
-+ spare_sw1 spare_sw2 spare_sw3 spare_sw4 vdd_data 0 row_drivers
-xsw1 d_sw1 0 0 vdd_phase vdd_phase sw1 sky130_fd_sc_hd__buf_2
-xsw2 d_sw2 0 0 vdd_phase vdd_phase sw2 sky130_fd_sc_hd__buf_2
-xsw3 d_sw3 0 0 vdd_phase vdd_phase sw3 sky130_fd_sc_hd__buf_2
-xsw4 d_sw4 0 0 vdd_phase vdd_phase sw4 sky130_fd_sc_hd__buf_2
++ sw1 sw2 sw3 sw4 vdd_phase 0 row_drivers
 
 * NEXT STAGE
-xload_match match 0 0 vdd_data vdd_data load_match sky130_fd_sc_hd__inv_1
-xload_match_b match_b 0 0 vdd_data vdd_data load_match_b sky130_fd_sc_hd__inv_1
+xload_match match 0 0 vdd_loads vdd_loads load_match sky130_fd_sc_hd__inv_1
+xload_match_b match_b 0 0 vdd_loads vdd_loads load_match_b sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
@@ -69,8 +63,8 @@ option klu
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save sw1 sw3 sw4 vdrivers#branch vcore#branch vlatch#branch vphase#branch vdata#branch
+save sw1 sw3 sw4 vdrivers#branch vcore#branch vlatch#branch vphase#branch vloads#branch
 tran 1n 326u 0 100n
-wrdata energy.txt v(sw1) v(sw3) v(sw4) i(vdrivers) i(vcore) i(vlatch) i(vphase) i(vdata)
+wrdata energy.txt v(sw1) v(sw3) v(sw4) i(vdrivers) i(vcore) i(vlatch) i(vphase) i(vloads)
 .endc
 .end

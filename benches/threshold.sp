@@ -1,29 +1,39 @@
 Orcham threshold error after auto-zero, trim by charge
 
-.param live0=0 vtrim=0 reference=15
+.param reference=15
+
+* INTEGRATION
+* trapezoidal integration rings fg by 1 to 2 mV in the equalize tick, where the
+* step is read at one instant, so the deck integrates by gear
+.option method=gear
 
 * SUPPLIES
 vrow vdd_row 0 {vdd}
 vio vdd_io 0 {vdd}
 
 * PHASES
-* 16-tick auto-zero, a warm-up search, the 4-tick auto-zero, then the measured search
+* a 16-tick auto-zero and a warm-up search, then one 1.2 us block per trial from
+* 2.5 us on, a 4-tick auto-zero and the measured search, repeated
 vsw1 d_sw1 0 pwl(0 0 100n 0 101n {vdd} 1900n {vdd} 1901n 0 2000n 0 2001n {vdd} 2100n {vdd} 2101n 0
-+ 2500n 0 2501n {vdd} 3100n {vdd} 3101n 0 3200n 0 3201n {vdd} 3300n {vdd} 3301n 0)
-vsw2 d_sw2 0 pwl(0 {vdd} 200n {vdd} 201n 0 1800n 0 1801n {vdd} 2600n {vdd} 2601n 0 3000n 0 3001n {vdd})
-vsw3 d_sw3 0 pwl(0 0 2000n 0 2001n {vdd} 2400n {vdd} 2401n 0 3200n 0 3201n {vdd} 3600n {vdd} 3601n 0)
-vsw4 d_sw4 0 pwl(0 0 2300n 0 2301n {vdd} 2400n {vdd} 2401n 0 3500n 0 3501n {vdd} 3600n {vdd} 3601n 0)
++ 2500n 0 2501n {vdd} 3100n {vdd} 3101n 0 3200n 0 3201n {vdd} 3300n {vdd} 3301n 0 3700n 0) r=2500n
+vsw2 d_sw2 0 pwl(0 {vdd} 200n {vdd} 201n 0 1800n 0 1801n {vdd}
++ 2500n {vdd} 2600n {vdd} 2601n 0 3000n 0 3001n {vdd} 3700n {vdd}) r=2500n
+vsw3 d_sw3 0 pwl(0 0 2000n 0 2001n {vdd} 2400n {vdd} 2401n 0
++ 2500n 0 3200n 0 3201n {vdd} 3600n {vdd} 3601n 0 3700n 0) r=2500n
+vsw4 d_sw4 0 pwl(0 0 2300n 0 2301n {vdd} 2400n {vdd} 2401n 0
++ 2500n 0 3500n 0 3501n {vdd} 3600n {vdd} 3601n 0 3700n 0) r=2500n
 xsw1 d_sw1 0 0 vdd_io vdd_io sw1 sky130_fd_sc_hd__buf_2
 xsw2 d_sw2 0 0 vdd_io vdd_io sw2 sky130_fd_sc_hd__buf_2
 xsw3 d_sw3 0 0 vdd_io vdd_io sw3 sky130_fd_sc_hd__buf_2
 xsw4 d_sw4 0 0 vdd_io vdd_io sw4 sky130_fd_sc_hd__buf_2
 
 * PATTERN
-* distance R (reference) and D = R (live0 = 0) or R + 1 (live0 = 1). The
+* distance R (reference) and D = R, or R + 1 while vstep is at VDD. The
 * mismatched live bits fill from the top, so at R = 15 every capacitor moves and
-* the ratio error of the array is at its largest. The data stay put for the
-* whole run, so each bit comes from a DC level through a buffer's 1 kOhm, not
+* the ratio error of the array is at its largest. The data stay put during a
+* search, so each bit comes from a DC level through a buffer's 1 kOhm, not
 * from a kit buffer of its own, which would double the run time
+vstep step 0 dc 0
 vstored15 stored_src[15] 0 0
 vstored14 stored_src[14] 0 0
 vstored13 stored_src[13] 0 0
@@ -40,22 +50,38 @@ vstored3 stored_src[3] 0 0
 vstored2 stored_src[2] 0 0
 vstored1 stored_src[1] 0 0
 vstored0 stored_src[0] 0 0
-vlive15 live_src[15] 0 {vdd * ((15 > 15 - reference) + (15 == 15 - reference) * live0)}
-vlive14 live_src[14] 0 {vdd * ((14 > 15 - reference) + (14 == 15 - reference) * live0)}
-vlive13 live_src[13] 0 {vdd * ((13 > 15 - reference) + (13 == 15 - reference) * live0)}
-vlive12 live_src[12] 0 {vdd * ((12 > 15 - reference) + (12 == 15 - reference) * live0)}
-vlive11 live_src[11] 0 {vdd * ((11 > 15 - reference) + (11 == 15 - reference) * live0)}
-vlive10 live_src[10] 0 {vdd * ((10 > 15 - reference) + (10 == 15 - reference) * live0)}
-vlive9 live_src[9] 0 {vdd * ((9 > 15 - reference) + (9 == 15 - reference) * live0)}
-vlive8 live_src[8] 0 {vdd * ((8 > 15 - reference) + (8 == 15 - reference) * live0)}
-vlive7 live_src[7] 0 {vdd * ((7 > 15 - reference) + (7 == 15 - reference) * live0)}
-vlive6 live_src[6] 0 {vdd * ((6 > 15 - reference) + (6 == 15 - reference) * live0)}
-vlive5 live_src[5] 0 {vdd * ((5 > 15 - reference) + (5 == 15 - reference) * live0)}
-vlive4 live_src[4] 0 {vdd * ((4 > 15 - reference) + (4 == 15 - reference) * live0)}
-vlive3 live_src[3] 0 {vdd * ((3 > 15 - reference) + (3 == 15 - reference) * live0)}
-vlive2 live_src[2] 0 {vdd * ((2 > 15 - reference) + (2 == 15 - reference) * live0)}
-vlive1 live_src[1] 0 {vdd * ((1 > 15 - reference) + (1 == 15 - reference) * live0)}
-vlive0 live_src[0] 0 {vdd * ((0 > 15 - reference) + (0 == 15 - reference) * live0)}
+vlive15 live_base[15] 0 {vdd * (15 > 15 - reference)}
+vlive14 live_base[14] 0 {vdd * (14 > 15 - reference)}
+vlive13 live_base[13] 0 {vdd * (13 > 15 - reference)}
+vlive12 live_base[12] 0 {vdd * (12 > 15 - reference)}
+vlive11 live_base[11] 0 {vdd * (11 > 15 - reference)}
+vlive10 live_base[10] 0 {vdd * (10 > 15 - reference)}
+vlive9 live_base[9] 0 {vdd * (9 > 15 - reference)}
+vlive8 live_base[8] 0 {vdd * (8 > 15 - reference)}
+vlive7 live_base[7] 0 {vdd * (7 > 15 - reference)}
+vlive6 live_base[6] 0 {vdd * (6 > 15 - reference)}
+vlive5 live_base[5] 0 {vdd * (5 > 15 - reference)}
+vlive4 live_base[4] 0 {vdd * (4 > 15 - reference)}
+vlive3 live_base[3] 0 {vdd * (3 > 15 - reference)}
+vlive2 live_base[2] 0 {vdd * (2 > 15 - reference)}
+vlive1 live_base[1] 0 {vdd * (1 > 15 - reference)}
+vlive0 live_base[0] 0 {vdd * (0 > 15 - reference)}
+elive15 live_src[15] live_base[15] step 0 {15 == 15 - reference}
+elive14 live_src[14] live_base[14] step 0 {14 == 15 - reference}
+elive13 live_src[13] live_base[13] step 0 {13 == 15 - reference}
+elive12 live_src[12] live_base[12] step 0 {12 == 15 - reference}
+elive11 live_src[11] live_base[11] step 0 {11 == 15 - reference}
+elive10 live_src[10] live_base[10] step 0 {10 == 15 - reference}
+elive9 live_src[9] live_base[9] step 0 {9 == 15 - reference}
+elive8 live_src[8] live_base[8] step 0 {8 == 15 - reference}
+elive7 live_src[7] live_base[7] step 0 {7 == 15 - reference}
+elive6 live_src[6] live_base[6] step 0 {6 == 15 - reference}
+elive5 live_src[5] live_base[5] step 0 {5 == 15 - reference}
+elive4 live_src[4] live_base[4] step 0 {4 == 15 - reference}
+elive3 live_src[3] live_base[3] step 0 {3 == 15 - reference}
+elive2 live_src[2] live_base[2] step 0 {2 == 15 - reference}
+elive1 live_src[1] live_base[1] step 0 {1 == 15 - reference}
+elive0 live_src[0] live_base[0] step 0 {0 == 15 - reference}
 vref14 ref_src[14] 0 {vdd * (14 < reference)}
 vref13 ref_src[13] 0 {vdd * (13 < reference)}
 vref12 ref_src[12] 0 {vdd * (12 < reference)}
@@ -122,12 +148,18 @@ rs_ref1 ref_src[1] ref[1] 1k
 rs_ref0 ref_src[0] ref[0] 1k
 
 * TRIM
-* one unit of kit capacitors on fg, its plate stepping down by vtrim with sw3
-* of the measured search; the decision turns near vtrim = VDD / 2. The
-* capacitors reach fg by its flattened name, as the row has no fg port. The
-* trim unit lacks the plate-line coupling of a drawn unit, so its own step is
-* measured at the full trim and the error is scaled by it
-vtrim trim 0 pwl(0 {vtrim} 3200n {vtrim} 3201n 0)
+* one unit of kit capacitors on fg. Its plate sits at the trial's level from
+* the start of the block's auto-zero (at VDD from the start of the run) and
+* steps to 0 V with sw3 of the measured search, and the decision turns near a
+* level of VDD / 2. The level is the gain of etrim on a 0 or 1 V gate. It is
+* changed between blocks while the gate holds the plate at 0 V, so the change
+* never reaches fg by itself. A behavioural source in its place made the
+* transient of the drawn core many times slower. The capacitors reach fg by its
+* flattened name, as the row has no fg port. The trim unit lacks the plate-line
+* coupling of a drawn unit, so its own step is measured at the full trim and
+* the error is scaled by it
+vgate gate 0 pwl(0 1 2500n 1 3200n 1 3201n 0 3699n 0 3700n 1) r=2500n
+etrim trim 0 gate 0 {vdd}
 xtrim1 xrow.fg trim sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1 m=1
 xtrim2 xrow.fg trim sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1 m=1
 
@@ -148,77 +180,87 @@ set num_threads=1
 option klu
 save xrow.fg match vdd_row
 
-* UNIT STEP
-* fg at the end of the equalize tick, with inv_out held at inv_ref. The run at
-* D = R and no trim is also the first trial of the trim search. Values that must
-* outlive a plot are kept in variables, because every tran opens a new plot
-alterparam live0 = 0
-alterparam vtrim = 0
-reset
-tran 1n 3.7u 0 20n
+* FULL TRIM
+* D = R with the trim plate at VDD from the start, for the trim step. fg is read
+* at the end of the equalize tick, with inv_out held at inv_ref, and the
+* decision 100 ns after sw4 rises. Each block ends at a stop in the idle ticks
+* after its search, where the next trial is set up. Blocks are ordered so that
+* the trim level never rises by more than half a unit step between blocks,
+* because fg then starts its 4-tick auto-zero that far above the trip point and
+* at ss_cold keeps about 0.3 % of it
+stop when time > 3.65u
+tran 1n 16.9u 0 20n
 let value = v(vdd_row)[0]
 set supply = "$&value"
-meas tran fg_value find v(xrow.fg) at=3.295u
-set fg_near = "$&fg_value"
+meas tran fg_full find v(xrow.fg) at=3.295u
 meas tran latched find v(match) at=3.59u
 if latched > $supply / 2
-  echo "trial 0 1"
+  echo "trial $supply 1"
 else
-  echo "trial 0 0"
+  echo "trial $supply 0"
 end
-alterparam live0 = 1
-reset
-tran 1n 3.7u 0 20n
-meas tran fg_value find v(xrow.fg) at=3.295u
-let step = ($fg_near - fg_value) * 1000
-echo "step_mv = $&step"
-alterparam live0 = 0
+unlet latched
 
-* TRIM SEARCH
-* the full trim first, then bisection over VDD / 2 plus or minus VDD / 2, half
-* a unit step each way, to about 0.2 mV on fg
+* LATER TRIALS
+* block 1 at D = R and no trim, block 2 at D = R + 1 for the unit step, then
+* bisection over VDD / 2 plus or minus VDD / 2, half a unit step each way, to
+* about 0.2 mV on fg, and block 11 repeats block 0
 set low = 0
 set high = "$supply"
-set count = 1
-repeat 9
-  if $count = 1
-    set trim = "$high"
+set block = 1
+repeat 11
+  set trim = 0
+  if $block = 2
+    alter vstep dc = $supply
   else
+    alter vstep dc = 0
+  end
+  if $block > 2 & $block < 11
     let value = ($low + $high) / 2
     set trim = "$&value"
   end
-  alterparam vtrim = $trim
-  reset
-  tran 1n 3.7u 0 20n
-  meas tran latched find v(match) at=3.59u
-  if $count = 1
-    meas tran fg_trimmed find v(xrow.fg) at=3.295u
-    let value = ($fg_near - fg_trimmed) * 1000
+  if $block = 11
+    set trim = "$supply"
+  end
+  alter etrim gain = $trim
+  let start = 2.5e-6 + 1.2e-6 * $block
+  let value = start + 1.15e-6
+  delete all
+  stop when time > $&value
+  resume
+  let value = start + 0.795e-6
+  meas tran fg_value find v(xrow.fg) at=$&value
+  let value = start + 1.09e-6
+  meas tran latched find v(match) at=$&value
+  if $block = 1
+    let fg_near = fg_value
+    let value = (fg_near - fg_full) * 1000
     echo "trim_step_mv = $&value"
   end
-  if latched > $supply / 2
-    set decision = 1
-    if $count > 1
-      set low = "$trim"
-    end
+  if $block = 2
+    let value = (fg_near - fg_value) * 1000
+    echo "step_mv = $&value"
   else
-    set decision = 0
-    if $count > 1
-      set high = "$trim"
+    if latched > $supply / 2
+      set decision = 1
+      if $block > 2 & $block < 11
+        set low = "$trim"
+      end
+    else
+      set decision = 0
+      if $block > 2 & $block < 11
+        set high = "$trim"
+      end
     end
+    echo "trial $trim $decision"
   end
-  echo "trial $trim $decision"
-  let value = $count + 1
-  set count = "$&value"
+  if $block = 11
+    let value = abs(fg_full - fg_value) * 1e6
+    echo "repeat_uv = $&value"
+  end
+  unlet fg_value latched
+  let value = $block + 1
+  set block = "$&value"
 end
-
-* REPEAT CHECK
-* the first trial again, after every reset, must see the same devices
-alterparam vtrim = 0
-reset
-tran 1n 3.7u 0 20n
-meas tran fg_value find v(xrow.fg) at=3.295u
-let value = abs($fg_near - fg_value) * 1e6
-echo "repeat_uv = $&value"
 .endc
 .end

@@ -106,7 +106,7 @@ def run_kickback(args):
 
 
 ENERGY_BLOCKS = (("plate drivers", "i(vdrivers)"), ("core", "i(vcore)"), ("latch", "i(vlatch)"),
-                 ("phase inputs", "i(vphase)"), ("data inputs", "i(vdata)"))
+                 ("phase inputs", "i(vphase)"), ("output loads", "i(vloads)"))
 
 
 def run_split_row(args):

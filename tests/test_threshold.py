@@ -29,13 +29,20 @@ def test_garbled_logs_fail(text):
         read_log(text)
 
 
+def test_repeated_trial_that_agrees_is_kept():
+    trials, _, _ = read_log(LOG + "trial 1.35 0\n")
+    assert trials.count((1.35, 0)) == 2
+    assert flip_point(trials) == pytest.approx(1.18125)
+
+
 def test_flip_lies_between_the_last_match_and_the_first_miss():
     trials, _, _ = read_log(LOG)
     assert flip_point(trials) == pytest.approx(1.18125)
     assert flip_point(list(reversed(trials))) == pytest.approx(1.18125)
 
 
-@pytest.mark.parametrize("trials", [[], [(1.0, 1), (2.0, 1)], [(1.0, 0), (2.0, 0)], [(1.0, 0), (2.0, 1)]])
+@pytest.mark.parametrize("trials", [[], [(1.0, 1), (2.0, 1)], [(1.0, 0), (2.0, 0)], [(1.0, 0), (2.0, 1)],
+                                    [(1.8, 0), (0.0, 1), (0.9, 1), (1.8, 1)]])
 def test_unbracketed_or_reversed_trials_fail(trials):
     with pytest.raises(MeasureError):
         flip_point(trials)

@@ -6,9 +6,6 @@ out=${1:-$root/build/digital}
 mkdir -p "$out"
 sequencer=("$root/rtl/orcham_clock_gate.sv" "$root/rtl/orcham_phases.sv" "$root/rtl/orcham_seq.sv")
 
-# Icarus images for d_cosim (simulation = "ivlng" loads them through libvvp)
+# Icarus image for d_cosim (simulation = "ivlng" loads it through libvvp)
 iverilog -g2012 -Wall -s search_stim -o "$out/search_stim.vvp" \
   "${sequencer[@]}" "$root/benches/digital/search_stim.sv"
-
-iverilog -g2012 -Wall -s drift_stim -o "$out/drift_stim.vvp" \
-  "${sequencer[@]}" "$root/benches/digital/drift_stim.sv"

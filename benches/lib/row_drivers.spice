@@ -15,56 +15,58 @@ xsw3 d_sw3 VSS VSS VIO VIO sw3 sky130_fd_sc_hd__buf_2
 xsw4 d_sw4 VSS VSS VIO VIO sw4 sky130_fd_sc_hd__buf_2
 
 * STORED SIGNATURE
-xstored15 d_stored[15] VSS VSS VIO VIO stored[15] sky130_fd_sc_hd__buf_2
-xstored14 d_stored[14] VSS VSS VIO VIO stored[14] sky130_fd_sc_hd__buf_2
-xstored13 d_stored[13] VSS VSS VIO VIO stored[13] sky130_fd_sc_hd__buf_2
-xstored12 d_stored[12] VSS VSS VIO VIO stored[12] sky130_fd_sc_hd__buf_2
-xstored11 d_stored[11] VSS VSS VIO VIO stored[11] sky130_fd_sc_hd__buf_2
-xstored10 d_stored[10] VSS VSS VIO VIO stored[10] sky130_fd_sc_hd__buf_2
-xstored9 d_stored[9] VSS VSS VIO VIO stored[9] sky130_fd_sc_hd__buf_2
-xstored8 d_stored[8] VSS VSS VIO VIO stored[8] sky130_fd_sc_hd__buf_2
-xstored7 d_stored[7] VSS VSS VIO VIO stored[7] sky130_fd_sc_hd__buf_2
-xstored6 d_stored[6] VSS VSS VIO VIO stored[6] sky130_fd_sc_hd__buf_2
-xstored5 d_stored[5] VSS VSS VIO VIO stored[5] sky130_fd_sc_hd__buf_2
-xstored4 d_stored[4] VSS VSS VIO VIO stored[4] sky130_fd_sc_hd__buf_2
-xstored3 d_stored[3] VSS VSS VIO VIO stored[3] sky130_fd_sc_hd__buf_2
-xstored2 d_stored[2] VSS VSS VIO VIO stored[2] sky130_fd_sc_hd__buf_2
-xstored1 d_stored[1] VSS VSS VIO VIO stored[1] sky130_fd_sc_hd__buf_2
-xstored0 d_stored[0] VSS VSS VIO VIO stored[0] sky130_fd_sc_hd__buf_2
+* the data move only while sw3 is low, so each bit comes from its bridge's 100 ps
+* edges through 1 kOhm; a kit buffer on each of the 47 bits took 40 % of a search run
+rstored15 d_stored[15] stored[15] 1k
+rstored14 d_stored[14] stored[14] 1k
+rstored13 d_stored[13] stored[13] 1k
+rstored12 d_stored[12] stored[12] 1k
+rstored11 d_stored[11] stored[11] 1k
+rstored10 d_stored[10] stored[10] 1k
+rstored9 d_stored[9] stored[9] 1k
+rstored8 d_stored[8] stored[8] 1k
+rstored7 d_stored[7] stored[7] 1k
+rstored6 d_stored[6] stored[6] 1k
+rstored5 d_stored[5] stored[5] 1k
+rstored4 d_stored[4] stored[4] 1k
+rstored3 d_stored[3] stored[3] 1k
+rstored2 d_stored[2] stored[2] 1k
+rstored1 d_stored[1] stored[1] 1k
+rstored0 d_stored[0] stored[0] 1k
 
 * LIVE SIGNATURE
-xlive15 d_live[15] VSS VSS VIO VIO live[15] sky130_fd_sc_hd__buf_2
-xlive14 d_live[14] VSS VSS VIO VIO live[14] sky130_fd_sc_hd__buf_2
-xlive13 d_live[13] VSS VSS VIO VIO live[13] sky130_fd_sc_hd__buf_2
-xlive12 d_live[12] VSS VSS VIO VIO live[12] sky130_fd_sc_hd__buf_2
-xlive11 d_live[11] VSS VSS VIO VIO live[11] sky130_fd_sc_hd__buf_2
-xlive10 d_live[10] VSS VSS VIO VIO live[10] sky130_fd_sc_hd__buf_2
-xlive9 d_live[9] VSS VSS VIO VIO live[9] sky130_fd_sc_hd__buf_2
-xlive8 d_live[8] VSS VSS VIO VIO live[8] sky130_fd_sc_hd__buf_2
-xlive7 d_live[7] VSS VSS VIO VIO live[7] sky130_fd_sc_hd__buf_2
-xlive6 d_live[6] VSS VSS VIO VIO live[6] sky130_fd_sc_hd__buf_2
-xlive5 d_live[5] VSS VSS VIO VIO live[5] sky130_fd_sc_hd__buf_2
-xlive4 d_live[4] VSS VSS VIO VIO live[4] sky130_fd_sc_hd__buf_2
-xlive3 d_live[3] VSS VSS VIO VIO live[3] sky130_fd_sc_hd__buf_2
-xlive2 d_live[2] VSS VSS VIO VIO live[2] sky130_fd_sc_hd__buf_2
-xlive1 d_live[1] VSS VSS VIO VIO live[1] sky130_fd_sc_hd__buf_2
-xlive0 d_live[0] VSS VSS VIO VIO live[0] sky130_fd_sc_hd__buf_2
+rlive15 d_live[15] live[15] 1k
+rlive14 d_live[14] live[14] 1k
+rlive13 d_live[13] live[13] 1k
+rlive12 d_live[12] live[12] 1k
+rlive11 d_live[11] live[11] 1k
+rlive10 d_live[10] live[10] 1k
+rlive9 d_live[9] live[9] 1k
+rlive8 d_live[8] live[8] 1k
+rlive7 d_live[7] live[7] 1k
+rlive6 d_live[6] live[6] 1k
+rlive5 d_live[5] live[5] 1k
+rlive4 d_live[4] live[4] 1k
+rlive3 d_live[3] live[3] 1k
+rlive2 d_live[2] live[2] 1k
+rlive1 d_live[1] live[1] 1k
+rlive0 d_live[0] live[0] 1k
 
 * REFERENCE CODE
-xref14 d_ref[14] VSS VSS VIO VIO ref[14] sky130_fd_sc_hd__buf_2
-xref13 d_ref[13] VSS VSS VIO VIO ref[13] sky130_fd_sc_hd__buf_2
-xref12 d_ref[12] VSS VSS VIO VIO ref[12] sky130_fd_sc_hd__buf_2
-xref11 d_ref[11] VSS VSS VIO VIO ref[11] sky130_fd_sc_hd__buf_2
-xref10 d_ref[10] VSS VSS VIO VIO ref[10] sky130_fd_sc_hd__buf_2
-xref9 d_ref[9] VSS VSS VIO VIO ref[9] sky130_fd_sc_hd__buf_2
-xref8 d_ref[8] VSS VSS VIO VIO ref[8] sky130_fd_sc_hd__buf_2
-xref7 d_ref[7] VSS VSS VIO VIO ref[7] sky130_fd_sc_hd__buf_2
-xref6 d_ref[6] VSS VSS VIO VIO ref[6] sky130_fd_sc_hd__buf_2
-xref5 d_ref[5] VSS VSS VIO VIO ref[5] sky130_fd_sc_hd__buf_2
-xref4 d_ref[4] VSS VSS VIO VIO ref[4] sky130_fd_sc_hd__buf_2
-xref3 d_ref[3] VSS VSS VIO VIO ref[3] sky130_fd_sc_hd__buf_2
-xref2 d_ref[2] VSS VSS VIO VIO ref[2] sky130_fd_sc_hd__buf_2
-xref1 d_ref[1] VSS VSS VIO VIO ref[1] sky130_fd_sc_hd__buf_2
-xref0 d_ref[0] VSS VSS VIO VIO ref[0] sky130_fd_sc_hd__buf_2
+rref14 d_ref[14] ref[14] 1k
+rref13 d_ref[13] ref[13] 1k
+rref12 d_ref[12] ref[12] 1k
+rref11 d_ref[11] ref[11] 1k
+rref10 d_ref[10] ref[10] 1k
+rref9 d_ref[9] ref[9] 1k
+rref8 d_ref[8] ref[8] 1k
+rref7 d_ref[7] ref[7] 1k
+rref6 d_ref[6] ref[6] 1k
+rref5 d_ref[5] ref[5] 1k
+rref4 d_ref[4] ref[4] 1k
+rref3 d_ref[3] ref[3] 1k
+rref2 d_ref[2] ref[2] 1k
+rref1 d_ref[1] ref[1] 1k
+rref0 d_ref[0] ref[0] 1k
 
 .ends row_drivers
