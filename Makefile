@@ -7,7 +7,7 @@ SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/netlist/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all energy-row netlist layout layout-picture digital rtl-test flow pytest signoff pending check crossings threshold-codes datasheet-runs datasheet-threshold datasheet-plots clean
+.PHONY: all install typical energy-row netlist layout layout-picture digital rtl-test flow pytest signoff pending check crossings threshold-codes datasheet-runs datasheet-threshold datasheet-plots clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -24,6 +24,13 @@ DATASHEET_JOBS ?= 4
 THRESHOLD_RUN ?= build/signoff/orcham
 
 all: netlist layout digital
+
+install:
+	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# the row at typical: 32 searches on the extracted core, with decisions, delay and power
+typical: install all
+	signoff sim signoff/orcham.toml search --corner tt --samples 0 --out build/typical
 
 netlist: $(NETLISTS) build/netlist/orcham_core.spice build/netlist/orcham_row.spice
 

@@ -273,14 +273,14 @@ The run took 534 s in `signoff sim` on a shared machine, of which the flow's own
 
 The project needs these tools, all present on the development machines (the project installs only its Python packages): `signoff` (the sign-off command, which runs Magic, Netgen and KLayout for the drawn core), ngspice 45 with XSPICE and d_cosim, xschem, Magic, Icarus Verilog 13, OpenROAD-flow-scripts under `$FLOW_HOME` with its Yosys and OpenROAD, the sky130A kit under `$PDK_ROOT`, and Python 3.11 with KLayout's Python module for the layout picture. `signoff` judges every row, and only a run whose last line is SIGNOFF PASS is signed off.
 
-Set up, then run the row at typical and every test:
+Two commands set the project up and test it. The first installs the Python packages, builds everything and runs the row at typical (32 searches on the extracted core, printing the decisions, the delay and the power). The second runs every test and the sign-off:
 
 ```
-python3 -m pip install -r requirements.txt && make all
-signoff sim signoff/orcham.toml search --corner tt && make check
+make typical
+make check
 ```
 
-`make all` netlists the five leaf schematics into `build/netlist/` (with `orcham_core.spice`, the drawn core's schematic that holds cap_array and az_inverter), draws the core into `build/layout/orcham_core.gds` and compiles the sequencer images for d_cosim into `build/digital/`. `make check` runs the measurement tests (pytest), the sequencer test (Icarus), `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. CI runs `.ci/run`, which checks the tools, installs the Python packages and calls `make check`. `make crossings`, `make threshold-codes`, `make flow`, `make layout-picture` and the datasheet targets below run outside CI.
+`make typical` runs `make install` (the Python packages of `requirements.txt`) and `make all`, then `signoff sim signoff/orcham.toml search --corner tt --samples 0` into `build/typical`. `make all` netlists the five leaf schematics into `build/netlist/` (with `orcham_core.spice`, the drawn core's schematic that holds cap_array and az_inverter, and `orcham_row.spice`, the row tile's schematic with every leaf), draws the core into `build/layout/orcham_core.gds` and compiles the sequencer image for d_cosim into `build/digital/`. `make check` runs the measurement tests (pytest), the sequencer test (Icarus), `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. CI runs `.ci/run`, which checks the tools, runs `make install` and calls `make check`. `make crossings`, `make threshold-codes`, `make flow`, `make layout-picture` and the datasheet targets below run outside CI.
 
 The datasheet's own runs are kept outside CI in `datasheet/datasheet.toml`, which includes `signoff/orcham.toml` and adds three benches: noise (the .noise estimate of the noise on fg at the auto-zero and amplify operating points), kickback (the latch's kick on inv_out against inv_ref, referred to fg) and search_waves (one search at D = R and one at D = R + 1). `make datasheet-runs` runs them and the drift bench at their corners and writes `build/datasheet/figures.md`, `make datasheet-threshold` runs the 30 threshold samples at tt and ss_cold, and `make datasheet-plots THRESHOLD_RUN=build/datasheet/threshold` draws the pictures in `doc/` with `doc/plot_datasheet.py`. matplotlib is not installed on the development machines, so that script draws with KLayout's Python module.
 

@@ -240,3 +240,50 @@ The first activity run of the routed netlist counted every one of its 16000 tick
 
 The first `make threshold-codes` ran every sample and then failed with "no tt samples". Under `--at reference=R` signoff names a run folder CORNER_reference_R_sample_N, not CORNER_sample_N. The table now accepts parameter parts between the corner and the sample number, and a test covers both names.
 
+
+## Reset-switch injection over the crossings
+
+The compensation device of the reset switch (W 0.6 um, L 0.15 um) held far less channel than half of the switch (W 1.26 um, L 0.5 um), and its gate rose one gate delay before the switch's gate fell. Startup inject_mv spread from -0.50 to +1.49 mV over the corners and crossings on the extracted core, and reset ran beside inv_out for 3.2 fF.
+
+- First cut: the device at half the switch's channel (W 0.63 um, L 0.5 um), driven by a new inverter from reset so that it turns on only after the switch is off, and a VSS shield track between reset and inv_out (0.45 fF left). The device's gate line ran on the top track beside reset_b and over-compensated, +1.57 to +2.78 mV (1.21 mV spread).
+- Attempt 1: the gate line one track lower and W 0.52 um. -0.03 to +0.76 mV (0.79 mV spread).
+- Attempt 2: the device's inverter placed beside the switch, so its gate is a short stub below the fg shield (0.30 fF to fg), the device's columns spread out, W 0.69 um and the reset inverter's NMOS at W 1 um for a faster edge. +0.07 to +0.50 mV over the four corners and eight crossings, a spread of 0.43 mV.
+- Cause of the first misses: the gate wiring of the device couples to fg, and that term grows with the supply while the channel charges of switch and device track each other. Copies of the startup deck split the injection at every corner into the switch alone (-2.9 to -6.3 mV), the gate wiring (+2.5 to +4.3 mV) and the device (+2.0 to +4.6 mV).
+- Without the device (its gate wiring kept), inject_mv reads -3.21, -2.10, -4.50 and -1.99 mV at tt, ss_cold, ff_hot and fs_cold, against +0.18, +0.14, +0.41 and +0.12 mV with it.
+- The runs were `signoff sim crossings/crossings.toml startup --corner C --samples 0` on the extracted core. With the replica's enable added later (Search energy, below), the same runs read +0.08 to +0.52 mV, a spread of 0.44 mV.
+
+## Equalize settling at ss_cold
+
+The threshold mean moved by about -2 mV from tt to ss_cold at every code, with the same sigma.
+
+- Runs: copies of the threshold deck that save inv_out and inv_ref at the end of the equalize tick, and a copy with a two-tick equalize, with 10 samples each on the extracted core (HEAD's core and latch). One tick gave -1.51 mV mean at ss_cold, two ticks +1.35 mV at ss_cold and +0.81 mV at tt.
+- The suspected cause holds, but the residue is about 40 mV, not 10 mV. The difference inv_out minus inv_ref at the end of equalize shows only the switch's drop (-0.8 mV at ss_cold). The common level does not settle, 0.755 V after one tick and 0.716 V after two, against about 0.71 V settled. At tt one tick settles (0.818 V).
+- Fix: the latch's hold capacitors went from 7 x 7 um to 4 x 4 um (about 38 fF) and its input pair from W 7.2 um (8 fingers) to W 3.6 um (4 fingers), both at L 1.75 um. One tick now ends within about 1 mV of the two-tick level. The window gain at ss_cold rose from 12.7 to 24.5 (kickback bench) and the kickback fell from 0.26 to 0.12 mV on fg.
+- Attempts at abs(mean) of 0.5 mV, nominal ss_cold error with gear integration on HEAD's core: the lighter node alone +2.00 mV, with the inverters' power-off +1.84 mV, a lighter node still (3 x 3 um, W 2.4 um) +1.68 mV, within one bisection step. The part left was common to tt and ss_cold, and most of it was the reset-switch injection of HEAD's core. With the mended injection and the replica's enable it reads +0.23 mV at tt and +0.55 mV at ss_cold (nominal, gear). The 30-sample figures are in the README.
+
+## Threshold deck rings under trapezoidal integration
+
+With the lighter hold node, fg rang by 1 to 2 mV in the equalize tick of the threshold deck (about 0.2 mV before). The deck reads fg at one instant, so the unit and trim steps were disturbed, and sigma at ss_cold doubled (0.73 against 0.37 mV over 10 samples).
+
+- Cause: trapezoidal integration of the lighter inv_out node.
+- Fix: `.option method=gear` in the deck's netlist part. The same option in the control part had no effect. A sample takes about 54 s of CPU instead of 45 s.
+
+## Threshold trials near the flip at ss_cold
+
+At ss_cold the latch's decision does not change steadily with the trim close to the flip. On HEAD's design, fresh trials of one sample gave 1, 0, 1, 0, 1, 0 over 0.55 mV on fg, where inv_out minus inv_ref 5 ns before the fire is only -8 to +2 mV. Any trial sequence lands inside that window, so threshold_error at ss_cold carries about 0.5 mV of jitter from the trials. Two samples out of three moved by 0.32 and 0.48 mV between the old and the new threshold deck for that reason. This is recorded, not mended. The lighter hold node doubled the window gain since.
+
+## Threshold deck with one transient a sample
+
+Every trim trial was a transient of its own, 12 a sample, each repeating the 2.5 us of start-up before its measured search.
+
+- Fix: one transient holds the start-up once and then one 1.2 us block a trial (a 4-tick auto-zero and the measured search), and the control script stops before each block, sets the next trim from the decisions so far and resumes. The trim plate follows an E source whose gain is the trim level. A B source there made the transient stall, more than 3.5 minutes of CPU for the first 0.6 us.
+- The full-trim block comes first, at the same history as the old deck's full-trim trial. The 4-tick auto-zero keeps about 0.27 % of an upward trim jump at ss_cold, so a full trim measured after the trim-0 block read 0.1 mV high.
+- Old against new deck on HEAD's design: nominal and four samples agree within 0.5 uV, two ss_cold samples moved by 0.32 and 0.48 mV (above). A sample took 83 s of CPU and takes about 45 s (before gear integration, above).
+
+## CI time of the search bench
+
+A search run took 264 s of CPU at tt, and the ten runs of CI were the largest share of CI's time after the threshold samples.
+
+- Cause: each of the 47 data bits had its own kit buffer, which is 40 % of the run's devices.
+- Fix: the data move only while sw3 is low, so each bit comes from its d_cosim bridge (100 ps edges) through 1 kOhm, as the threshold deck's static bits do. The phase wires keep their kit buffers. A run takes 154 s at tt, and the row's power is unchanged (0.5584 against 0.5590 uW); the input buffers' power no longer holds the data buffers (0.042 against 0.052 uW).
+- A longer d_cosim delay and largest step (450 ns and 400 ns) saved 12 % but moved the power figure by 2 %, so it was not kept.
