@@ -12,16 +12,14 @@ vrow vdd_row 0 {vdd}
 vio vdd_io 0 {vdd}
 
 * PHASES
-* a 16-tick auto-zero and a warm-up search, then one 1.2 us block per trial from
-* 2.5 us on, a 4-tick auto-zero and the measured search, repeated
-vsw1 d_sw1 0 pwl(0 0 100n 0 101n {vdd} 1900n {vdd} 1901n 0 2000n 0 2001n {vdd} 2100n {vdd} 2101n 0
-+ 2500n 0 2501n {vdd} 3100n {vdd} 3101n 0 3200n 0 3201n {vdd} 3300n {vdd} 3301n 0 3700n 0) r=2500n
+* a 16-tick auto-zero, then one 1.2 us block per trial from 2 us on, a 4-tick
+* auto-zero and the measured search, repeated
+vsw1 d_sw1 0 pwl(0 0 100n 0 101n {vdd} 1900n {vdd} 1901n 0
++ 2000n 0 2001n {vdd} 2600n {vdd} 2601n 0 2700n 0 2701n {vdd} 2800n {vdd} 2801n 0 3200n 0) r=2000n
 vsw2 d_sw2 0 pwl(0 {vdd} 200n {vdd} 201n 0 1800n 0 1801n {vdd}
-+ 2500n {vdd} 2600n {vdd} 2601n 0 3000n 0 3001n {vdd} 3700n {vdd}) r=2500n
-vsw3 d_sw3 0 pwl(0 0 2000n 0 2001n {vdd} 2400n {vdd} 2401n 0
-+ 2500n 0 3200n 0 3201n {vdd} 3600n {vdd} 3601n 0 3700n 0) r=2500n
-vsw4 d_sw4 0 pwl(0 0 2300n 0 2301n {vdd} 2400n {vdd} 2401n 0
-+ 2500n 0 3500n 0 3501n {vdd} 3600n {vdd} 3601n 0 3700n 0) r=2500n
++ 2000n {vdd} 2100n {vdd} 2101n 0 2500n 0 2501n {vdd} 3200n {vdd}) r=2000n
+vsw3 d_sw3 0 pwl(0 0 2000n 0 2700n 0 2701n {vdd} 3100n {vdd} 3101n 0 3200n 0) r=2000n
+vsw4 d_sw4 0 pwl(0 0 2000n 0 3000n 0 3001n {vdd} 3100n {vdd} 3101n 0 3200n 0) r=2000n
 xsw1 d_sw1 0 0 vdd_io vdd_io sw1 sky130_fd_sc_hd__buf_2
 xsw2 d_sw2 0 0 vdd_io vdd_io sw2 sky130_fd_sc_hd__buf_2
 xsw3 d_sw3 0 0 vdd_io vdd_io sw3 sky130_fd_sc_hd__buf_2
@@ -158,7 +156,7 @@ rs_ref0 ref_src[0] ref[0] 1k
 * flattened name, as the row has no fg port. The trim unit lacks the plate-line
 * coupling of a drawn unit, so its own step is measured at the full trim and
 * the error is scaled by it
-vgate gate 0 pwl(0 1 2500n 1 3200n 1 3201n 0 3699n 0 3700n 1) r=2500n
+vgate gate 0 pwl(0 1 2000n 1 2700n 1 2701n 0 3199n 0 3200n 1) r=2000n
 etrim trim 0 gate 0 {vdd}
 xtrim1 xrow.fg trim sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1 m=1
 xtrim2 xrow.fg trim sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1 m=1
@@ -188,12 +186,12 @@ save xrow.fg match vdd_row
 * the trim level never rises by more than half a unit step between blocks,
 * because fg then starts its 4-tick auto-zero that far above the trip point and
 * at ss_cold keeps about 0.3 % of it
-stop when time > 3.65u
-tran 1n 16.9u 0 20n
+stop when time > 3.15u
+tran 1n 15.2u 0 20n
 let value = v(vdd_row)[0]
 set supply = "$&value"
-meas tran fg_full find v(xrow.fg) at=3.295u
-meas tran latched find v(match) at=3.59u
+meas tran fg_full find v(xrow.fg) at=2.795u
+meas tran latched find v(match) at=3.09u
 if latched > $supply / 2
   echo "trial $supply 1"
 else
@@ -204,26 +202,23 @@ unlet latched
 * LATER TRIALS
 * block 1 at D = R and no trim, block 2 at D = R + 1 for the unit step, then
 * bisection over VDD / 2 plus or minus VDD / 2, half a unit step each way, to
-* about 0.2 mV on fg, and block 11 repeats block 0
+* about 0.2 mV on fg
 set low = 0
 set high = "$supply"
 set block = 1
-repeat 11
+repeat 10
   set trim = 0
   if $block = 2
     alter vstep dc = $supply
   else
     alter vstep dc = 0
   end
-  if $block > 2 & $block < 11
+  if $block > 2
     let value = ($low + $high) / 2
     set trim = "$&value"
   end
-  if $block = 11
-    set trim = "$supply"
-  end
   alter etrim gain = $trim
-  let start = 2.5e-6 + 1.2e-6 * $block
+  let start = 2.0e-6 + 1.2e-6 * $block
   let value = start + 1.15e-6
   delete all
   stop when time > $&value
@@ -243,20 +238,16 @@ repeat 11
   else
     if latched > $supply / 2
       set decision = 1
-      if $block > 2 & $block < 11
+      if $block > 2
         set low = "$trim"
       end
     else
       set decision = 0
-      if $block > 2 & $block < 11
+      if $block > 2
         set high = "$trim"
       end
     end
     echo "trial $trim $decision"
-  end
-  if $block = 11
-    let value = abs(fg_full - fg_value) * 1e6
-    echo "repeat_uv = $&value"
   end
   unlet fg_value latched
   let value = $block + 1
