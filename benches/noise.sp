@@ -10,6 +10,7 @@ Orcham noise on fg, estimated by .noise at the auto-zero and amplify operating p
 
 * PARAMETERS
 .param level = 0.8         ; fg hold level in amplify, replaced by the auto-zero level
+.param ref_level = 0.8     ; inv_ref hold level in amplify, replaced by the replica's trip point
 
 * SUPPLIES
 * vcore is also the noise input of the reset run, which needs a source with an AC value
@@ -55,6 +56,10 @@ xwires_amplify fg_amplify
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + out_amplify ref_amplify phase_low phase_high phase_high phase_low sw3_core_amplify 0 orcham_wires
 vhold fg_amplify 0 {level} ac 1
+* the replica is unpowered in amplify and the latch holds inv_ref, so vref_hold stands
+* in for that held sample at the replica's trip point. The kT/C noise frozen with the
+* sample is left out (about 0.01 mV on fg through the window gain, a hand estimate)
+vref_hold ref_amplify 0 {ref_level}
 
 .control
 set num_threads=1
@@ -64,7 +69,10 @@ set num_threads=1
 op
 let value = v(fg_zero)
 set hold = "$&value"
+let value = v(ref_zero)
+set ref_hold = "$&value"
 alterparam level = $hold
+alterparam ref_level = $ref_hold
 reset
 op
 let fg_az_v = $hold

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice against the specification before design work, by readers who had no part in it and who worked cases by hand without simulating. The first review gave findings R1 to R16; the plan was fixed and its blocks follow the fixed plan. A second reading of the fixed plan gave cases S1 to S4, which we took into the first cut of the row. A review of the landed netlists gave cases C1 to C3, and the corner crossings gave C4. The resized reset switch and plate drivers and the changed drift deck were then reviewed as the plan was (D1 to D3).
+The plan was reviewed twice against the specification before design work, by readers who had no part in it and who worked cases by hand without simulating. The first review gave findings R1 to R16; the plan was fixed and its blocks follow the fixed plan. A second reading of the fixed plan gave cases S1 to S4, which we took into the first cut of the row. A review of the landed netlists gave cases C1 to C3, and the corner crossings gave C4. The resized reset switch and plate drivers and the changed drift deck were then reviewed as the plan was (D1 to D3). A review of the drawn core gave cases E1 to E5, a review of the plan for the row tile, the array and the nearest-match mode gave T1 to T5, and the circuits changed for them were reviewed once more (F1 and F2).
 
 Every figure below names its bench and corner, and is from a schematic simulation unless it says extracted core. "Not run" means the covering test does not exist yet.
 
@@ -195,3 +195,90 @@ One reviewer who had no part in the changes read the specification, the plan and
      - One commit removed the fg strap from the wire loads and made the build depend on a layout script before the core was drawn, so the row benches ran fg light and CI could not build.
      - The drawn core landed with its script, and its extraction carries fg's wiring.
      - Every row bench on the extracted core; .ci/run.
+
+Review of the drawn core, and of the tile and array plan
+--------------------------------------------------------
+
+One reviewer read the landed netlists, the extracted core of a sign-off run, the benches, the logic and its flow, and ran no simulation (cases E1 to E5). A second reader worked the plan for the row tile, the array and the nearest-match mode by hand (cases T1 to T5). The fixes of E1 to E3, T3 and T5 are in the row now. The rest come with the drawn tile and the array.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 28 24 34
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, and state
+   * - E1
+     - moderate
+     - Reset-switch injection spread from -0.50 to +1.49 mV over the corners and crossings, because the compensation device held too little channel, its gate led the switch's, and reset ran beside inv_out (3.2 fF).
+     - The device at the switch's length and a little over half its channel (W 0.69 um, L 0.5 um), gated by its own inverter from reset, placed beside the switch. A VSS track shields reset from inv_out (0.45 fF left).
+     - startup inject_mv on the extracted core: +0.08 to +0.52 mV over the four corners and eight crossings, a spread of 0.44 mV (`signoff sim crossings/crossings.toml startup`, and the startup rows in `.ci/run`). Without the device it reads -2.0 to -4.5 mV at the four corners. Met.
+   * - E2
+     - moderate
+     - The latch's 7 x 7 um hold capacitors and 7.2 um input pair loaded inv_out and inv_ref with about 200 fF, so the window gain at ss_cold was 12.7 against 15.
+     - Hold capacitors of 4 x 4 um and a 3.6 um input pair.
+     - kickback bench at ss_cold (`make datasheet-runs`, extracted core): window gain 23.0 and kickback 0.04 mV on fg. latch bench: 11 of 11 at every corner, 12.2 ns at ss_cold. Met.
+   * - E3
+     - moderate
+     - The threshold mean moved by about -2 mV from tt to ss_cold, because one equalize tick left the common level of inv_out and inv_ref unsettled at ss_cold.
+     - Confirmed by runs with the nodes saved and with a two-tick equalize (doc/failures.md, equalize settling). The lighter hold node of E2 settles in one tick.
+     - threshold_error at tt and ss_cold, 30 samples, extracted core: @E3@
+   * - E4
+     - high
+     - The row with its own logic draws more than the product's 2 uW at tt, because almost all of the logic's power is what an array needs once.
+     - The array logic shares its sequencer and registers across rows.
+     - Not run yet. The flow's power of the array logic comes with the array. The row alone now draws 0.44 uW at tt (search, extracted core).
+   * - E5
+     - low
+     - decide_tt is the schematic's row, but the search bench simulates the drawn core at every corner, so the schematic's figure was no longer printed.
+     - The schematic run is recorded.
+     - `signoff sim signoff/orcham.toml search --schematic --corner tt --samples 0`: 32 of 32 (README, Results). Met.
+   * - T1
+     - serious
+     - Once the tile is the only drawn cell, faults that patch a schematic alone are invisible and those that break LVS are crashes.
+     - Circuit faults patch the schematic and the layout script alike, and orcham_core stays listed for the core decks.
+     - Not run yet. It comes with the drawn tile.
+   * - T2
+     - serious
+     - Unwritten rows of an array hold 0x0000 and can win a nearest-match.
+     - A valid bit for each row masks its decision, the OR, the winner and the tie.
+     - Not run yet. It comes with the array logic.
+   * - T3
+     - moderate
+     - About 2 pJ of the 5.6 pJ a search was in no line of the budget, and unpowering the inverters from sw4 races the park device against the latch's isolation.
+     - The energy bench splits the supply charge by tick and block first. The inverters are unpowered from the latch's fire_b, after its inputs are isolated, and the replica from the end of equalize.
+     - Energy bench at tt (README, Energy of a search): 5.59 to 4.41 pJ, the unexplained part being the plate lines' coupling in the drawn core. The latch bench's poweroff_ns gives 1.07 ns from isolation to power-off at ss_cold. A schematic check with the inverters powered through the fire moved the flip by under 0.02 mV, and the replica's gating moved it by -0.13 to +0.17 mV over eight corners and crossings (review of the changed circuits, below). The 4.0 pJ aim is missed and stands in `signoff/pending`.
+   * - T5
+     - moderate
+     - CI used 171 core-minutes, about 90 minutes on a 2-core machine, and the 60 threshold samples took 6242 s of it.
+     - The threshold trials run in one transient, the drift bench takes its phases from PWL sources, the search bench's data bits come through 1 kOhm, and every bench has a core-second budget.
+     - @T5@
+
+Review of the changed inverter and latch
+----------------------------------------
+
+Unpowering the replica after equalize and the inverters in the fire tick changes the power enable of the plan, so one reviewer who had no part in the changes read them against the specification and the plan, worked cases by hand and checked them with single schematic simulations of its own. It found no fault in the circuits. It checked the threshold shift from the replica's gating (-0.13 to +0.17 mV over eight corners and crossings, bisected to 2.6 uV on fg), inv_ref while it floats (a step of -3.0 to +2.6 mV at turn-off and at most 6.4 mV of drift at ff_hot over the window, under 0.2 mV on fg through window gains of 29 to 58), the charge of the lines that switch beside the floating inv_ref (under 0.01 fC net), the order of the replica's enable, the power-off in the fire tick (the flip moved by under 0.02 mV against a core powered through the fire), the skew between sw3 and sw4 (41 to 63 ps in the search runs, where sw3_core stays below 1 mV), the compensation device's charge ratio, the first search after reset and the lighter hold node.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 28 24 34
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, and state
+   * - F1
+     - low
+     - The noise bench's amplify state left inv_ref undriven once the replica was unpowered there, so inv_ref settled at 1.37 V against 0.84 V for inv_out (amplify_offset_mv -526 mV at tt).
+     - A bench source holds inv_ref at the replica's trip point from the auto-zero operating point, as fg is held. The kT/C noise frozen on inv_ref (about 0.01 mV rms on fg, a hand estimate) is left out and said so in the deck.
+     - noise bench at tt and ss_cold: amplify_offset_mv +0.08 and +0.04 mV, noise 0.42 and 0.39 mV at 3 sigma. Met.
+   * - F2
+     - low
+     - The README's tables still held the figures of the design before the changes.
+     - The tables were taken again from the clean-clone `.ci/run` of the changed design.
+     - README, Results. Met.
+
+Not checked by the reviewer: mismatch with the new gating at ff_hot and at the crossings, the drawn tile (after isolation inv_out can swing by up to 1 V, and each 0.1 fF from inv_out to the latch's hold node costs about 0.05 mV on fg), the energy table, the logic and the flow. When sw3 falls 500 ps after sw4, sw3_core rises briefly and powers the inverters while the latch is in reset, which costs charge only but matters for the array, where sw3 carries the drivers of N rows.

@@ -26,52 +26,76 @@ The phase wires sw1 to sw4 come from the sequencer `orcham_seq` (a 100 ns tick f
 
 ## Results
 
-The figures below come from `.ci/run` on clean clones of commits 044901c and bf0bf9f (the second differs from the first only in documents and pictures), which run `signoff run` on `signoff/orcham.toml` and `signoff/orcham_core.toml`. Both configurations ended in SIGNOFF PASS in both runs, with the same figures. Every bench that places the core (search, threshold, drift, startup and the model bench) simulated the extraction of the drawn core, with the plate drivers, the latch and the kit buffers as schematics. The stability and az_dc benches simulate the cap_array and az_inverter schematics, because the drawn core joins fg and fgr into one net and the auto-zero loop can only be opened between the leaves. signoff's own table marks the analog rows "met on the schematic", also those of the benches that place the core, whose drivers and latch stay schematics. We read the cell netlist of one run folder of each of those benches, and each holds the extracted core with its 726 wiring capacitors. The same figures came from single-bench runs of the same design before that run (`signoff sim signoff/orcham.toml BENCH --corner C`), which are deterministic at a given seed.
-
-The main and replica inverters were lengthened to L = 2.25 um (PMOS) and 3.75 um (NMOS) for power at ff_hot just before that run (Design failures, inverter bias at the hot corner).
+The figures below come from `.ci/run` on a clean clone of commit @COMMIT@ with an empty HOME, which runs `signoff run` on `signoff/orcham.toml`, `signoff/orcham_core.toml` and `signoff/orcham_row.toml`. The first two ended in SIGNOFF PASS. The third ended in SIGNOFF OPEN, open only on the items of the row tile, which is not drawn yet (`signoff/pending`). Every bench that places the core (search, threshold, drift, startup and the model bench) simulated the extraction of the drawn core, with the plate drivers, the latch and the kit buffers as schematics. The stability and az_dc benches simulate the cap_array and az_inverter schematics, because the drawn core joins fg and fgr into one net and the auto-zero loop can only be opened between the leaves. signoff's own table marks the analog rows "met on the schematic", also those of the benches that place the core, whose drivers and latch stay schematics. We read the cell netlist of one run folder of each bench that places the core, and each holds the extracted core.
 
 | Row of the specification | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
 | decide_tt: right decisions of 32 searches | 32 of 32 | 32 | tt | extracted core |
 | decide_corners: the same at every corner | 32 of 32 | 32, 32, 32, 32 | tt, ss_cold, ff_hot, fs_cold | extracted core |
-| decision_delay: sw4 rising to latched output | at most 100 ns | 8.2 ns | ss_cold | extracted core |
-| supply_power at 100 kS/s, auto-zero every 16 searches | at most 2 uW | 0.61 uW | tt | extracted core |
-| threshold_error, abs(mean) + 3 sigma of 30 samples | at most 12 mV | 3.78 mV, 3.65 mV | tt, ss_cold | extracted core |
+| decision_delay: sw4 rising to latched output | at most 100 ns | 13.3 ns | ss_cold | extracted core |
+| supply_power at 100 kS/s, auto-zero every 16 searches | at most 2 uW | 0.483 uW | tt | extracted core |
+| threshold_error, abs(mean) + 3 sigma of 30 samples | at most 12 mV | @THR@ | tt, ss_cold | extracted core |
 | threshold_error_stretch | at most 6 mV | met, as above | tt, ss_cold | extracted core |
-| node_drift over 160 us | at most 5 mV | -0.41 mV | ff_hot | extracted core |
-| az_phase_margin of the auto-zero loop | at least 45 deg | 73.8 deg (fs_cold), 88.2 to 88.3 deg elsewhere | all four | schematic leaves |
-| az_startup residual after the first auto-zero | at most 1 mV | 0.0003 mV | all four | extracted core |
-| core_startup, the drawn core alone | at most 1 mV | 0.0003 mV | tt, ss_cold, ff_hot | extracted core |
-| model_step: model step per bit against the transistors | within 2 mV | 0.09 mV | tt | model against extracted core |
+| node_drift over 160 us | at most 5 mV | -0.33 mV | ff_hot | extracted core |
+| az_phase_margin of the auto-zero loop | at least 45 deg | 78.7 deg (fs_cold), 88.4 to 88.6 deg elsewhere | all four | schematic leaves |
+| az_startup residual after the first auto-zero | at most 1 mV | within 0.0004 mV | all four | extracted core |
+| core_startup, the drawn core alone | at most 1 mV | within 0.0005 mV | tt, ss_cold, ff_hot | extracted core |
+| model_step: model step per bit against the transistors | within 2 mV | 0.23 mV | tt | model against extracted core |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns, at least 0 ns | 0, 26.68 ns, 0.174 ns | slow and fast (own) | routed logic, see Logic flow |
 | logic_bench, logic_bench_searches, logic_reset | 0 failures, at least 1000 searches, 0 unknown outputs | 0, 1125, 0 | own | RTL and model, see Logic and model |
 
-Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C), ff_hot (ff, 1.98 V, 70 C, low R and C) and fs_cold (fs, 1.62 V, 0 C), where the corner crossings found the auto-zero loop's lowest phase margin. The threshold error is +0.46 mV mean with 1.10 mV sigma at tt and -1.21 mV with 0.81 mV sigma at ss_cold, on unit steps of 48.7 to 49.3 mV and 43.7 to 45.5 mV. The drift figure is the larger of two rows run side by side, at D = 16 (-0.30 mV) and at D = 0 (-0.41 mV), both with R = 0. doc/failures.md explains why most of it is capacitive settling rather than leakage.
+Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C), ff_hot (ff, 1.98 V, 70 C, low R and C) and fs_cold (fs, 1.62 V, 0 C), where the corner crossings found the auto-zero loop's lowest phase margin. @THRDETAIL@ The drift figure is the larger of two rows run side by side, at D = 16 (-0.33 mV) and at D = 0 (-0.28 mV), both with R = 0. doc/failures.md explains why most of it is capacitive settling rather than leakage.
 
-The project adds rows of its own, all met in the same runs:
+The schematic's own decide_tt, with the leaves and the estimated wire loads instead of the drawn core, is @E5@ (`signoff sim signoff/orcham.toml search --schematic --corner tt --samples 0`, same commit).
+
+The project adds rows of its own, all met in the same run:
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
-| supply_power_hot | at most 2 uW | 1.11 uW | ff_hot | extracted core |
+| supply_power_hot | at most 2 uW | 0.807 uW | ff_hot | extracted core |
+| row_power_hot, the row alone | at most 1 uW | 0.752 uW | ff_hot | extracted core |
+| threshold_error_aim, abs(mean) + 3 sigma of 30 samples | at most 3 mV | @THR@ | tt, ss_cold | extracted core |
 | decide_mismatch, 5 fixed-seed mismatch samples | 32 of 32 in each | 32 in each | ss_cold | extracted core |
 | latch_decisions, 100 mV down to 1 mV either way | 11 of 11 | 11 | all four | schematic |
-| latch_delay at 1 mV | at most 100 ns | 10.1 ns | ss_cold | schematic |
-| inverter_input_capacitance | at most 50 fF | 17.8 to 18.4 fF | all four | schematic |
+| latch_delay at 1 mV | at most 100 ns | 12.2 ns | ss_cold | schematic |
+| inverter_input_capacitance | at most 50 fF | 19.9 to 20.6 fF | all four | schematic |
 | inverter_current | at most 6 uA | 3.42 uA | tt | schematic |
-| node_leakage, gmin 1e-15 | within 5 pA | -0.34 pA | ff_hot | schematic |
+| node_leakage, gmin 1e-15 | within 5 pA | -0.36 pA | ff_hot | schematic |
 
-The search bench splits the power between the row and the kit buffers that drive its inputs (same runs, extracted core):
+The search bench splits the power between the row and the bench's phase buffers with the output loads (same run, extracted core):
 
-| Corner | Row (uW) | Input buffers (uW) | Total (uW) |
+| Corner | Row (uW) | Phase buffers and loads (uW) | Total (uW) |
 |---|---|---|---|
-| tt | 0.56 | 0.05 | 0.61 |
-| ss_cold | 0.33 | 0.04 | 0.38 |
-| ff_hot | 1.004 | 0.10 | 1.11 |
-| fs_cold | 0.42 | 0.04 | 0.47 |
+| tt | 0.440 | 0.043 | 0.483 |
+| ss_cold | 0.296 | 0.037 | 0.333 |
+| ff_hot | 0.752 | 0.055 | 0.807 |
+| fs_cold | 0.341 | 0.034 | 0.375 |
 
-On the schematic, with estimated wire loads and the shorter inverters, the row drew 0.59 uW at tt and 1.18 uW at ff_hot (`signoff sim signoff/orcham.toml search`, before the core was drawn). We aimed at 1.0 uW for the row at ff_hot. With the lengthened inverters the row draws 0.836 uW there on the schematic (`signoff sim signoff/orcham.toml search --schematic --samples 0 --corner ff_hot`) and 1.004 uW on the extracted core, so the aim is still missed. Design failures records the three attempts.
+The row drew 0.559 uW at tt and 1.004 uW at ff_hot before the repairs below (commit eb6da82). The aim of 1.0 uW for the row at ff_hot is now met and held by row_power_hot. Our aim of 0.40 uW at tt (4.0 pJ a search) is missed after three attempts, and stands in `signoff/pending` with the best figure (Energy of a search).
 
 Open rows and parts are listed in `signoff/pending`, which CI prints.
+
+### Energy of a search
+
+The energy bench (`benches/energy.sp`, `datasheet/datasheet.toml`, run by `make datasheet-runs`) plays the search bench's 32 searches through a copy of orcham_row whose plate drivers, core and latch each have their own supply. `make energy-row` writes that copy from `spice/orcham_row.spice` with `python3 -m orcham_meas split-row`. `python3 -m orcham_meas energy` integrates each supply over the search bench's power window and splits the charge by tick, from the phase wires at the row. The first 100 ns after a fire, when the plates return to their idle levels, is counted as return. Every figure is in pJ per search at tt, auto-zero share included, from `signoff sim datasheet/datasheet.toml energy --corner tt --samples 0` on the extracted core.
+
+| Tick | Plate drivers, before | after | Core, before | after | Latch, before | after | Row, before | after |
+|---|---|---|---|---|---|---|---|---|
+| auto-zero share | 0.004 | 0.003 | 0.237 | 0.246 | 0.003 | 0.003 | 0.244 | 0.252 |
+| equalize | 0.875 | 0.878 | 0.638 | 0.743 | 0.045 | 0.085 | 1.558 | 1.706 |
+| amplify | 0.022 | 0.023 | 1.299 | 0.741 | 0.012 | 0.008 | 1.333 | 0.772 |
+| fire | 0.012 | 0.010 | 0.599 | 0.111 | 0.303 | 0.275 | 0.914 | 0.396 |
+| return | 0.915 | 1.043 | 0.322 | 0.080 | 0.116 | 0.112 | 1.353 | 1.235 |
+| idle | 0.145 | 0.009 | 0.047 | 0.041 | -0.005 | -0.004 | 0.187 | 0.046 |
+| total | 1.973 | 1.967 | 3.142 | 1.963 | 0.473 | 0.479 | 5.587 | 4.409 |
+
+"Before" is the design of commit eb6da82 (data bits through kit buffers), "after" that of commit f401480. The phase buffers of the bench take 0.43 and 0.42 pJ more, which the row's figure leaves out. The core is the two inverters with their phase gates and park device.
+
+- The 2 pJ that the plan's budget did not explain is mostly in the plate lines. The same bench on the schematic of eb6da82 gives 0.86 pJ to the plate drivers against 1.97 pJ on the extracted core. Each plate line of the drawn core holds about 17 fF of wiring, of which 4.3 to 5.3 fF goes to each neighbouring line of the other kind (a data line beside a reference line), and at equalize and at return those neighbours swing in opposite directions.
+- The inverters are unpowered in the fire tick once the latch's inputs are isolated (core fire 0.60 to 0.11 pJ). The edge is taken from the latch's fire_b, after its delayed clock, so that the park device cannot lift inv_out before the sample is held. The latch bench prints the margin as poweroff_ns (1.07 ns at ss_cold after the isolation gates are off).
+- The replica inverter is unpowered from the end of equalize until the next search, and inv_ref is held by the latch (core amplify 1.30 to 0.74 pJ). Its enable falls after the equalize switch has opened.
+- The lighter latch hold node (see Design failures, equalize settling) lowered the return tick of the core.
+- The row takes 4.41 pJ a search against our aim of 4.0 pJ, which stands in `signoff/pending`. The next cut is the plate-line coupling, which the row tile's drawing can reorder.
 
 ### Drawn core
 
@@ -81,29 +105,38 @@ Open rows and parts are listed in `signoff/pending`, which CI prints.
 
 - The 63 sub-units sit on a 7 by 9 grid at a 4.5 um by 3.0 um pitch, inside one ring of dummy sub-units whose plates are on VSS. The offset sub-unit is at the centre, and the two sub-units of every unit are point-symmetric about it, with data and reference units alternating as a checkerboard.
 - fg runs on metal 4 in the column gaps with a finger to each top plate, so every plate sees the same fg surroundings. The bottom-plate lines run on metal 2 under the plates, which shield them, and join per net in a channel below the array. No bottom-plate line passes under fg metal 4.
-- The inverter block has an NMOS row and a PMOS row in their own guard rings, with the nets on fixed metal 2 tracks between them. The reset switch and its compensation device sit at the left edge, where fg enters, and the main and replica inverters sit side by side in the same orientation between dummy devices.
+- The inverter block has an NMOS row and a PMOS row in their own guard rings, with the nets on fixed metal 2 tracks between them. The reset switch, its compensation device and the device's gate inverter sit at the left edge, where fg enters, and the main and replica inverters sit side by side in the same orientation between dummy devices. A VSS track runs between the reset track and inv_out along the whole reset track, and another under fg up to the main inverter. The gates that enable the replica sit at the right end.
 
 | Figure | Value | Run |
 |---|---|---|
-| orcham_core.area_um2 | 4630.9 um2 | `signoff run signoff/orcham_core.toml` |
-| orcham_core.wiring_fF | 446.2 fF | same |
-| DRC (Magic full rules and the kit's KLayout deck), LVS | clean, 96 devices and 40 ports match | same |
-| Injection at release (startup inject_mv) | +0.77, +1.04, +0.65, +1.39 mV at tt, ss_cold, ff_hot, fs_cold | `signoff sim signoff/orcham.toml startup`, extracted core |
+| orcham_core.area_um2 | 4974.2 um2 (4630.9 um2 before the repairs) | `signoff run signoff/orcham_core.toml` in `.ci/run` |
+| orcham_core.wiring_fF | 480.4 fF | same |
+| DRC (Magic full rules and the kit's KLayout deck), LVS | clean, 113 devices and 58 nets match | same |
+| Injection at release (startup inject_mv) | +0.19, +0.15, +0.42, +0.12 mV at tt, ss_cold, ff_hot, fs_cold | `signoff sim signoff/orcham.toml startup` in `.ci/run`, extracted core |
+| Injection over the other crossings | +0.08 (sf_high_hot) to +0.52 mV (fs_high_hot), a spread of 0.44 mV with the four corners | `signoff sim crossings/crossings.toml startup --corner C --samples 0`, commit e5216d1, extracted core |
+| reset to inv_out, reset to fg, compensation gate to fg | 0.45 fF, 0.31 fF, 0.30 fF (3.21, 0.26 and 0.73 fF before) | `signoff extract signoff/orcham_core.toml orcham_core` |
 
-Each plate line couples 1.13 to 1.18 fF to fg outside its own capacitors (0.57 fF for the offset line), about 11 % of a unit for every line, so the weights keep their ratios and the step grows with them.
+Each plate line couples 1.13 to 1.18 fF to fg outside its own capacitors (0.57 fF for the offset line), about 11 % of a unit for every line, so the weights keep their ratios and the step grows with them. The lines also couple 4.3 to 5.3 fF to each neighbouring line of the other kind, which costs about 1.1 pJ a search (Energy of a search).
+
+### Row tile
+
+The row is drawn next as one abutting tile (plate drivers, core and latch). `signoff/orcham_row.toml` is its configuration of kind analog. It includes `signoff/orcham_row.limits.toml`, a byte copy of the locked limits, lists orcham_row with its schematic (`build/netlist/orcham_row.spice`, every leaf, the core and the estimated wire loads) and the layout file that the tile's script will write, and runs the row_startup row with `benches/row_startup.sp` on the tile alone at tt, ss_cold and ff_hot. The tile is not drawn yet, so its DRC, LVS, extraction and row_startup are open in `signoff/pending`, and the configuration ends in SIGNOFF OPEN. The deck itself runs on the schematic, where the residual after the first auto-zero is 0.002 mV at tt and the injection 0.43 mV without the drawn core's wiring (`signoff sim signoff/orcham_row.toml startup --schematic --corner tt --samples 0`).
 
 ### Block benches
 
-These figures back findings R1 to R3 of the design review (`doc/design_review.rst`). They come from the az_dc and latch benches, on the schematic leaves, in the runs of the lengthened design.
+These figures back findings R1 to R3 of the design review (`doc/design_review.rst`). They come from the az_dc and latch benches in the same `.ci/run`, on the schematic leaves.
 
 | Figure | tt | ss_cold | ff_hot | fs_cold |
 |---|---|---|---|---|
 | inverter trip point (V) | 0.841 | 0.735 | 0.955 | 0.818 |
 | both inverters' current at the trip point (uA) | 3.42 | 1.32 | 6.52 | 2.50 |
-| main inverter gain at the trip point | 132.5 | 151.0 | 104.3 | 127.5 |
-| capacitance added to fg, equalize state (fF) | 18.4 | 17.8 | 18.4 | 18.4 |
+| main inverter gain at the trip point | 132.5 | 151.0 | 104.3 | 127.6 |
+| capacitance added to fg, equalize state (fF) | 20.6 | 19.9 | 20.6 | 20.2 |
 | latch: cases right of 11, inputs at 0.55 V | 11 | 11 | 11 | 11 |
-| latch: clock to output at 1 mV (ns) | 4.6 | 10.1 | 3.0 | 8.0 |
+| latch: clock to output at 1 mV (ns) | 5.4 | 12.2 | 3.4 | 9.2 |
+| latch: isolation to inverter power-off (ns) | 0.62 | 1.07 | 0.37 | 0.82 |
+
+The latch holds inv_out and inv_ref on 4 x 4 um MIM capacitors (about 38 fF) behind its isolation gates, and its PMOS input pair is W 3.6 um, L 1.75 um. With them the window gain (inv_out minus inv_ref at the fire, over the step on fg) is @GAIN@ at ss_cold, against 12.7 with the earlier 7 x 7 um capacitors and 7.2 um pair.
 
 ### Corner crossings
 
@@ -140,7 +173,7 @@ Six more gates of the same kind sit behind the block's gate. Each passes only th
 | registers.live_held_gate | live_held (16) | start with sw3 high |
 | registers.match_gate | match, done (2) | the tick after fire and the done tick |
 
-`rtl/orcham_seq.sv` keeps the sequencer alone with its own gate for the d_cosim images of the search and drift benches, whose wires are unchanged by the split.
+`rtl/orcham_seq.sv` keeps the sequencer alone with its own gate for the d_cosim image of the search bench, whose wires are unchanged by the split. The drift bench plays the same ticks from PWL sources.
 
 | Port | Direction | Width | Function |
 |---|---|---|---|
@@ -196,14 +229,14 @@ The model takes its four parameters from block benches of the drawn core at the 
 |---|---|
 | trip point | 0.841 V |
 | Cu (mean data unit, drawn) | 10.76 fF |
-| Ctot, Cpar | 385.3 fF, 46.3 fF |
-| Voff | +0.76 mV |
-| Ileak | -0.0004 pA |
-| row step at R = 0, 7, 15 | 50.18, 50.33, 50.31 mV |
-| model step | 50.27 mV |
-| step_error_mv (model_step, within 2 mV) | +0.09 mV |
+| Ctot, Cpar | 388.7 fF, 49.8 fF |
+| Voff | +0.18 mV |
+| Ileak | -0.11 pA |
+| row step at R = 0, 7, 15 | 49.60, 49.79, 49.93 mV |
+| model step | 49.83 mV |
+| step_error_mv (model_step, within 2 mV) | +0.23 mV |
 
-These come from the model bench in `.ci/run` of commit 044901c (extracted core). The planted fault weak_plate_pulldown draws the plate pull-down stack of xor_driver at L = 20 um, so a data plate is still falling when the equalize tick ends. The AC benches drive the core's plates directly and do not see it, while the row's step falls to 44.3 mV at R = 0, and step_error_mv reads +6.0 mV (the fault's rerun in the same `.ci/run`, which signoff counted as caught).
+These come from the model bench in the `.ci/run` named under Results (extracted core). Cpar grew by 3.5 fF with the larger compensation device of the reset switch, and Voff fell with the injection. The planted fault weak_plate_pulldown draws the plate pull-down stack of xor_driver at L = 20 um, so a data plate is still falling when the equalize tick ends. The AC benches drive the core's plates directly and do not see it, while the row's step falls to 43.9 mV at R = 0, and step_error_mv reads +5.93 mV (the fault's rerun in the same `.ci/run`, which signoff counted as caught).
 
 ### Logic bench and reset test
 
@@ -253,7 +286,7 @@ Everything is written under `$SIGNOFF_DIR/flow` in signoff and under `build/flow
 | Clock tree | the seven gated clocks only, one tree each of clkbuf_1, no dummy loads |
 | NUM_CORES | 2 |
 
-The kit has no Liberty at 1.62 V, 0 C or at 1.98 V, so the timing corners lie just beyond the specification's range. Cold is the slow side at 1.60 V because of temperature inversion. Both port budgets assume a host and a row on the same clock, and 20 ns also covers the row's decision on match_in after sw4 (8.4 ns at ss_cold).
+The kit has no Liberty at 1.62 V, 0 C or at 1.98 V, so the timing corners lie just beyond the specification's range. Cold is the slow side at 1.60 V because of temperature inversion. Both port budgets assume a host and a row on the same clock, and 20 ns also covers the row's decision on match_in after sw4 (13.3 ns at ss_cold).
 
 The figures come from `signoff sim signoff/orcham.toml flow` on commit 2a2cc33, and are those of the routed logic at the slow and fast corners (power and area at typical).
 
@@ -265,7 +298,7 @@ The figures come from `signoff sim signoff/orcham.toml flow` on commit 2a2cc33, 
 | power_uw at 100 kS/s | 1.98 uW | tt |
 | area_um2, standard cells without fill and taps | 5777 um2 | |
 
-OpenSTA splits the power into 1.05 uW of flops and latches, 0.33 uW of clock tree and 0.60 uW of other cells. That is still far above the 0.5 uW that the energy budget of Orcham architecture (section Budgets) gives the logic, and with the row's 0.56 uW (search row_power_uw at tt, with the lengthened inverters) the two draw 2.54 uW, above the product's 2 uW. OpenSTA's power per instance, on the same routed design and activity, gives 0.30 uW to the block gate's latch, which sees every edge of the free 10 MHz clock, and 0.21 uW to the output buffers, which drive the SDC's 50 fF loads. The 12 sequencer flops clocked at every gated tick take 0.42 uW. Before the group gates, all 97 flops shared one gated clock and the logic drew 5.22 uW. doc/failures.md records the three attempts, and the item stands in `signoff/pending`.
+OpenSTA splits the power into 1.05 uW of flops and latches, 0.33 uW of clock tree and 0.60 uW of other cells. That is still far above the 0.5 uW that the energy budget of Orcham architecture (section Budgets) gives the logic, and with the row's 0.44 uW (search row_power_uw at tt) the two draw 2.42 uW, above the product's 2 uW. OpenSTA's power per instance, on the same routed design and activity, gives 0.30 uW to the block gate's latch, which sees every edge of the free 10 MHz clock, and 0.21 uW to the output buffers, which drive the SDC's 50 fF loads. The 12 sequencer flops clocked at every gated tick take 0.42 uW. Before the group gates, all 97 flops shared one gated clock and the logic drew 5.22 uW. doc/failures.md records the three attempts, and the item stands in `signoff/pending`.
 
 The run took 534 s in `signoff sim` on a shared machine, of which the flow's own steps took 208 s. The runs of the first two attempts took 278 s and 317 s.
 
@@ -296,7 +329,7 @@ The datasheet's own runs are kept outside CI in `datasheet/datasheet.toml`, whic
 | `benches/` | ngspice testbenches; `benches/lib/` has the bench-side input buffers, `benches/digital/` the d_cosim stimulus, `benches/logic/` the logic bench and the reset test, `benches/model/` the model bench's decks and its model testbench |
 | `orcham_meas/` | waveform measurements that the benches call after each run |
 | `tests/` | pytest tests of the measurements; `tests/rtl/` the sequencer test; `tests/faults/` the planted faults |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `signoff/` | sign-off configurations (the row's benches, the drawn core, the row tile), their locked limits and the pending list |
 | `layout/` | the Magic script that draws orcham_core, and the script that pictures it |
 | `crossings/` | configuration of the corner crossings and the script that tables their runs |
 | `datasheet/` | configuration of the datasheet's own benches and the script that tables their runs |
@@ -304,22 +337,27 @@ The datasheet's own runs are kept outside CI in `datasheet/datasheet.toml`, whic
 
 ## Testbenches
 
-| Bench | What it runs | Prints | Wall time of one run in CI |
-|---|---|---|---|
-| search | whole row, sequencer in d_cosim, 32 searches over 326 us | correct_decisions, delay_ns, power_uw | 384 s at tt |
-| threshold | whole row, phases from PWL sources through kit buffers, static data from DC levels through 1 kOhm, bisection of a trim charge on fg (12 transients), reference distance R as a parameter (15 in the row) | error_mv, step_mv, trim_step_mv, repeat_uv | 79 to 153 s for each of 60 samples |
-| drift | two rows, sequencer in d_cosim, 16 searches and 160 us of idle, reltol = 1e-4 | drift_mv | 1483 s at ff_hot |
-| stability | cap_array and az_inverter schematics, .ac loop gain through a Tian probe between fgr and fg | phase_margin_deg | 1 s at tt |
-| startup | core, supply ramp, fg preset to 0 V and to VDD, 16-tick auto-zero | residual_mv, inject_mv | 65 s at tt |
-| model | command: AC, release and idle decks of the core, the row's step at R = 0, 7 and 15, and the model in Icarus | cu_ff, cpar_ff, voff_mv, ileak_pa, step_error_mv | 44 s at tt |
-| az_dc | az_inverter and cap_array schematics | trip_v, idd_ua, gain, cin_ff, leak_pa | 54 s at tt |
-| latch | sa_latch from 50 kOhm sources | correct, delay_ns, kick_mv | 20 s at tt |
-| logic | orcham_logic and orcham_model in Icarus, 198 ms of simulated time | searches, plate_moves, failures | 13 s |
-| reset | orcham_logic in Icarus from unknown inputs | unknown_outputs | under 1 s |
-| flow | command, the logic through OpenROAD, no corners | violations, setup_slack_ns, hold_slack_ns, power_uw, area_um2 | 319 s |
+| Bench | What it runs | Prints |
+|---|---|---|
+| search | whole row, sequencer in d_cosim, 32 searches over 326 us | correct_decisions, delay_ns, power_uw, row_power_uw |
+| threshold | whole row, phases from PWL sources through kit buffers, static data from DC levels through 1 kOhm, gear integration, one transient a sample: a 16-tick auto-zero, then one 1.2 us block a trial (a 4-tick auto-zero and the measured search), with the next trim set between blocks by stop, alter and resume; bisection of a trim charge on fg, reference distance R as a parameter (15 in the row) | error_mv, step_mv, trim_step_mv |
+| drift | two rows, phases from PWL sources through kit buffers, static data through 1 kOhm, 16 searches and 160 us of idle, reltol = 1e-4 | drift_mv |
+| stability | cap_array and az_inverter schematics, .ac loop gain through a Tian probe between fgr and fg | phase_margin_deg |
+| startup | core, supply ramp, fg preset to 0 V and to VDD, 16-tick auto-zero | residual_mv, inject_mv |
+| model | command: AC, release and idle decks of the core, the row's step at R = 0, 7 and 15, and the model in Icarus | cu_ff, cpar_ff, voff_mv, ileak_pa, step_error_mv |
+| az_dc | az_inverter and cap_array schematics | trip_v, idd_ua, gain, cin_ff, leak_pa |
+| latch | sa_latch from 50 kOhm sources | correct, delay_ns, kick_mv, poweroff_ns |
+| logic | orcham_logic and orcham_model in Icarus, 198 ms of simulated time | searches, plate_moves, failures |
+| reset | orcham_logic in Icarus from unknown inputs | unknown_outputs |
+| flow | command, the logic through OpenROAD, no corners | violations, setup_slack_ns, hold_slack_ns, power_uw, area_um2 |
+| energy (outside CI) | the search bench's searches through a copy of the row with one supply for each block | pJ a search by block and by tick |
 
-The times are wall time in the second `.ci/run` above (commit bf0bf9f), from each run folder's first and last file, with eight runs side by side on 8 cores. The benches that place the core simulate its extraction. That run took 1733 s (29 minutes) on a clean clone with an empty HOME. signoff gave 1446 s to the rows of `signoff/orcham.toml` and 240 s to its three planted faults, while `signoff/orcham_core.toml` ran beside it (110 s of rows). The first run took 2975 s while other simulations shared the machine. The two runs before the threshold deck was reworked took 2577 s and 2405 s (doc/failures.md, CI time on the extracted core).
+### CI time
+
+CI is bound by throughput, and a machine of this kind may have 2 cores, so the whole of `.ci/run` stays within 120 core-minutes, user plus sys of `time .ci/run`. Each bench has a budget in core-seconds for all of its runs in CI, planted-fault reruns included. The figures are from the `.ci/run` named under Results, on 8 cores with eight runs side by side. A run's time is that of its folder, from its first file to its last, and since every ngspice run has one thread it stands for the run's core-seconds, somewhat above them while the machine is full.
+
+@TIMETABLE@
 
 Four planted faults live in `tests/faults/` as patches that signoff applies to a copy of the project. latch_inputs_swapped swaps the latch inputs where orcham_row places the latch, so every decision inverts, and decide_tt must fail. weak_plate_pulldown draws the plate pull-down stack of xor_driver at L = 20 um, so a data plate is still falling when the equalize tick ends, and model_step must fail. fgr_pin_missed moves the metal 3 bar that joins fg and fgr in the layout script off the fgr pin, and LVS of orcham_core must fail. thermometer_off_by_one sets one reference plate too many in orcham_ctrl, and logic_bench must fail.
 
-Every bench drives the row's phase wires through sky130_fd_sc_hd__buf_2 buffers on their own supply and loads match and match_b with a kit inverter. The search and drift benches drive the data inputs through such buffers too. The threshold bench and the model bench's row run hold the data still for the whole run, so each data bit comes from a DC level through 1 kOhm, which halves the run time of the extracted row (doc/failures.md, CI time on the extracted core). The d_cosim output delay is 150 ns, above the 100 ns largest time step, because d_cosim cannot take back a step (see `doc/failures.md`); every wire therefore moves 150 ns after the sequencer's clock edge.
+Every bench drives the row's phase wires through sky130_fd_sc_hd__buf_2 buffers on their own supply and loads match and match_b with a kit inverter. The data bits move only while sw3 is low, so no bench gives them a kit buffer. The search bench takes each bit from its d_cosim bridge (100 ps edges) through 1 kOhm, and the threshold, drift and model benches hold the data still for the whole run, each bit from a DC level through 1 kOhm (doc/failures.md, CI time on the extracted core and CI time of the search bench). The d_cosim output delay is 150 ns, above the 100 ns largest time step, because d_cosim cannot take back a step (see `doc/failures.md`); every wire therefore moves 150 ns after the sequencer's clock edge.

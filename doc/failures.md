@@ -287,3 +287,21 @@ A search run took 264 s of CPU at tt, and the ten runs of CI were the largest sh
 - Cause: each of the 47 data bits had its own kit buffer, which is 40 % of the run's devices.
 - Fix: the data move only while sw3 is low, so each bit comes from its d_cosim bridge (100 ps edges) through 1 kOhm, as the threshold deck's static bits do. The phase wires keep their kit buffers. A run takes 154 s at tt, and the row's power is unchanged (0.5584 against 0.5590 uW); the input buffers' power no longer holds the data buffers (0.042 against 0.052 uW).
 - A longer d_cosim delay and largest step (450 ns and 400 ns) saved 12 % but moved the power figure by 2 %, so it was not kept.
+
+## Search energy over our aim
+
+The row took 5.59 pJ a search at tt on the extracted core (energy bench on commit eb6da82), against our aim of 4.0 pJ (0.40 uW at 100 kS/s). The split by tick and block is in the README (Energy of a search). Three attempts:
+
+- First attempt: the lighter latch hold node of the equalize repair (above). The row drew 0.538 uW against 0.559 uW (search row_power_uw at tt, on the core of eb6da82).
+- Second attempt: the inverters unpowered in the fire tick, from the latch's fire_b once its inputs are isolated. 0.486 uW on the same core.
+- Third attempt: the replica unpowered from the end of equalize, with inv_ref held by the latch. A first version gated the replica with sw1 directly and took the row to 0.427 uW (energy bench, 4.27 pJ), but its footer turned off before the equalize switch had opened, and the nominal threshold error at ss_cold rose from +1.06 to +1.51 mV (trapezoidal deck). The version kept turns the replica off through a NOR of sw1 and equalize, after the switch has opened. The row draws 0.440 uW (4.41 pJ), and the nominal errors with gear integration read +0.23 and +0.55 mV at tt and ss_cold against +0.57 and +0.87 mV without the change.
+- Not met: the largest term left is the plate drivers' 1.97 pJ, of which about 1.1 pJ is the coupling between neighbouring plate lines in the drawn core (0.86 pJ on the schematic). The aim stands in `signoff/pending`.
+- The row at ff_hot fell from 1.004 to below 1.0 uW in the same steps, so the earlier aim there is met and is now the project's row row_power_hot.
+
+## CI time over 120 core-minutes
+
+The first clean-clone `.ci/run` with the repairs above (commit f401480) passed in 19.8 minutes on 8 cores but took 120.6 minutes of user time and 1.3 of sys, 122.0 core-minutes against the 120 of our budget. Its 60 threshold samples took about 80 s each of wall time, with eight runs side by side.
+
+- Cause: gear integration made a threshold sample about 20 % slower than the trapezoidal rule, and the deck still carried a warm-up search before its first block and a repeat of its first block at the end.
+- Fix: the blocks follow the 16-tick auto-zero directly, and the repeat block is gone, so a sample runs 15.2 us instead of 16.9 us. On four ss_cold samples the errors agree with the longer deck within 0.7 uV and the CPU time fell by about a quarter. At tt the nominal error moved by one bisection step (0.567 to 0.397 mV). The repeat block had read 0.1 to 12 uV on the samples it was run on (history of earlier trials, fg at the end of equalize).
+- A largest step of 50 ns instead of 20 ns would have saved 15 % more but moved every error by one or two bisection steps, so it was not kept.
