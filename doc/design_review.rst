@@ -224,7 +224,7 @@ One reviewer read the landed netlists, the extracted core of a sign-off run, the
      - moderate
      - The threshold mean moved by about -2 mV from tt to ss_cold, because one equalize tick left the common level of inv_out and inv_ref unsettled at ss_cold.
      - Confirmed by runs with the nodes saved and with a two-tick equalize (doc/failures.md, equalize settling). The lighter hold node of E2 settles in one tick.
-     - threshold_error at tt and ss_cold, 30 samples, extracted core: @E3@
+     - threshold_error at tt and ss_cold, 30 samples, extracted core (`.ci/run`): 1.84 and 1.87 mV, means +0.45 and +0.48 mV, against 3.78 and 3.65 mV with means +0.46 and -1.21 mV before. Met.
    * - E4
      - high
      - The row with its own logic draws more than the product's 2 uW at tt, because almost all of the logic's power is what an array needs once.
@@ -254,7 +254,7 @@ One reviewer read the landed netlists, the extracted core of a sign-off run, the
      - moderate
      - CI used 171 core-minutes, about 90 minutes on a 2-core machine, and the 60 threshold samples took 6242 s of it.
      - The threshold trials run in one transient, the drift bench takes its phases from PWL sources, the search bench's data bits come through 1 kOhm, and every bench has a core-second budget.
-     - @T5@
+     - `.ci/run` on a clean clone with an empty HOME: 19.3 minutes on 8 cores and 118.5 core-minutes, with a budget for each bench (README, CI time). Met, with 1.5 core-minutes to spare. The tile's extraction is not in it yet.
 
 Review of the changed inverter and latch
 ----------------------------------------

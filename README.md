@@ -26,7 +26,7 @@ The phase wires sw1 to sw4 come from the sequencer `orcham_seq` (a 100 ns tick f
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit @COMMIT@ with an empty HOME, which runs `signoff run` on `signoff/orcham.toml`, `signoff/orcham_core.toml` and `signoff/orcham_row.toml`. The first two ended in SIGNOFF PASS. The third ended in SIGNOFF OPEN, open only on the items of the row tile, which is not drawn yet (`signoff/pending`). Every bench that places the core (search, threshold, drift, startup and the model bench) simulated the extraction of the drawn core, with the plate drivers, the latch and the kit buffers as schematics. The stability and az_dc benches simulate the cap_array and az_inverter schematics, because the drawn core joins fg and fgr into one net and the auto-zero loop can only be opened between the leaves. signoff's own table marks the analog rows "met on the schematic", also those of the benches that place the core, whose drivers and latch stay schematics. We read the cell netlist of one run folder of each bench that places the core, and each holds the extracted core.
+The figures below come from `.ci/run` on a clean clone of commit f791351 with an empty HOME, which runs `signoff run` on `signoff/orcham.toml`, `signoff/orcham_core.toml` and `signoff/orcham_row.toml`. The first two ended in SIGNOFF PASS. The third ended in SIGNOFF OPEN, open only on the items of the row tile, which is not drawn yet (`signoff/pending`). Every bench that places the core (search, threshold, drift, startup and the model bench) simulated the extraction of the drawn core, with the plate drivers, the latch and the kit buffers as schematics. The stability and az_dc benches simulate the cap_array and az_inverter schematics, because the drawn core joins fg and fgr into one net and the auto-zero loop can only be opened between the leaves. signoff's own table marks the analog rows "met on the schematic", also those of the benches that place the core, whose drivers and latch stay schematics. We read the cell netlist of one run folder of each bench that places the core (search, threshold, drift, startup and model), and each holds the extracted core with its 774 wiring capacitors.
 
 | Row of the specification | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
@@ -34,7 +34,7 @@ The figures below come from `.ci/run` on a clean clone of commit @COMMIT@ with a
 | decide_corners: the same at every corner | 32 of 32 | 32, 32, 32, 32 | tt, ss_cold, ff_hot, fs_cold | extracted core |
 | decision_delay: sw4 rising to latched output | at most 100 ns | 13.3 ns | ss_cold | extracted core |
 | supply_power at 100 kS/s, auto-zero every 16 searches | at most 2 uW | 0.483 uW | tt | extracted core |
-| threshold_error, abs(mean) + 3 sigma of 30 samples | at most 12 mV | @THR@ | tt, ss_cold | extracted core |
+| threshold_error, abs(mean) + 3 sigma of 30 samples | at most 12 mV | 1.84 mV, 1.87 mV | tt, ss_cold | extracted core |
 | threshold_error_stretch | at most 6 mV | met, as above | tt, ss_cold | extracted core |
 | node_drift over 160 us | at most 5 mV | -0.33 mV | ff_hot | extracted core |
 | az_phase_margin of the auto-zero loop | at least 45 deg | 78.7 deg (fs_cold), 88.4 to 88.6 deg elsewhere | all four | schematic leaves |
@@ -44,9 +44,9 @@ The figures below come from `.ci/run` on a clean clone of commit @COMMIT@ with a
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns, at least 0 ns | 0, 26.68 ns, 0.174 ns | slow and fast (own) | routed logic, see Logic flow |
 | logic_bench, logic_bench_searches, logic_reset | 0 failures, at least 1000 searches, 0 unknown outputs | 0, 1125, 0 | own | RTL and model, see Logic and model |
 
-Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C), ff_hot (ff, 1.98 V, 70 C, low R and C) and fs_cold (fs, 1.62 V, 0 C), where the corner crossings found the auto-zero loop's lowest phase margin. @THRDETAIL@ The drift figure is the larger of two rows run side by side, at D = 16 (-0.33 mV) and at D = 0 (-0.28 mV), both with R = 0. doc/failures.md explains why most of it is capacitive settling rather than leakage.
+Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C), ff_hot (ff, 1.98 V, 70 C, low R and C) and fs_cold (fs, 1.62 V, 0 C), where the corner crossings found the auto-zero loop's lowest phase margin. The threshold error is +0.45 mV mean with 0.47 mV sigma at tt and +0.48 mV with 0.46 mV sigma at ss_cold, on unit steps of 48.3 to 48.7 mV and 44.5 to 44.9 mV. The drift figure is the larger of two rows run side by side, at D = 16 (-0.33 mV) and at D = 0 (-0.28 mV), both with R = 0. doc/failures.md explains why most of it is capacitive settling rather than leakage.
 
-The schematic's own decide_tt, with the leaves and the estimated wire loads instead of the drawn core, is @E5@ (`signoff sim signoff/orcham.toml search --schematic --corner tt --samples 0`, same commit).
+The schematic's own decide_tt, with the leaves and the estimated wire loads instead of the drawn core, is 32 of 32, with the row at 0.289 uW (`signoff sim signoff/orcham.toml search --schematic --corner tt --samples 0` on commit 771ab2a, whose circuits are those of the run above).
 
 The project adds rows of its own, all met in the same run:
 
@@ -54,7 +54,7 @@ The project adds rows of its own, all met in the same run:
 |---|---|---|---|---|
 | supply_power_hot | at most 2 uW | 0.807 uW | ff_hot | extracted core |
 | row_power_hot, the row alone | at most 1 uW | 0.752 uW | ff_hot | extracted core |
-| threshold_error_aim, abs(mean) + 3 sigma of 30 samples | at most 3 mV | @THR@ | tt, ss_cold | extracted core |
+| threshold_error_aim, abs(mean) + 3 sigma of 30 samples | at most 3 mV | 1.84 mV, 1.87 mV | tt, ss_cold | extracted core |
 | decide_mismatch, 5 fixed-seed mismatch samples | 32 of 32 in each | 32 in each | ss_cold | extracted core |
 | latch_decisions, 100 mV down to 1 mV either way | 11 of 11 | 11 | all four | schematic |
 | latch_delay at 1 mV | at most 100 ns | 12.2 ns | ss_cold | schematic |
@@ -136,27 +136,27 @@ These figures back findings R1 to R3 of the design review (`doc/design_review.rs
 | latch: clock to output at 1 mV (ns) | 5.4 | 12.2 | 3.4 | 9.2 |
 | latch: isolation to inverter power-off (ns) | 0.62 | 1.07 | 0.37 | 0.82 |
 
-The latch holds inv_out and inv_ref on 4 x 4 um MIM capacitors (about 38 fF) behind its isolation gates, and its PMOS input pair is W 3.6 um, L 1.75 um. With them the window gain (inv_out minus inv_ref at the fire, over the step on fg) is @GAIN@ at ss_cold, against 12.7 with the earlier 7 x 7 um capacitors and 7.2 um pair.
+The latch holds inv_out and inv_ref on 4 x 4 um MIM capacitors (about 38 fF) behind its isolation gates, and its PMOS input pair is W 3.6 um, L 1.75 um. With them the window gain (inv_out minus inv_ref at the fire, over the step on fg) is 23.0 at ss_cold and 36.6 at tt, against 12.7 at ss_cold with the earlier 7 x 7 um capacitors and 7.2 um pair, and the latch's kickback is 0.04 mV on fg (kickback bench of `make datasheet-runs` on commit 771ab2a, extracted core).
 
 ### Corner crossings
 
-The sign-off corners pair slow with cold and low supply, and fast with hot and high supply. `make crossings` runs the search, az_dc, latch, stability and startup benches at the other crossings of the specification's ranges (1.62 to 1.98 V, 0 to 70 C) with `signoff sim` and `crossings/crossings.toml`, which includes `signoff/orcham.toml` and adds the corners below. CI does not run it. Every run passed (`make crossings` on the design with the lengthened inverters, the commit of the last `.ci/run` below, so search and startup are on the extracted core and the rest on the schematic leaves). Power is the row with its input buffers:
+The sign-off corners pair slow with cold and low supply, and fast with hot and high supply. `make crossings` runs the search, az_dc, latch, stability and startup benches at the other crossings of the specification's ranges (1.62 to 1.98 V, 0 to 70 C) with `signoff sim` and `crossings/crossings.toml`, which includes `signoff/orcham.toml` and adds the corners below. CI does not run it. Every run passed (`make crossings` on commit 771ab2a, whose circuits are those of the `.ci/run` named under Results, so search and startup are on the extracted core and the rest on the schematic leaves). Power is the row with the bench's phase buffers and output loads:
 
 | Crossing | Process, VDD, temperature, R and C | Decisions of 32 | sw4 to match (ns) | Power (uW) | Trip point (V) | Inverter current (uA) | Gain | Latch at 1 mV (ns) | Phase margin (deg) | Injection (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ss_low_hot | ss, 1.62 V, 70 C, high | 32 | 7.1 | 0.41 | 0.768 | 1.74 | 139.0 | 7.5 | 87.8 | 0.86 |
-| ff_low_hot | ff, 1.62 V, 70 C, low | 32 | 5.0 | 0.58 | 0.791 | 3.35 | 107.1 | 5.5 | 86.4 | 1.16 |
-| ff_high_cold | ff, 1.98 V, 0 C, low | 32 | 3.0 | 0.97 | 0.919 | 6.43 | 125.5 | 3.0 | 88.4 | 0.44 |
-| ss_cold_lowrc | ss, 1.62 V, 0 C, low | 32 | 7.7 | 0.35 | 0.735 | 1.32 | 151.0 | 9.9 | 88.1 | 1.43 |
-| ff_hot_highrc | ff, 1.98 V, 70 C, high | 32 | 3.3 | 1.14 | 0.955 | 6.52 | 104.3 | 3.1 | 88.5 | 0.50 |
-| sf_low_cold | sf, 1.62 V, 0 C, nominal | 32 | 7.1 | 0.38 | 0.674 | 1.52 | 146.7 | 8.9 | 89.0 | 0.22 |
-| sf_high_hot | sf, 1.98 V, 70 C, nominal | 32 | 3.7 | 0.81 | 0.872 | 4.46 | 127.2 | 3.4 | 89.0 | -0.50 |
-| fs_high_hot | fs, 1.98 V, 70 C, nominal | 32 | 3.7 | 1.09 | 1.015 | 5.67 | 95.8 | 3.3 | 87.2 | 1.49 |
-| fs_cold | fs, 1.62 V, 0 C, nominal | 32 | 6.1 | 0.47 | 0.818 | 2.50 | 127.5 | 8.0 | 73.8 | 1.39 |
+| ss_low_hot | ss, 1.62 V, 70 C, high | 32 | 11.2 | 0.35 | 0.768 | 1.74 | 138.9 | 8.9 | 88.3 | 0.13 |
+| ff_low_hot | ff, 1.62 V, 70 C, low | 32 | 7.4 | 0.45 | 0.791 | 3.35 | 107.2 | 6.4 | 87.3 | 0.40 |
+| ff_high_cold | ff, 1.98 V, 0 C, low | 32 | 4.7 | 0.71 | 0.919 | 6.43 | 125.5 | 3.4 | 88.5 | 0.20 |
+| ss_cold_lowrc | ss, 1.62 V, 0 C, low | 32 | 12.4 | 0.31 | 0.735 | 1.32 | 151.0 | 12.1 | 88.1 | 0.20 |
+| ff_hot_highrc | ff, 1.98 V, 70 C, high | 32 | 5.0 | 0.84 | 0.955 | 6.52 | 104.3 | 3.5 | 88.9 | 0.31 |
+| sf_low_cold | sf, 1.62 V, 0 C, nominal | 32 | 11.1 | 0.32 | 0.674 | 1.52 | 146.7 | 10.9 | 89.1 | 0.16 |
+| sf_high_hot | sf, 1.98 V, 70 C, nominal | 32 | 5.7 | 0.62 | 0.872 | 4.46 | 127.2 | 4.0 | 89.1 | 0.08 |
+| fs_high_hot | fs, 1.98 V, 70 C, nominal | 32 | 5.8 | 0.80 | 1.015 | 5.67 | 96.0 | 3.8 | 87.9 | 0.52 |
+| fs_cold | fs, 1.62 V, 0 C, nominal | 32 | 9.2 | 0.38 | 0.818 | 2.50 | 127.6 | 9.2 | 78.7 | 0.12 |
 
-The startup residual was 0.0003 mV or less at every crossing. The first run of the crossings, before the reset switch was widened, found 40.7 degrees of phase margin at fs, 1.62 V, 0 C, so that corner (fs_cold) joined the sign-off configuration, where every row that holds at every corner is judged. The inverter current row (6 uA at tt) reads up to 6.5 uA at the high-supply crossings, where it does not apply.
+The startup residual was 0.0005 mV or less at every crossing, and the injection spread over the crossings and the sign-off corners is 0.44 mV. The first run of the crossings, before the reset switch was widened, found 40.7 degrees of phase margin at fs, 1.62 V, 0 C, so that corner (fs_cold) joined the sign-off configuration, where every row that holds at every corner is judged. The inverter current row (6 uA at tt) reads up to 6.5 uA at the high-supply crossings, where it does not apply.
 
-Each run gets its own `--out` folder, because `signoff sim` keeps one folder for each bench of a configuration and refuses a second run while the first holds it. The target fails when a run printed no figures, ended in an error or could not be read, or when a row that holds at every corner is missed. The 45 runs took about 28 minutes on 8 cores, beside other runs.
+Each run gets its own `--out` folder, because `signoff sim` keeps one folder for each bench of a configuration and refuses a second run while the first holds it. The target fails when a run printed no figures, ended in an error or could not be read, or when a row that holds at every corner is missed. The 45 runs took about 20 minutes on 4 cores, beside other runs.
 
 ## Logic and model
 
@@ -236,7 +236,7 @@ The model takes its four parameters from block benches of the drawn core at the 
 | model step | 49.83 mV |
 | step_error_mv (model_step, within 2 mV) | +0.23 mV |
 
-These come from the model bench in the `.ci/run` named under Results (extracted core). Cpar grew by 3.5 fF with the larger compensation device of the reset switch, and Voff fell with the injection. The planted fault weak_plate_pulldown draws the plate pull-down stack of xor_driver at L = 20 um, so a data plate is still falling when the equalize tick ends. The AC benches drive the core's plates directly and do not see it, while the row's step falls to 43.9 mV at R = 0, and step_error_mv reads +5.93 mV (the fault's rerun in the same `.ci/run`, which signoff counted as caught).
+These come from the model bench in the `.ci/run` named under Results (extracted core). Cpar grew by 3.5 fF with the larger compensation device of the reset switch, and Voff fell with the injection. row_step.sp still integrates by the trapezoidal rule and reads fg at one instant, where the threshold deck rang by 1 to 2 mV with the lighter latch hold node. The row's steps at the three codes agree within 0.33 mV, so we have not moved it to gear, but we have not checked it either. The planted fault weak_plate_pulldown draws the plate pull-down stack of xor_driver at L = 20 um, so a data plate is still falling when the equalize tick ends. The AC benches drive the core's plates directly and do not see it, while the row's step falls to 43.9 mV at R = 0, and step_error_mv reads +5.93 mV (the fault's rerun in the same `.ci/run`, which signoff counted as caught).
 
 ### Logic bench and reset test
 
@@ -356,7 +356,26 @@ The datasheet's own runs are kept outside CI in `datasheet/datasheet.toml`, whic
 
 CI is bound by throughput, and a machine of this kind may have 2 cores, so the whole of `.ci/run` stays within 120 core-minutes, user plus sys of `time .ci/run`. Each bench has a budget in core-seconds for all of its runs in CI, planted-fault reruns included. The figures are from the `.ci/run` named under Results, on 8 cores with eight runs side by side. A run's time is that of its folder, from its first file to its last, and since every ngspice run has one thread it stands for the run's core-seconds, somewhat above them while the machine is full.
 
-@TIMETABLE@
+| Bench | Runs in CI | Wall time a run (s) | Core-seconds, all runs | Budget (core-seconds) |
+|---|---|---|---|---|
+| threshold | 60 | 65.0 | 3676 | 3700 |
+| search | 10 | 192.8 | 1818 | 1830 |
+| flow | 1 | 342.0 | 323 | 330 |
+| startup (orcham_core) | 3 | 103.0 | 291 | 295 |
+| az_dc | 4 | 65.2 | 246 | 250 |
+| drift | 1 | 227.0 | 214 | 215 |
+| startup | 4 | 56.5 | 213 | 215 |
+| latch | 4 | 34.8 | 131 | 135 |
+| model | 2 | 39.5 | 74 | 80 |
+| logic | 2 | 12.0 | 23 | 25 |
+| stability | 4 | 0.5 | 2 | 5 |
+| reset | 1 | 0.1 | 0 | 5 |
+| make all, pytest, the sequencer test, DRC, LVS and extraction of the core, the faults' builds, signoff itself | | | 100 | 115 |
+| Total | | | 7111 | 7200 |
+
+The searches count the four corners, the five mismatch samples of decide_mismatch at ss_cold and the rerun of latch_inputs_swapped, and the model and logic lines the reruns of their planted faults. The wall times of the runs add up to 7436 s, while user plus sys of the whole `.ci/run` was 7111 s. The core-seconds above are the wall times scaled by 0.943, so that they add up to that total with about 100 s left for the steps that are not benches, which is our estimate of those steps. They are estimates for each bench, not separate measurements.
+
+The run of commit f791351 took 19.3 minutes on 8 cores, with 117.2 minutes of user time and 1.3 minutes of sys time, 118.5 core-minutes against the 120 of the budget, so 1.5 core-minutes are left. The first run of the repaired circuits (commit f401480) took 122.0 core-minutes, over the budget, and the threshold deck was shortened after it (doc/failures.md, CI time over 120 core-minutes). The run before the repairs took 171 core-minutes, and CI's threshold samples took 6242 s of it.
 
 Four planted faults live in `tests/faults/` as patches that signoff applies to a copy of the project. latch_inputs_swapped swaps the latch inputs where orcham_row places the latch, so every decision inverts, and decide_tt must fail. weak_plate_pulldown draws the plate pull-down stack of xor_driver at L = 20 um, so a data plate is still falling when the equalize tick ends, and model_step must fail. fgr_pin_missed moves the metal 3 bar that joins fg and fgr in the layout script off the fgr pin, and LVS of orcham_core must fail. thermometer_off_by_one sets one reference plate too many in orcham_ctrl, and logic_bench must fail.
 

@@ -75,8 +75,8 @@ The sequencer runs from a 10 MHz clock (a 100 ns tick) behind a clock gate, so i
 | | 4 (16 after reset) | 1 | 0 | 0 | 0 | reset switch closed, fg settles to the trip point |
 | | 1 | 1 | 1 | 0 | 0 | reset switch opens while the inverter still drives inv_out |
 | equalize | 1 | 1 | 1 | 1 | 0 | plates move, inv_out shorted to inv_ref |
-| amplify | 2 | 0 | 1 | 1 | 0 | inv_out leaves the trip point by the inverter's gain times dV |
-| fire | 1 | 0 | 1 | 1 | 1 | StrongARM decides, then sw3 and sw4 fall together |
+| amplify | 2 | 0 | 1 | 1 | 0 | inv_out leaves the trip point by the inverter's gain times dV; the replica is unpowered and the latch holds inv_ref |
+| fire | 1 | 0 | 1 | 1 | 1 | the latch isolates its inputs and the inverters are unpowered, the StrongARM decides, then sw3 and sw4 fall together |
 
 A search therefore takes 4 ticks (400 ns) on the row, and an auto-zero 6 ticks (18 after reset). orcham_logic loads match from the row at the end of the tick after fire, 200 ns after sw4 rises, and raises done at the same edge. At 100 kS/s a search starts every 10 us.
 
@@ -99,33 +99,37 @@ A search therefore takes 4 ticks (400 ns) on the row, and an auto-zero 6 ticks (
 
 ## Characteristics
 
-Each figure names its bench and says where it comes from. "Extracted" means the drawn core's extraction with the plate drivers, the latch and the kit buffers as schematics, "schematic" the leaf schematics with estimated wire loads, and "model" the real-number model. Corner figures come from `.ci/run` (which runs `signoff run signoff/orcham.toml`) on clean clones of commits 044901c and bf0bf9f, which hold the same circuits and gave the same figures, and the crossings from `make crossings` on the same design. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C), ff_hot (1.98 V, 70 C, low R and C) and fs_cold (fs, 1.62 V, 0 C).
+Each figure names its bench and says where it comes from. "Extracted" means the drawn core's extraction with the plate drivers, the latch and the kit buffers as schematics, "schematic" the leaf schematics with estimated wire loads, and "model" the real-number model. Corner figures come from `.ci/run` (which runs `signoff run signoff/orcham.toml`) on a clean clone of commit f791351, the crossings from `make crossings` on the same circuits, and the window gain, kickback and energy from `make datasheet-runs` on the same circuits. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C), ff_hot (1.98 V, 70 C, low R and C) and fs_cold (fs, 1.62 V, 0 C).
 
 | Parameter | Min | Typ (tt) | Max | Unit | Bench, source |
 |---|---|---|---|---|---|
 | Right decisions of 32 searches (D = R and R + 1, R = 0 to 15) | 32 | 32 | 32 | | search, extracted, every corner and crossing |
-| sw4 rising to match valid | 3.0 (ff, 1.98 V, 0 C) | 4.5 | 8.2 (ss_cold) | ns | search, extracted |
-| Row power at 100 kS/s, auto-zero every 16 searches | 0.33 (ss_cold) | 0.56 | 1.00 (ff_hot) | uW | search, extracted, the four corners |
-| Row and its input buffers at 100 kS/s | 0.35 (ss, 1.62 V, 0 C, low R and C) | 0.61 | 1.14 (ff, 1.98 V, 70 C, high R and C) | uW | search, extracted |
-| Unit step at the end of equalize | 43.7 (ss_cold) | 48.7 to 49.3 | 49.3 | mV | threshold, extracted, 30 samples |
-| Threshold error, abs(mean) + 3 sigma of 30 samples | 3.65 (ss_cold) | 3.78 | 3.78 (tt) | mV | threshold, extracted |
-| fg drift over 160 us at idle | | | -0.41 (ff_hot) | mV | drift, extracted |
-| Injection at release (fg after minus before) | -0.50 (sf, 1.98 V, 70 C) | 0.77 | 1.49 (fs, 1.98 V, 70 C) | mV | startup, extracted |
-| Auto-zero residual after the first auto-zero | | 0.0001 | 0.0003 | mV | startup, extracted |
-| Auto-zero loop phase margin | 73.8 (fs_cold) | 88.3 | 89.0 | deg | stability, schematic leaves |
+| sw4 rising to match valid | 4.7 (ff, 1.98 V, 0 C) | 6.9 | 13.3 (ss_cold) | ns | search, extracted |
+| Row power at 100 kS/s, auto-zero every 16 searches | 0.30 (ss_cold) | 0.44 | 0.75 (ff_hot) | uW | search, extracted, the four corners |
+| Row with the bench's phase buffers and output loads at 100 kS/s | 0.31 (ss, 1.62 V, 0 C, low R and C) | 0.48 | 0.84 (ff, 1.98 V, 70 C, high R and C) | uW | search, extracted |
+| Row energy a search, auto-zero share included | | 4.41 | | pJ | energy, extracted |
+| Unit step at the end of equalize | 44.5 (ss_cold) | 48.3 to 48.7 | 48.7 | mV | threshold, extracted, 30 samples |
+| Threshold error, abs(mean) + 3 sigma of 30 samples | 1.84 (tt) | 1.84 | 1.87 (ss_cold) | mV | threshold, extracted |
+| Window gain, inv_out minus inv_ref at the fire over dV | 23.0 (ss_cold) | 36.6 | | | kickback, extracted |
+| Latch kickback referred to fg | | 0.03 | 0.04 (ss_cold) | mV | kickback, extracted |
+| fg drift over 160 us at idle | | | -0.33 (ff_hot) | mV | drift, extracted |
+| Injection at release (fg after minus before) | +0.08 (sf, 1.98 V, 70 C) | +0.19 | +0.52 (fs, 1.98 V, 70 C) | mV | startup, extracted |
+| Auto-zero residual after the first auto-zero | | 0.0003 | 0.0005 | mV | startup, extracted |
+| Auto-zero loop phase margin | 78.7 (fs_cold) | 88.6 | 89.1 | deg | stability, schematic leaves |
 | Inverter trip point | 0.674 (sf, 1.62 V, 0 C) | 0.841 | 1.015 (fs, 1.98 V, 70 C) | V | az_dc, schematic |
 | Main and replica inverter current at the trip point | 1.32 (ss_cold) | 3.42 | 6.52 (ff_hot) | uA | az_dc, schematic |
 | Main inverter gain at the trip point | 96 (fs, 1.98 V, 70 C) | 132 | 151 (ss_cold) | | az_dc, schematic |
-| Capacitance the inverter adds to fg at equalize | 17.4 (sf, 1.62 V, 0 C) | 18.4 | 18.7 (fs, 1.98 V, 70 C) | fF | az_dc, schematic |
-| Current into fg at idle, gmin 1e-15 | -0.34 (ff_hot, and -0.344 at fs, 1.98 V, 70 C) | -0.006 | | pA | az_dc, schematic |
-| StrongARM clock to output at 1 mV | 3.0 (ff_hot) | 4.6 | 10.1 (ss_cold) | ns | latch, schematic |
+| Capacitance the inverter adds to fg at equalize | 19.7 (sf, 1.62 V, 0 C) | 20.6 | 20.8 (fs, 1.98 V, 70 C) | fF | az_dc, schematic |
+| Current into fg at idle, gmin 1e-15 | -0.36 (ff_hot, and at the hot crossings) | -0.006 | | pA | az_dc, schematic |
+| StrongARM clock to output at 1 mV | 3.4 (ff_hot) | 5.4 | 12.2 (ss_cold) | ns | latch, schematic |
+| Latch isolation to inverter power-off | 0.37 (ff_hot) | 0.62 | 1.07 (ss_cold) | ns | latch, schematic |
 | Unit capacitor Cu (mean data unit, drawn) | | 10.76 | | fF | model, extracted |
-| Ctot on fg, Cpar | | 385.3, 46.3 | | fF | model, extracted |
-| Model step per bit minus the row's (worst of R = 0, 7, 15) | | +0.09 | | mV | model, extracted row against the model |
+| Ctot on fg, Cpar | | 388.7, 49.8 | | fF | model, extracted |
+| Model step per bit minus the row's (worst of R = 0, 7, 15) | | +0.23 | | mV | model, extracted row against the model |
 | Logic power at 100 kS/s | | 1.98 | | uW | flow, routed logic at tt |
 | Logic setup and hold slack, 5 % derate | | | | ns | flow: 26.68 setup, 0.174 hold (worst of slow and fast) |
 
-Min and max are taken over the four corners and the nine crossings of `make crossings` (ss, ff, sf and fs at the other ends of 1.62 to 1.98 V and 0 to 70 C, and ss and ff with the opposite R and C), where every search decided 32 of 32 and every bench passed. The crossing that sets a figure is named. The StrongARM delay was also run at every crossing and stays within the corner figures. The threshold error, drift and model lines are from the corners that their rows name.
+Min and max are taken over the four corners and the nine crossings of `make crossings` (ss, ff, sf and fs at the other ends of 1.62 to 1.98 V and 0 to 70 C, and ss and ff with the opposite R and C), where every search decided 32 of 32 and every bench passed. The crossing that sets a figure is named. The threshold error, drift, window gain, kickback, energy and model lines are from the corners that their benches name.
 
 ## Error budget at 1.62 V
 
@@ -133,18 +137,18 @@ A decision is right as long as fg ends on its side of the trip point, so every e
 
 | Line | At 1.62 V | Source |
 |---|---|---|
-| Half of the unit step | 21.84 mV | threshold step_mv at ss_cold, extracted, smallest of 30 samples, halved |
-| Reset-switch injection after compensation | +1.04 mV (+1.39 mV at fs_cold) | startup inject_mv, extracted |
-| Latch kickback referred to fg through the inverter's gain | 0.26 mV (0.17 mV at tt) | kickback bench, extracted, `make datasheet-runs`: the fire moves inv_out by -3.3 mV against inv_ref where the two meet, and the inverter amplifies fg by 12.7 over the window at that moment |
-| Threshold error, abs(mean) + 3 sigma of 30 samples (holds the two lines above and the mismatch) | 3.65 mV (mean -1.21 mV, sigma 0.81 mV) | threshold, extracted, `.ci/run` |
+| Half of the unit step | 22.27 mV | threshold step_mv at ss_cold, extracted, smallest of 30 samples, halved |
+| Reset-switch injection after compensation | +0.15 mV (+0.40 mV at ff, 1.62 V, 70 C) | startup inject_mv, extracted |
+| Latch kickback referred to fg through the window gain | 0.04 mV (0.03 mV at tt) | kickback bench, extracted, `make datasheet-runs`: the fire moves inv_out by -0.92 mV against inv_ref where the two meet, and the inverter amplifies fg by 23.0 over the window at that moment |
+| Threshold error, abs(mean) + 3 sigma of 30 samples (holds the two lines above and the mismatch) | 1.87 mV (mean +0.48 mV, sigma 0.46 mV) | threshold, extracted, `.ci/run` |
 | kT/C and inverter noise on fg, 3 sigma | 0.39 mV | noise bench (.noise at the auto-zero and amplify operating points), extracted. An estimate |
-| Leakage over one 160 us refresh interval | 0.41 mV | drift at ff_hot, extracted; leakage is largest there, so this bounds the 1.62 V corners too |
-| Sum of the errors (threshold error, noise, drift) | 4.45 mV | |
-| Margin left against half a step | 17.39 mV | |
+| Leakage over one 160 us refresh interval | 0.33 mV | drift at ff_hot, extracted; leakage is largest there, so this bounds the 1.62 V corners too |
+| Sum of the errors (threshold error, noise, drift) | 2.59 mV | |
+| Margin left against half a step | 19.68 mV | |
 
-The noise lines are estimates, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench freezes each phase at its operating point. The sampled noise is fg's output noise with the auto-zero loop closed, integrated from 1 kHz to 10 GHz (118.9 uV rms at tt, 102.5 uV at ss_cold), and the amplify noise is the inverter's noise referred to fg, integrated up to 2.5 MHz, the noise bandwidth of the 200 ns amplify window (68.2 uV and 78.8 uV). Three times their root sum of squares gives 0.41 mV at tt and 0.39 mV at ss_cold (`make datasheet-runs`, extracted core).
+The noise lines are estimates, because ngspice has no periodic noise analysis and its devices are silent in transient. The noise bench freezes each phase at its operating point. The sampled noise is fg's output noise with the auto-zero loop closed, integrated from 1 kHz to 10 GHz (121.8 uV rms at tt, 105.4 uV at ss_cold), and the amplify noise is the inverter's noise referred to fg, integrated up to 2.5 MHz, the noise bandwidth of the 200 ns amplify window (67.7 uV and 77.9 uV). Three times their root sum of squares gives 0.42 mV at tt and 0.39 mV at ss_cold (`make datasheet-runs` with the noise deck that holds inv_ref in amplify, extracted core). The replica is unpowered in amplify, so the bench holds inv_ref at the replica's trip point, and the kT/C noise frozen on inv_ref when the replica turns off is left out (about 0.01 mV rms on fg through the window gain, a hand estimate).
 
-At tt (1.8 V) the same sum is 4.60 mV against a half step of 24.37 mV.
+At tt (1.8 V) the same sum is 2.59 mV against a half step of 24.15 mV.
 
 ## Threshold error at every code
 
@@ -152,31 +156,33 @@ The threshold bench takes R = 15, where every capacitor moves. `make threshold-c
 
 | R | Corner | Samples | Mean (mV) | Sigma (mV) | abs(mean) + 3 sigma (mV) | Worst sample (mV) |
 |---|---|---|---|---|---|---|
-| 0 | tt | 10 | +0.83 | 0.97 | 3.73 | +3.01 |
-| 0 | ss_cold | 10 | -1.06 | 0.82 | 3.53 | -2.06 |
-| 7 | tt | 10 | +0.46 | 0.58 | 2.21 | +1.66 |
-| 7 | ss_cold | 10 | -1.61 | 0.55 | 3.28 | -2.59 |
-| 15 | tt | 30 | +0.46 | 1.10 | 3.78 | +3.42 |
-| 15 | ss_cold | 30 | -1.21 | 0.81 | 3.65 | -2.71 |
+| 0 | tt | 10 | +0.49 | 0.19 | 1.04 | +0.88 |
+| 0 | ss_cold | 10 | +0.58 | 0.19 | 1.14 | +0.83 |
+| 7 | tt | 10 | +0.40 | 0.48 | 1.83 | +1.34 |
+| 7 | ss_cold | 10 | +0.45 | 0.45 | 1.80 | +1.29 |
+| 15 | tt | 30 | +0.45 | 0.47 | 1.84 | +1.37 |
+| 15 | ss_cold | 30 | +0.48 | 0.46 | 1.87 | +1.41 |
 
-R = 15 takes the 30 samples of the threshold row in `.ci/run` in place of a run of its own. Every code stays within the specification's 12 mV and within the 6 mV stretch. The mean moves by about 2 mV between tt and ss_cold at every code, a shift we have not traced, while sigma stays within 0.55 to 1.10 mV.
+R = 15 takes the 30 samples of the threshold row in `.ci/run` in place of a run of its own. The R = 0 and 7 lines come from `make threshold-codes` on commit 771ab2a, whose circuits and threshold deck are those of that run. Every code stays within 2.2 mV, so within the specification's 12 mV and the 6 mV stretch. The mean no longer moves between tt and ss_cold. It moved by about 2 mV there before the latch's hold node was made lighter, because one equalize tick left the common level of inv_out and inv_ref unsettled at ss_cold (Design failures, equalize settling).
 
 ## Area and power
 
 | Block | Area | Source |
 |---|---|---|
-| Core (capacitor array, fg, inverters, reset switch) | 4630.9 um2 | drawn, `signoff run signoff/orcham_core.toml` (orcham_core.area_um2) |
-| 16 xor_driver, 16 ref_driver and sa_latch | about 1030 um2 | estimate, not drawn: each device counted as (W + 0.9 um) (L + 0.8 um), doubled for wiring; the latch's two hold capacitors (106 um2 of MIM) can sit over its devices |
+| Core (capacitor array, fg, inverters, reset switch) | 4974.2 um2 | drawn, `signoff run signoff/orcham_core.toml` (orcham_core.area_um2) |
+| 16 xor_driver, 16 ref_driver and sa_latch | about 1010 um2 | estimate, not drawn: each device counted as (W + 0.9 um) (L + 0.8 um), doubled for wiring; the latch's 40 um2 of MIM can sit over its devices |
 | orcham_logic | 5777 um2 of standard cells | routed by the flow (area_um2) |
-| Row and logic | about 11440 um2 | sum of the above |
+| Row and logic | about 11760 um2 | sum of the above |
 
 | Power at 100 kS/s, auto-zero every 16 searches | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
-| Row | 0.56 uW | 0.33 uW | 1.00 uW | search, extracted |
-| Kit buffers driving the row's inputs | 0.05 uW | 0.04 uW | 0.10 uW | search, extracted |
+| Row | 0.44 uW | 0.30 uW | 0.75 uW | search, extracted |
+| The bench's phase buffers and output loads | 0.04 uW | 0.04 uW | 0.06 uW | search, extracted |
 | orcham_logic | 1.98 uW | | | flow, routed logic with gate-level activity |
 
-The row meets the specification's 2 uW at every corner. With its logic it draws 2.54 uW at tt, so the product's 2 uW holds for the row alone and not for the row with its own sequencer and registers. In an array the sequencer's four wires are shared by every row, but the registers are per row. The logic's budget was 0.5 uW, and the three attempts that brought it from 5.22 uW down are recorded in the design failure notes (logic flow, power over its budget).
+The row meets the specification's 2 uW at every corner. With its logic it draws 2.42 uW at tt, so the product's 2 uW holds for the row alone and not for the row with its own sequencer and registers. In an array the sequencer, the live word and the distance register are shared by every row, while each row keeps its stored register. The logic's budget was 0.5 uW, and the three attempts that brought it from 5.22 uW down are recorded in the design failure notes (logic flow, power over its budget).
+
+A search takes 4.41 pJ of the row at tt (energy bench, extracted): 1.97 pJ in the plate drivers, 1.96 pJ in the core and 0.48 pJ in the latch. About 1.1 pJ of the drivers' share is the coupling between neighbouring plate lines in the drawn core. Our aim of 4.0 pJ is open in the project's pending list.
 
 ## Plots
 

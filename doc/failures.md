@@ -296,7 +296,7 @@ The row took 5.59 pJ a search at tt on the extracted core (energy bench on commi
 - Second attempt: the inverters unpowered in the fire tick, from the latch's fire_b once its inputs are isolated. 0.486 uW on the same core.
 - Third attempt: the replica unpowered from the end of equalize, with inv_ref held by the latch. A first version gated the replica with sw1 directly and took the row to 0.427 uW (energy bench, 4.27 pJ), but its footer turned off before the equalize switch had opened, and the nominal threshold error at ss_cold rose from +1.06 to +1.51 mV (trapezoidal deck). The version kept turns the replica off through a NOR of sw1 and equalize, after the switch has opened. The row draws 0.440 uW (4.41 pJ), and the nominal errors with gear integration read +0.23 and +0.55 mV at tt and ss_cold against +0.57 and +0.87 mV without the change.
 - Not met: the largest term left is the plate drivers' 1.97 pJ, of which about 1.1 pJ is the coupling between neighbouring plate lines in the drawn core (0.86 pJ on the schematic). The aim stands in `signoff/pending`.
-- The row at ff_hot fell from 1.004 to below 1.0 uW in the same steps, so the earlier aim there is met and is now the project's row row_power_hot.
+- The row at ff_hot fell from 1.004 to 0.752 uW in the same steps (search at ff_hot in `.ci/run`, extracted core), so the earlier aim there is met and is now the project's row row_power_hot.
 
 ## CI time over 120 core-minutes
 
