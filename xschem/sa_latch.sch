@@ -311,7 +311,7 @@ C {lab_pin.sym} -1180 470 0 1 {name=l205 lab=VDD}
 C {lab_pin.sym} -1220 500 0 0 {name=l206 lab=sw3_core_b}
 C {lab_pin.sym} -1180 530 0 1 {name=l207 lab=sw3_core}
 C {lab_pin.sym} -1180 500 0 1 {name=l208 lab=VDD}
-T {L = 0.5 um, off at idle, so it must not leak. Its rising edge only follows sw1} -1240 440 0 0 0.15 0.15 {}
+T {L = 0.5 um, off at idle, so it must not leak. Its rising edge only follows sw3} -1240 440 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} -1200 600 0 0 {name=MCOREN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -1180 570 0 1 {name=l209 lab=sw3_core}
 C {lab_pin.sym} -1220 600 0 0 {name=l210 lab=sw3_core_b}
