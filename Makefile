@@ -7,7 +7,7 @@ SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/netlist/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all install typical energy-row netlist layout layout-picture digital rtl-test flow pytest signoff pending check crossings threshold-codes datasheet-runs datasheet-threshold datasheet-plots clean
+.PHONY: all install typical energy-row netlist layout layout-picture row-pair digital rtl-test flow pytest signoff pending check crossings threshold-codes datasheet-runs datasheet-threshold datasheet-plots clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -49,16 +49,38 @@ build/netlist/%.spice: xschem/%.sch
 build/netlist/orcham_core.spice: build/netlist/cap_array.spice build/netlist/az_inverter.spice spice/orcham_core.spice
 	sed '/^\.end$$/d' $^ > $@
 
-# the row tile's schematic holds every leaf, the core and the estimated wire loads
-build/netlist/orcham_row.spice: $(NETLISTS) spice/orcham_core.spice spice/orcham_wires.spice spice/orcham_row.spice
+# the row tile's schematic holds every leaf and the core
+build/netlist/orcham_row.spice: $(NETLISTS) spice/orcham_core.spice spice/orcham_row.spice
 	sed '/^\.end$$/d' $^ > $@
 
-layout: build/layout/orcham_core.gds
+layout: build/layout/orcham_core.gds build/layout/orcham_row.gds
 
 build/layout/orcham_core.gds: layout/orcham_core.tcl
 	@mkdir -p build/layout
+	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/orcham_core.tcl < /dev/null > build/layout/magic.log 2>&1 || { tail -20 build/layout/magic.log; exit 1; }
 	test -s $@
+
+# the tile draws its own copy of the core with the same procedures
+build/layout/orcham_row.gds: layout/orcham_row.tcl layout/orcham_core.tcl layout/xor_driver.tcl layout/ref_driver.tcl layout/sa_latch.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/orcham_row.tcl < /dev/null > build/layout/magic_row.log 2>&1 || { tail -20 build/layout/magic_row.log; exit 1; }
+	grep -q -i '^Error' build/layout/magic_row.log && { grep -i '^Error' build/layout/magic_row.log; exit 1; } || true
+	test -s $@
+
+# two tiles abutted one above the other, DRC and LVS as two rows, outside CI
+build/netlist/orcham_row_pair.spice: build/netlist/orcham_row.spice spice/orcham_row_pair.spice
+	cat $^ > $@
+
+build/layout/orcham_row_pair.gds: build/layout/orcham_row.gds layout/orcham_row_pair.tcl
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/orcham_row_pair.tcl < /dev/null > build/layout/magic_pair.log 2>&1 || { tail -20 build/layout/magic_pair.log; exit 1; }
+	grep -q -i '^Error' build/layout/magic_pair.log && { grep -i '^Error' build/layout/magic_pair.log; exit 1; } || true
+	test -s $@
+
+row-pair: build/netlist/orcham_row_pair.spice build/layout/orcham_row_pair.gds
+	signoff run layout/orcham_row_pair.toml --only drc,lvs
 
 # the README's picture of the drawn core, made outside CI and committed
 layout-picture: build/layout/orcham_core.gds

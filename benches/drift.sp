@@ -62,9 +62,6 @@ vfar1 far_src[1] 0 {vdd}
 vfar0 far_src[0] 0 0
 
 * ROWS, THEIR PHASE BUFFERS AND THEIR LOADS
-.include $ROOT/spice/orcham_wires.spice
-.include $ROOT/spice/orcham_core.spice
-.include $ROOT/spice/orcham_row.spice
 
 * D = 16
 xsw1_far d_sw1 0 0 vdd_io vdd_io sw1_far sky130_fd_sc_hd__buf_2
@@ -193,7 +190,9 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 save xfar.fg sw2_far sw3_far xnear.fg sw2_near sw3_near
-tran 1n 163u 0 100n
+
+* no d_cosim holds the step here, so the idle ticks run on steps of up to 5 us
+tran 1n 163u 0 5u
 let fg = v(xfar.fg)
 let sw2 = v(sw2_far)
 let sw3 = v(sw3_far)

@@ -37,9 +37,6 @@ xtrim2 xbench.xrow.fg trim sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1 m=1
 * ROW, ITS INPUT BUFFERS AND ITS LOAD
 .include $ROOT/benches/lib/row_drivers.spice
 .include $ROOT/benches/lib/row_bench.spice
-.include $ROOT/spice/orcham_wires.spice
-.include $ROOT/spice/orcham_core.spice
-.include $ROOT/spice/orcham_row.spice
 xbench
 + d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low
 + d_high d_high d_high d_high d_high d_high d_high d_high d_high d_high d_high d_high d_high d_high d_high d_low

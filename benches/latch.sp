@@ -1,5 +1,8 @@
 sa_latch decisions around the replica trip point
 
+* the latch's schematic, since the row is signed off as its drawn tile
+.include $ROOT/build/netlist/sa_latch.spice
+
 * PARAMETERS
 .param vtrip = 0.55        ; replica trip point at ss_cold
 .param rsource = 45        ; res_high_po_0p35 length in um, about 50 kOhm
@@ -49,7 +52,7 @@ Xload_core sw3_core 0 0 vdd_digital vdd_digital sw3_core_next sky130_fd_sc_hd__i
 
 .control
 set num_threads=1
-save v(clk) v(inn) v(inn_drive) v(match) v(vdd_latch) i(Vlatch) i(Vinn) v(xdut.track) v(sw3_core)
+save v(clk) v(inn) v(inn_drive) v(match) v(vdd_latch) i(Vlatch) i(Vinn) v(xdut.track) v(xdut.track_b) v(sw3_core)
 tran 0.5n 23u
 
 * DECISIONS
@@ -110,17 +113,26 @@ while k < cases
 end
 
 * POWER-OFF
-* the inverters must stay powered until the isolation gates are off, so
-* sw3_core may fall only after track is down to 10 % of the supply
+* The inverters must stay powered until both isolation gates are off. A gate
+* counts as off once its control is within 10 % of the supply from its off
+* rail (track low for the NMOS, track_b high for the PMOS), and the lead runs
+* from the later of the two to sw3_core falling through half the supply.
 let lead_worst = 1
+let low = supply/10
+let high = supply - low
 let k = 0
 while k < cases
   let t_start = 1u + k*2u - 20n
-  let low = supply/10
-  unlet isolated
+  unlet off_n
+  unlet off_p
   unlet unpowered
-  meas tran isolated when v(xdut.track)=$&low fall=1 td=$&t_start
+  meas tran off_n when v(xdut.track)=$&low fall=1 td=$&t_start
+  meas tran off_p when v(xdut.track_b)=$&high rise=1 td=$&t_start
   meas tran unpowered when v(sw3_core)=$&half fall=1 td=$&t_start
+  let isolated = off_n
+  if off_p gt off_n
+    let isolated = off_p
+  end
   let lead = unpowered - isolated
   if lead lt lead_worst
     let lead_worst = lead

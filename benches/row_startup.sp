@@ -1,9 +1,6 @@
 orcham_row tile first auto-zero after power-up, from fg at 0 V and at VDD
 
 * ROW TILE
-.include $ROOT/spice/orcham_wires.spice
-.include $ROOT/spice/orcham_core.spice
-.include $ROOT/spice/orcham_row.spice
 
 * PARAMETERS
 .param start = 0           ; 0 presets fg to VSS, 1 to VDD

@@ -30,9 +30,6 @@ abridge [ dsw1 dsw2 dsw3 dsw4
 * ROW, ITS INPUT BUFFERS AND ITS LOAD
 .include $ROOT/benches/lib/row_drivers.spice
 .include $ROOT/benches/lib/row_bench.spice
-.include $ROOT/spice/orcham_wires.spice
-.include $ROOT/spice/orcham_core.spice
-.include $ROOT/spice/orcham_row.spice
 xbench
 + d_st15 d_st14 d_st13 d_st12 d_st11 d_st10 d_st9 d_st8 d_st7 d_st6 d_st5 d_st4 d_st3 d_st2 d_st1 d_st0
 + d_lv15 d_lv14 d_lv13 d_lv12 d_lv11 d_lv10 d_lv9 d_lv8 d_lv7 d_lv6 d_lv5 d_lv4 d_lv3 d_lv2 d_lv1 d_lv0

@@ -22,9 +22,6 @@ vlive7 d_live7 0 pwl(0 0 2600n 0 2601n {vdd})
 * ROW, ITS INPUT BUFFERS AND ITS LOAD
 .include $ROOT/benches/lib/row_drivers.spice
 .include $ROOT/benches/lib/row_bench.spice
-.include $ROOT/spice/orcham_wires.spice
-.include $ROOT/spice/orcham_core.spice
-.include $ROOT/spice/orcham_row.spice
 xbench
 + d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low d_low
 + d_low d_low d_low d_low d_low d_low d_low d_low d_live7 d_high d_high d_high d_high d_high d_high d_high

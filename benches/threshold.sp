@@ -162,9 +162,6 @@ xtrim1 xrow.fg trim sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1 m=1
 xtrim2 xrow.fg trim sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1 m=1
 
 * ROW AND ITS LOAD
-.include $ROOT/spice/orcham_wires.spice
-.include $ROOT/spice/orcham_core.spice
-.include $ROOT/spice/orcham_row.spice
 xrow
 + stored[15] stored[14] stored[13] stored[12] stored[11] stored[10] stored[9] stored[8] stored[7] stored[6] stored[5] stored[4] stored[3] stored[2] stored[1] stored[0]
 + live[15] live[14] live[13] live[12] live[11] live[10] live[9] live[8] live[7] live[6] live[5] live[4] live[3] live[2] live[1] live[0]
@@ -187,7 +184,8 @@ save xrow.fg match vdd_row
 * because fg then starts its 4-tick auto-zero that far above the trip point and
 * at ss_cold keeps about 0.3 % of it
 stop when time > 3.15u
-tran 1n 15.2u 0 20n
+* the last trial stops the run, and 30 us holds the longest search (23 blocks)
+tran 1n 30u 0 20n
 let value = v(vdd_row)[0]
 set supply = "$&value"
 meas tran fg_full find v(xrow.fg) at=2.795u
@@ -200,13 +198,17 @@ end
 unlet latched
 
 * LATER TRIALS
-* block 1 at D = R and no trim, block 2 at D = R + 1 for the unit step, then
-* bisection over VDD / 2 plus or minus VDD / 2, half a unit step each way, to
-* about 0.2 mV on fg
-set low = 0
-set high = "$supply"
+* block 1 at D = R and no trim, block 2 at D = R + 1 for the unit step, then a
+* bisection on a grid of VDD / 256, about 0.2 mV on fg, between the no-trim
+* trial (1) and the full-trim trial (0). It starts in a window of 32 cells about
+* the trim of zero error and skips the trials outside it. A window edge that
+* was never tried is tried once the window is used up, and a flip beyond it
+* opens a window of twice the width on that side. Each sample ends in one cell
+* of the grid, as a bisection over the whole range would
+let low = 0
+let high = 256
 set block = 1
-repeat 10
+while high - low > 1
   set trim = 0
   if $block = 2
     alter vstep dc = $supply
@@ -214,7 +216,16 @@ repeat 10
     alter vstep dc = 0
   end
   if $block > 2
-    let value = ($low + $high) / 2
+    if top - bottom > 1
+      let cell = floor((bottom + top) / 2)
+    else
+      if bottom > low
+        let cell = bottom
+      else
+        let cell = top
+      end
+    end
+    let value = cell * $supply / 256
     set trim = "$&value"
   end
   alter etrim gain = $trim
@@ -229,22 +240,50 @@ repeat 10
   meas tran latched find v(match) at=$&value
   if $block = 1
     let fg_near = fg_value
-    let value = (fg_near - fg_full) * 1000
-    echo "trim_step_mv = $&value"
+    let trim_step = (fg_near - fg_full) * 1000
+    echo "trim_step_mv = $&trim_step"
   end
   if $block = 2
-    let value = (fg_near - fg_value) * 1000
-    echo "step_mv = $&value"
+    let step = (fg_near - fg_value) * 1000
+    echo "step_mv = $&step"
+
+    * first window
+    let width = 32
+    let centre = floor(128 * step / trim_step + 0.5)
+    let bottom = centre - width / 2
+    let top = centre + width / 2
+    if bottom < low
+      let bottom = low
+    end
+    if top > high
+      let top = high
+    end
   else
     if latched > $supply / 2
       set decision = 1
       if $block > 2
-        set low = "$trim"
+        let low = cell
+        if cell = top
+          let width = width * 2
+          let top = cell + width
+          if top > high
+            let top = high
+          end
+        end
+        let bottom = cell
       end
     else
       set decision = 0
       if $block > 2
-        set high = "$trim"
+        let high = cell
+        if cell = bottom
+          let width = width * 2
+          let bottom = cell - width
+          if bottom < low
+            let bottom = low
+          end
+        end
+        let top = cell
       end
     end
     echo "trial $trim $decision"

@@ -1,4 +1,11 @@
-namespace eval orcham {}
+namespace eval orcham {
+    # width of each plate driver and the x of its output pad, for the pin plan,
+    # and the least gap between two drivers, which keeps the vias of their
+    # input lines apart
+    variable driver_width {d 3.0 r 2.2}
+    variable driver_pad {d 0.79 r 1.69}
+    variable driver_gap 0.1
+}
 
 # CAPACITOR ARRAY
 # cap_array cell
@@ -69,13 +76,14 @@ proc orcham::draw_cap_array {} {
 
     # Bottom plate lines run on metal2 under the plates, one slot a row.
     # A via2 must keep 0.1 um from capm and off the stub's via3, so it lands
-    # on slot 5, 6 or 7. Rows 3 to 8 land on a slot whose own line starts
-    # lower and jog to their slot, which keeps every jog clear of the lines
-    # from higher rows.
+    # on slot 5, 6 or 7 and jogs to its row's slot, clear of the lines from
+    # higher rows. Even and odd rows hold opposite kinds in every column, so
+    # they keep to the two ends of the slot range, and only three neighbouring
+    # pairs of lines swing against each other, all of them short.
     set slot_x0 0.16
     set slot_pitch 0.36
-    set row_slot {5 7 6 4 3 2 1 0 8}
-    set row_via  {5 7 6 5 5 5 5 5 7}
+    set row_slot {5 4 3 6 2 7 1 8 0}
+    set row_via  {5 5 5 6 5 7 5 7 5}
 
     # fg line in the gap left of each array column, and one more right of
     # the last, so that every plate sees fg on both sides
@@ -83,8 +91,13 @@ proc orcham::draw_cap_array {} {
     set fg_x1 -0.47
 
     set pin_pitch 0.72
+    variable driver_width
+    variable driver_pad
+    variable driver_gap
+    # the first driver keeps inside the core's left edge, 1 um left of the array
+    set pin_left [expr {-1.0 + max([dict get $driver_pad d], [dict get $driver_pad r])}]
     set fan_base 1.3
-    set fan_pitch 0.36
+    set fan_pitch 0.46
     set track_pitch 0.66
     set track_clear 1.2
 
@@ -204,12 +217,28 @@ proc orcham::draw_cap_array {} {
 
     # FAN-OUT PLAN
     # Pins keep the order of the lines and move as little as possible, in
-    # the least-squares sense (pool adjacent violators).
+    # the least-squares sense (pool adjacent violators). The plate drivers
+    # sit below the pins in two rows, every other pin in the lower row, so a
+    # pin also keeps clear of the driver before it in its own row.
     set order [lsort -real -index 0 $through]
+    set offsets {}
+    set row_end {-1e9 -1e9}
+    set previous -1e9
+    set i 0
+    foreach item $order {
+        set kind [expr {[string match bd* [lindex $item 1]] ? "d" : "r"}]
+        set row [expr {$i % 2}]
+        set offset [expr {max(0.0, $previous + $pin_pitch,
+            [lindex $row_end $row] + [dict get $driver_pad $kind])}]
+        lappend offsets $offset
+        lset row_end $row [expr {$offset - [dict get $driver_pad $kind] + [dict get $driver_width $kind] + $driver_gap}]
+        set previous $offset
+        incr i
+    }
     set blocks {}
     set i 0
     foreach item $order {
-        lappend blocks [list [expr {[lindex $item 0] - $i * $pin_pitch}] 1]
+        lappend blocks [list [expr {[lindex $item 0] - [lindex $offsets $i]}] 1]
         incr i
         while {[llength $blocks] > 1} {
             lassign [lindex $blocks end-1] sum_a count_a
@@ -225,39 +254,68 @@ proc orcham::draw_cap_array {} {
         lassign $block sum count
         for {set k 0} {$k < $count} {incr k} {
             lassign [lindex $order $i] x net
-            set target [expr {round(($sum / $count + $i * $pin_pitch) * 100) / 100.0}]
+            set target [expr {round((max($sum / $count, $pin_left) + [lindex $offsets $i]) * 100) / 100.0}]
             lappend fan [list $x $target $net]
             incr i
         }
     }
 
-    # A jog must pass below a line that still comes down inside its span,
-    # and above one that already goes down to its pin there.
+    # Jogs run on metal 1, so they cross the metal 2 lines freely. A line that
+    # comes down to its jog next to another net's drop to a pin must jog above
+    # that drop's own jog, and jogs that overlap take different levels.
     set lines [llength $fan]
-    set depth [lrepeat $lines 0]
-    for {set pass 0} {$pass < $lines} {incr pass} {
-        set moved 0
-        for {set i 0} {$i < $lines} {incr i} {
-            lassign [lindex $fan $i] x_i target_i
-            if {abs($x_i - $target_i) < 0.005} continue
-            set low [expr {min($x_i, $target_i) - 0.3}]
-            set high [expr {max($x_i, $target_i) + 0.3}]
+    set depth [lrepeat $lines -1]
+    set above {}
+    for {set i 0} {$i < $lines} {incr i} {
+        set below_i {}
+        lassign [lindex $fan $i] x_i target_i
+        if {abs($x_i - $target_i) >= 0.005} {
             for {set j 0} {$j < $lines} {incr j} {
-                if {$j == $i} continue
                 lassign [lindex $fan $j] x_j target_j
-                if {$x_j > $low && $x_j < $high && [lindex $depth $j] <= [lindex $depth $i]} {
-                    lset depth $j [expr {[lindex $depth $i] + 1}]
-                    set moved 1
-                }
-                if {$target_j > $low && $target_j < $high && [lindex $depth $i] <= [lindex $depth $j]} {
-                    lset depth $i [expr {[lindex $depth $j] + 1}]
-                    set moved 1
+                if {$j != $i && abs($x_j - $target_j) >= 0.005 && abs($x_i - $target_j) < 0.34} {
+                    lappend below_i $j
                 }
             }
         }
-        if {!$moved} break
+        lappend above $below_i
     }
-    if {$moved} {error "cap_array: no order for the pin fan-out"}
+    set waiting {}
+    for {set i 0} {$i < $lines} {incr i} {
+        lassign [lindex $fan $i] x_i target_i
+        if {abs($x_i - $target_i) >= 0.005} {lappend waiting $i}
+    }
+    while {[llength $waiting] > 0} {
+        set ready ""
+        foreach i $waiting {
+            set free 1
+            foreach j [lindex $above $i] {
+                if {[lindex $depth $j] < 0} {set free 0}
+            }
+            if {$free} {set ready $i; break}
+        }
+        if {$ready eq ""} {error "cap_array: no order for the pin fan-out"}
+        set i $ready
+        set waiting [lsearch -all -inline -not -exact $waiting $i]
+        lassign [lindex $fan $i] x_i target_i
+        set low_i [expr {min($x_i, $target_i)}]
+        set high_i [expr {max($x_i, $target_i)}]
+        set level 0
+        foreach j [lindex $above $i] {
+            set level [expr {max($level, [lindex $depth $j] + 1)}]
+        }
+        while 1 {
+            set clash 0
+            for {set j 0} {$j < $lines} {incr j} {
+                if {[lindex $depth $j] != $level} continue
+                lassign [lindex $fan $j] x_j target_j
+                if {min($x_j, $target_j) < $high_i + 0.46 && max($x_j, $target_j) > $low_i - 0.46} {set clash 1}
+            }
+            if {!$clash} break
+            incr level
+        }
+        lset depth $i $level
+    }
+    set depth [lmap level $depth {expr {max($level, 0)}}]
     set fan_top [expr {$fan_base + [tcl::mathfunc::max {*}$depth] * $fan_pitch}]
     set bend_y {}
     foreach item $fan level $depth {
@@ -388,12 +446,24 @@ proc orcham::draw_cap_array {} {
             set bend [dict get $bend_y $net]
             apply $rect m2 [expr {$x_tap - 0.07}] [expr {$bend - 0.07}] [expr {$x_tap + 0.07}] $y
         }
+        # Lines on neighbouring slots are too close for a via each, so the
+        # nearer one joins its neighbour on metal 2 and shares its via.
+        set vias {}
+        foreach x [lsort -real $taps] {
+            if {[llength $vias] > 0 && $x - [lindex $vias end] < 0.6} {
+                apply $rect m2 [expr {[lindex $vias end] - 0.07}] [expr {$y - 0.1}] [expr {$x + 0.07}] [expr {$y + 0.1}]
+            } else {
+                lappend vias $x
+            }
+        }
+        # a short track still keeps the minimum metal 3 area
+        set reach [expr {max(0.17, (0.75 - ($right - $left)) / 2.0)}]
         if {[dict get $track_layer $net] eq "m3"} {
-            apply $rect m3 [expr {$left - 0.17}] [expr {$y - 0.165}] [expr {$right + 0.17}] [expr {$y + 0.165}]
-            foreach x $taps {apply $via2 $rect $x $y}
+            apply $rect m3 [expr {$left - $reach}] [expr {$y - 0.165}] [expr {$right + $reach}] [expr {$y + 0.165}]
+            foreach x $vias {apply $via2 $rect $x $y}
         } else {
             apply $rect m1 [expr {$left - 0.16}] [expr {$y - 0.13}] [expr {$right + 0.16}] [expr {$y + 0.13}]
-            foreach x $taps {apply $via1 $rect $x $y}
+            foreach x $vias {apply $via1 $rect $x $y}
         }
     }
 
@@ -402,8 +472,10 @@ proc orcham::draw_cap_array {} {
         lassign $item x target net
         set bend [dict get $bend_y $net]
         if {abs($target - $x) > 0.005} {
-            apply $rect m2 [expr {min($x, $target) - 0.07}] [expr {$bend - 0.07}] \
+            apply $rect m1 [expr {min($x, $target) - 0.07}] [expr {$bend - 0.07}] \
                 [expr {max($x, $target) + 0.07}] [expr {$bend + 0.07}]
+            apply $via1 $rect $x $bend
+            apply $via1 $rect $target $bend
             apply $rect m2 [expr {$target - 0.07}] 0.5 [expr {$target + 0.07}] [expr {$bend + 0.07}]
         }
         apply $rect m3 [expr {$target - 0.165}] 0 [expr {$target + 0.165}] 0.8
@@ -446,8 +518,16 @@ proc orcham::draw_cap_array {} {
     apply $rect m4 0 [expr {$y + 0.395}] 1.405 [expr {$y + 1.405}]
     apply $pin VSS m4 0 [expr {$y + 0.395}] 1.405 [expr {$y + 1.405}]
 
+    # GEOMETRY FOR THE CORE
+    set pins {}
+    foreach item $fan {
+        lappend pins [lindex $item 1] [lindex $item 2]
+    }
     select clear
-    return
+    return [dict create height $bar_y1 \
+        fg [list $exit_x [expr {$mid_y - 1.0}] [expr {$exit_x + 2.0}] [expr {$mid_y + 1.0}]] \
+        vss [list 0 [expr {$y + 0.395}] 1.405 [expr {$y + 1.405}]] \
+        pins $pins]
 }
 
 # AUTO-ZEROED INVERTER
@@ -905,17 +985,17 @@ namespace eval orcham::core_layout {
     }
 }
 
-proc orcham::draw_core {inverter_width} {
+proc orcham::draw_core {array inverter_width} {
     set lib orcham::core_layout
 
     # BLOCK PLACEMENT
     set array_width 41.86
-    set array_height 47.765
-    set array_fg {39.86 30.065 41.86 32.065}
-    set array_vss {0.0 30.56 1.405 31.57}
+    set array_height [dict get $array height]
+    set array_fg [dict get $array fg]
+    set array_vss [dict get $array vss]
     set gap 5.0
     set inverter_x [expr {$array_width + $gap}]
-    set inverter_y [expr {31.065 - 6.94}]    ;# fg pin centre on the strap centre
+    set inverter_y [expr {([lindex $array_fg 1] + [lindex $array_fg 3]) / 2.0 - 6.94}]    ;# fg pin centre on the strap centre
     set inverter_height 14.905
 
     load orcham_core
@@ -934,8 +1014,8 @@ proc orcham::draw_core {inverter_width} {
 
     # VSS
     lassign $array_vss x1 y1 x2 y2
-    set left -3.0
-    set top [expr {$array_height + 1.5}]
+    set left -1.0
+    set top [expr {$array_height + 0.6}]
     set drop [expr {$inverter_x - 3.0}]
     ${lib}::rect metal4 $left $y1 $x2 $y2
     ${lib}::rect metal4 $left $y1 [expr {$left + 1.0}] [expr {$top + 1.0}]
@@ -953,26 +1033,27 @@ proc orcham::draw_core {inverter_width} {
     foreach {net y1 y2} {inv_out 4.97 5.23 sw3 5.43 5.69 inv_ref 6.81 7.07 sw1 7.27 7.53 sw2 7.73 7.99 VDD 11.12 14.705} {
         ${lib}::pin $net metal2 [expr {$right - 0.4}] [expr {$inverter_y + $y1}] $right [expr {$inverter_y + $y2}]
     }
-    foreach {centre net} {
-        7.84 bd[10]  8.56 br[8]   9.28 bd[13]  10.00 br[3]
-        10.72 br[0]  11.44 bd[15] 12.16 bd[2]  12.88 br[12]
-        13.60 bd[0]  14.32 br[4]  15.04 bd[6]  15.76 br[10]
-        16.48 br[13] 17.20 bd[9]  17.92 bd[3]  18.64 br[9]
-        19.36 bd[5]  20.08 bo     20.80 br[5]  21.52 bd[7]
-        22.24 bd[12] 22.96 br[1]  23.68 br[14] 24.40 bd[14]
-        25.12 br[6]  25.84 bd[11] 26.56 bd[4]  27.28 br[11]
-        28.00 br[7]  28.72 bd[1]  30.04 br[2]  31.11 bd[8]
-    } {
+    foreach {centre net} [dict get $array pins] {
         ${lib}::pin $net metal3 [expr {$centre - 0.165}] 0 [expr {$centre + 0.165}] 0.8
     }
 
+    # GEOMETRY FOR THE ROW TILE
+    set edge {}
+    foreach {net y1 y2} {inv_out 4.97 5.23 sw3 5.43 5.69 inv_ref 6.81 7.07 sw1 7.27 7.53 sw2 7.73 7.99} {
+        dict set edge $net [expr {$inverter_y + ($y1 + $y2) / 2.0}]
+    }
     select clear
-    return
+    return [dict create left $left right $right top [expr {$top + 1.0}] \
+        inverter_x $inverter_x inverter_y $inverter_y edge $edge \
+        vdd [list [expr {$right - 0.7}] [expr {$inverter_y + 11.12}] $right [expr {$inverter_y + 14.705}]] \
+        pins [dict get $array pins]]
 }
 
 # MAIN
-orcham::draw_cap_array
-orcham::draw_core [orcham::draw_az_inverter]
-load orcham_core
-gds write build/layout/orcham_core.gds
-quit -noprompt
+# The row tile's script sources this file for its procedures alone.
+if {![info exists orcham::library_only]} {
+    orcham::draw_core [orcham::draw_cap_array] [orcham::draw_az_inverter]
+    load orcham_core
+    gds write build/layout/orcham_core.gds
+    quit -noprompt
+}

@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import MeasureError, codes, drift, energy, kickback, model, samples, search, threshold
+from . import MeasureError, codes, coupling, drift, energy, kickback, model, samples, search, threshold
 from .waves import figure, read_table, signal
 
 
@@ -118,6 +118,16 @@ def run_split_row(args):
     out.write_text(energy.split_supplies(source.read_text()))
 
 
+def run_coupling(args):
+    path = Path(args.netlist or os.environ.get("SIGNOFF_NETLIST", ""))
+    if not path.is_file():
+        raise MeasureError(f"no netlist to read: {path}")
+    terms = coupling.coupling(path.read_text(), args.node, args.lines)
+    figure(f"{args.node}_coupling_ff", sum(value for _, value in terms))
+    for net, value in terms[:3]:
+        print(f"{args.node} to {net}: {value:.4f} fF")
+
+
 def run_energy(args):
     vdd = supply_vdd(args.vdd)
     table = read_table(bench_file(args.file))
@@ -177,6 +187,12 @@ def parser():
     verb.add_argument("--source", default="spice/orcham_row.spice")
     verb.add_argument("--out", required=True)
     verb.set_defaults(run=run_split_row)
+
+    verb = verbs.add_parser("coupling", help="capacitance from one net to a set of lines in an extraction")
+    verb.add_argument("--netlist", help="extracted netlist (default $SIGNOFF_NETLIST)")
+    verb.add_argument("--node", default="fg")
+    verb.add_argument("--lines", nargs="+", required=True, help="net names, with * and ? as wildcards")
+    verb.set_defaults(run=run_coupling)
 
     verb = verbs.add_parser("energy", help="supply energy of a search by tick and by block")
     verb.add_argument("--file", default="energy.txt")

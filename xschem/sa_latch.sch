@@ -281,17 +281,17 @@ C {lab_pin.sym} 1180 -100 0 0 {name=l98 lab=match}
 C {lab_pin.sym} 1220 -70 0 1 {name=l99 lab=VSS}
 C {lab_pin.sym} 1220 -100 0 1 {name=l100 lab=VSS}
 T {INVERTER POWER-OFF} -1560 340 0 0 0.3 0.3 {}
-T {sw3_core follows sw3 but falls with fire_b, after the isolation gates are off. The core's park device lifts inv_out within a few ns of power-down, so an earlier edge such as sw4 would move the sample} -1560 370 0 0 0.2 0.2 {}
+T {sw3_core follows sw3 but falls once track_b has switched, so the inverters lose power only after both isolation gates are off. The core's park device lifts inv_out within a few ns of power-down, so an earlier edge such as sw4 or fire_b would move the sample} -1560 370 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1500 500 0 0 {name=MCOREP1 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -1480 470 0 1 {name=l189 lab=VDD}
 C {lab_pin.sym} -1520 500 0 0 {name=l190 lab=sw3}
 C {lab_pin.sym} -1480 530 0 1 {name=l191 lab=sw3_core_b}
 C {lab_pin.sym} -1480 500 0 1 {name=l192 lab=VDD}
 T {NAND2: minimum, no drain voltage across it at idle} -1540 440 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} -1400 500 0 0 {name=MCOREP2 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {same as MCOREP1} -1440 535 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1400 500 0 0 {name=MCOREP2 L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {L = 1 um, its slow pull-up of sw3_core_b holds the power on for about 0.5 ns at ff_hot after track_b is high} -1440 535 0 0 0.15 0.15 {}
 C {lab_pin.sym} -1380 470 0 1 {name=l193 lab=VDD}
-C {lab_pin.sym} -1420 500 0 0 {name=l194 lab=fire_b}
+C {lab_pin.sym} -1420 500 0 0 {name=l194 lab=isolated_b}
 C {lab_pin.sym} -1380 530 0 1 {name=l195 lab=sw3_core_b}
 C {lab_pin.sym} -1380 500 0 1 {name=l196 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} -1500 600 0 0 {name=MCOREN1 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -303,7 +303,7 @@ T {series NMOS at twice the PMOS width} -1540 660 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} -1500 700 0 0 {name=MCOREN2 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 T {same as MCOREN1} -1540 735 0 0 0.15 0.15 {}
 C {lab_pin.sym} -1480 670 0 1 {name=l201 lab=core_stack}
-C {lab_pin.sym} -1520 700 0 0 {name=l202 lab=fire_b}
+C {lab_pin.sym} -1520 700 0 0 {name=l202 lab=isolated_b}
 C {lab_pin.sym} -1480 730 0 1 {name=l203 lab=VSS}
 C {lab_pin.sym} -1480 700 0 1 {name=l204 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} -1200 500 0 0 {name=MCOREP L=0.5 W=0.84 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
@@ -318,3 +318,15 @@ C {lab_pin.sym} -1220 600 0 0 {name=l210 lab=sw3_core_b}
 C {lab_pin.sym} -1180 630 0 1 {name=l211 lab=VSS}
 C {lab_pin.sym} -1180 600 0 1 {name=l212 lab=VSS}
 T {minimum, drives the core's power and equalize gates} -1240 640 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} -1800 500 0 0 {name=MOFFP L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1780 470 0 1 {name=l213 lab=VDD}
+C {lab_pin.sym} -1820 500 0 0 {name=l214 lab=track_b}
+C {lab_pin.sym} -1780 530 0 1 {name=l215 lab=isolated_b}
+C {lab_pin.sym} -1780 500 0 1 {name=l216 lab=VDD}
+T {isolated_b: minimum inverter of track_b, which adds little load to the PMOS isolation gates' edge} -1860 430 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1800 600 0 0 {name=MOFFN L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -1780 570 0 1 {name=l217 lab=isolated_b}
+C {lab_pin.sym} -1820 600 0 0 {name=l218 lab=track_b}
+C {lab_pin.sym} -1780 630 0 1 {name=l219 lab=VSS}
+C {lab_pin.sym} -1780 600 0 1 {name=l220 lab=VSS}
+T {same as MOFFP} -1840 635 0 0 0.15 0.15 {}

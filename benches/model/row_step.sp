@@ -1,5 +1,9 @@
 Orcham model bench: fg step per mismatched bit of the row
 
+* trapezoidal integration rings on fg by 1 to 2 mV, and the step is read at one
+* instant, so the deck integrates by gear
+.option method=gear
+
 .param live0=0 reference=15
 
 * SUPPLIES
@@ -122,8 +126,6 @@ rs_ref1 ref_src[1] ref[1] 1k
 rs_ref0 ref_src[0] ref[0] 1k
 
 * ROW AND ITS LOAD
-.include $ROOT/spice/orcham_wires.spice
-.include $ROOT/spice/orcham_row.spice
 xrow
 + stored[15] stored[14] stored[13] stored[12] stored[11] stored[10] stored[9] stored[8] stored[7] stored[6] stored[5] stored[4] stored[3] stored[2] stored[1] stored[0]
 + live[15] live[14] live[13] live[12] live[11] live[10] live[9] live[8] live[7] live[6] live[5] live[4] live[3] live[2] live[1] live[0]
