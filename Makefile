@@ -7,7 +7,7 @@ SCHEMATICS := $(wildcard $(CELLS:%=xschem/%.sch))
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/netlist/%.spice)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all install typical energy-row netlist layout layout-picture row-pair digital rtl-test flow pytest signoff pending check crossings threshold-codes datasheet-runs datasheet-threshold datasheet-plots clean
+.PHONY: all install typical energy-row netlist layout extraction layout-picture row-pair digital rtl-test flow pytest signoff pending check crossings threshold-codes datasheet-runs datasheet-threshold datasheet-plots clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
@@ -23,7 +23,7 @@ DATASHEET_RUNS := drift.ff_hot energy.tt noise.tt noise.ss_cold kickback.tt kick
 DATASHEET_JOBS ?= 4
 THRESHOLD_RUN ?= build/signoff/orcham
 
-all: netlist layout digital
+all: netlist layout extraction digital
 
 install:
 	python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -68,6 +68,16 @@ build/layout/orcham_row.gds: layout/orcham_row.tcl layout/orcham_core.tcl layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/orcham_row.tcl < /dev/null > build/layout/magic_row.log 2>&1 || { tail -20 build/layout/magic_row.log; exit 1; }
 	grep -q -i '^Error' build/layout/magic_row.log && { grep -i '^Error' build/layout/magic_row.log; exit 1; } || true
 	test -s $@
+
+# The tile's extraction by Magic, and the copy that the benches simulate, in which
+# the coupling of the input lines and of the drivers' inner nodes is moved to ground
+extraction: build/extracted/orcham_row_reduced.spice
+
+build/extracted/orcham_row.spice: build/layout/orcham_row.gds build/netlist/orcham_row.spice
+	signoff extract layout/orcham_row_pair.toml orcham_row
+
+build/extracted/orcham_row_reduced.spice: build/extracted/orcham_row.spice orcham_meas/extraction.py
+	python3 -m orcham_meas reduce --source $< --out $@
 
 # two tiles abutted one above the other, DRC and LVS as two rows, outside CI
 build/netlist/orcham_row_pair.spice: build/netlist/orcham_row.spice spice/orcham_row_pair.spice
@@ -150,10 +160,10 @@ threshold-codes: all
 	  --corners $(THRESHOLD_CORNERS) > build/threshold-codes/table.md
 	cat build/threshold-codes/table.md
 
-# the row with one supply for each block, for the energy bench
+# the energy bench's split copy of the tile, with one supply for each block
 energy-row: build/energy/orcham_row_split.spice
 
-build/energy/orcham_row_split.spice: spice/orcham_row.spice orcham_meas/energy.py
+build/energy/orcham_row_split.spice: build/extracted/orcham_row.spice orcham_meas/energy.py
 	python3 -m orcham_meas split-row --source $< --out $@
 
 # The datasheet's own runs, outside CI. Each run's exit status and time go to the end of its

@@ -5,6 +5,7 @@ az_inverter trip point, current, gain, input capacitance and node leakage
 * leaves' own schematics are simulated here, where the loop is opened between them
 .include $ROOT/build/netlist/cap_array.spice
 .include $ROOT/build/netlist/az_inverter.spice
+.include $ROOT/build/netlist/sa_latch.spice
 
 * ESTIMATED WIRE LOADS
 .include $ROOT/spice/orcham_wires.spice

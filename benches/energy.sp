@@ -31,9 +31,7 @@ abridge [ dsw1 dsw2 dsw3 dsw4
 .model levels dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p
 
 * ROW WITH ONE SUPPLY A BLOCK
-* the copy of orcham_row is made by python3 -m orcham_meas split-row (make energy-row)
-.include $ROOT/spice/orcham_wires.spice
-.include $ROOT/spice/orcham_core.spice
+* the copy of the extracted tile is made by python3 -m orcham_meas split-row (make energy-row)
 .include $ROOT/build/energy/orcham_row_split.spice
 xrow
 + stored[15] stored[14] stored[13] stored[12] stored[11] stored[10] stored[9] stored[8] stored[7] stored[6] stored[5] stored[4] stored[3] stored[2] stored[1] stored[0]
@@ -64,7 +62,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save sw1 sw3 sw4 vdrivers#branch vcore#branch vlatch#branch vphase#branch vloads#branch
-tran 1n 326u 0 100n
+tran 1n 196u 0 100n
 wrdata energy.txt v(sw1) v(sw3) v(sw4) i(vdrivers) i(vcore) i(vlatch) i(vphase) i(vloads)
 .endc
 .end

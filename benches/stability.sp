@@ -5,6 +5,7 @@ az_inverter auto-zero loop gain through a probe between fgr and fg
 * leaves' own schematics are simulated here, where the loop is opened between them
 .include $ROOT/build/netlist/cap_array.spice
 .include $ROOT/build/netlist/az_inverter.spice
+.include $ROOT/build/netlist/sa_latch.spice
 
 * ESTIMATED WIRE LOADS
 .include $ROOT/spice/orcham_wires.spice

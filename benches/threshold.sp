@@ -4,7 +4,9 @@ Orcham threshold error after auto-zero, trim by charge
 
 * INTEGRATION
 * trapezoidal integration rings fg by 1 to 2 mV in the equalize tick, where the
-* step is read at one instant, so the deck integrates by gear
+* step is read at one instant, so the deck integrates by gear. KLU needs about
+* three times the Newton iterations of the default sparse solver under gear on the
+* drawn tile, so the deck keeps the default
 .option method=gear
 
 * SUPPLIES
@@ -12,14 +14,15 @@ vrow vdd_row 0 {vdd}
 vio vdd_io 0 {vdd}
 
 * PHASES
-* a 16-tick auto-zero, then one 1.2 us block per trial from 2 us on, a 4-tick
-* auto-zero and the measured search, repeated
-vsw1 d_sw1 0 pwl(0 0 100n 0 101n {vdd} 1900n {vdd} 1901n 0
-+ 2000n 0 2001n {vdd} 2600n {vdd} 2601n 0 2700n 0 2701n {vdd} 2800n {vdd} 2801n 0 3200n 0) r=2000n
-vsw2 d_sw2 0 pwl(0 {vdd} 200n {vdd} 201n 0 1800n 0 1801n {vdd}
-+ 2000n {vdd} 2100n {vdd} 2101n 0 2500n 0 2501n {vdd} 3200n {vdd}) r=2000n
-vsw3 d_sw3 0 pwl(0 0 2000n 0 2700n 0 2701n {vdd} 3100n {vdd} 3101n 0 3200n 0) r=2000n
-vsw4 d_sw4 0 pwl(0 0 2000n 0 3000n 0 3001n {vdd} 3100n {vdd} 3101n 0 3200n 0) r=2000n
+* The run starts in the auto-zero state, so the operating point already holds
+* fg at the trip point and a 4-tick auto-zero releases it. Then one 1.2 us block
+* per trial from 0.6 us on, a 4-tick auto-zero and the measured search, repeated
+vsw1 d_sw1 0 pwl(0 {vdd} 500n {vdd} 501n 0
++ 600n 0 601n {vdd} 1200n {vdd} 1201n 0 1300n 0 1301n {vdd} 1400n {vdd} 1401n 0 1800n 0) r=600n
+vsw2 d_sw2 0 pwl(0 0 400n 0 401n {vdd}
++ 600n {vdd} 700n {vdd} 701n 0 1100n 0 1101n {vdd} 1800n {vdd}) r=600n
+vsw3 d_sw3 0 pwl(0 0 600n 0 1300n 0 1301n {vdd} 1700n {vdd} 1701n 0 1800n 0) r=600n
+vsw4 d_sw4 0 pwl(0 0 600n 0 1600n 0 1601n {vdd} 1700n {vdd} 1701n 0 1800n 0) r=600n
 xsw1 d_sw1 0 0 vdd_io vdd_io sw1 sky130_fd_sc_hd__buf_2
 xsw2 d_sw2 0 0 vdd_io vdd_io sw2 sky130_fd_sc_hd__buf_2
 xsw3 d_sw3 0 0 vdd_io vdd_io sw3 sky130_fd_sc_hd__buf_2
@@ -156,7 +159,7 @@ rs_ref0 ref_src[0] ref[0] 1k
 * flattened name, as the row has no fg port. The trim unit lacks the plate-line
 * coupling of a drawn unit, so its own step is measured at the full trim and
 * the error is scaled by it
-vgate gate 0 pwl(0 1 2000n 1 2700n 1 2701n 0 3199n 0 3200n 1) r=2000n
+vgate gate 0 pwl(0 1 600n 1 1300n 1 1301n 0 1799n 0 1800n 1) r=600n
 etrim trim 0 gate 0 {vdd}
 xtrim1 xrow.fg trim sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1 m=1
 xtrim2 xrow.fg trim sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1 m=1
@@ -172,7 +175,6 @@ xload_match_b match_b 0 0 vdd_io vdd_io load_match_b sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-option klu
 save xrow.fg match vdd_row
 
 * FULL TRIM
@@ -183,13 +185,13 @@ save xrow.fg match vdd_row
 * the trim level never rises by more than half a unit step between blocks,
 * because fg then starts its 4-tick auto-zero that far above the trip point and
 * at ss_cold keeps about 0.3 % of it
-stop when time > 3.15u
-* the last trial stops the run, and 30 us holds the longest search (23 blocks)
-tran 1n 30u 0 20n
+stop when time > 1.75u
+* the last trial stops the run, and 28.6 us holds the longest search (23 blocks)
+tran 1n 28.6u 0 20n
 let value = v(vdd_row)[0]
 set supply = "$&value"
-meas tran fg_full find v(xrow.fg) at=2.795u
-meas tran latched find v(match) at=3.09u
+meas tran fg_full find v(xrow.fg) at=1.395u
+meas tran latched find v(match) at=1.69u
 if latched > $supply / 2
   echo "trial $supply 1"
 else
@@ -200,7 +202,7 @@ unlet latched
 * LATER TRIALS
 * block 1 at D = R and no trim, block 2 at D = R + 1 for the unit step, then a
 * bisection on a grid of VDD / 256, about 0.2 mV on fg, between the no-trim
-* trial (1) and the full-trim trial (0). It starts in a window of 32 cells about
+* trial (1) and the full-trim trial (0). It starts in a window of 16 cells about
 * the trim of zero error and skips the trials outside it. A window edge that
 * was never tried is tried once the window is used up, and a flip beyond it
 * opens a window of twice the width on that side. Each sample ends in one cell
@@ -229,7 +231,7 @@ while high - low > 1
     set trim = "$&value"
   end
   alter etrim gain = $trim
-  let start = 2.0e-6 + 1.2e-6 * $block
+  let start = 0.6e-6 + 1.2e-6 * $block
   let value = start + 1.15e-6
   delete all
   stop when time > $&value
@@ -248,7 +250,7 @@ while high - low > 1
     echo "step_mv = $&step"
 
     * first window
-    let width = 32
+    let width = 16
     let centre = floor(128 * step / trim_step + 0.5)
     let bottom = centre - width / 2
     let top = centre + width / 2

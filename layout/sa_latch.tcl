@@ -32,6 +32,19 @@ namespace eval orcham::latch_layout {
         rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
     }
 
+    # Vias with their long side along a bar, for bars at less than the track pitch
+    proc flat_via1 {x y} {
+        rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+        rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+        rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    }
+
+    proc flat_via2 {x y} {
+        rect metal2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
+        rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+        rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    }
+
     proc via3 {x y} {
         rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
         rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
@@ -87,9 +100,11 @@ namespace eval orcham::latch_layout {
         select clear
     }
 
-    # Capacitor with its centre at x y. The generator draws the metal 3 plate
-    # 2.93 um either side of the centre for a 4 um side (1.93 um for 2 um).
-    proc capacitor {name side x y} {
+    # Capacitor with its origin at x y. For a side s the generator draws the
+    # metal 3 plate s/2 + 0.93 either side of the origin, the MiM layer from
+    # -s/2 - 0.73 to s/2 - 0.73 and the bottom plate via beyond it on the
+    # right. Orientation h mirrors all of it about the origin.
+    proc capacitor {name side x y {orientation 0}} {
         set params [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
         dict set params w $side
         dict set params l $side
@@ -98,7 +113,7 @@ namespace eval orcham::latch_layout {
         set definition [instance list celldef $name]
         select cell $name
         delete
-        set instance [getcell $definition child 0 0 parent [um $x] [um $y]]
+        set instance [getcell $definition $orientation child 0 0 parent [um $x] [um $y]]
         select cell $instance
         identify $name
         select clear
@@ -112,8 +127,9 @@ namespace eval orcham::latch_layout {
     # Constrained left-edge packing. Each level holds one metal 2 and one
     # local interconnect track. below is a list of pairs {low high}: where a
     # column of the lower row meets a column of another net from the upper
-    # row, the lower row's net must sit on a lower level.
-    proc assign_levels {spans below metal2_only} {
+    # row, the lower row's net must sit on a lower level. Nets of the last two
+    # lists keep to one layer.
+    proc assign_levels {spans below metal2_only {locali_only {}}} {
         set nets [lsort -command {apply {{a b} {
             upvar 1 spans spans
             set d [expr {[lindex [dict get $spans $a] 0] - [lindex [dict get $spans $b] 0]}]
@@ -129,6 +145,9 @@ namespace eval orcham::latch_layout {
                     lassign [dict get $spans $net] low high
                     set ready [expr {$low > $right + 0.5}]
                     if {$layer eq "locali" && [lsearch -exact $metal2_only $net] >= 0} {
+                        set ready 0
+                    }
+                    if {$layer eq "metal2" && [lsearch -exact $locali_only $net] >= 0} {
                         set ready 0
                     }
                     foreach pair $below {
@@ -153,39 +172,120 @@ namespace eval orcham::latch_layout {
     }
 }
 
+namespace eval orcham::latch_layout {
+
+    # MIRROR
+    # Nets swap with their twin under the mirror about the cell axis.
+    variable twin_nets {hold_p hold_n side_a side_b out_a out_b inp inn reset_b set_b
+        match match_b reset_stack set_stack}
+
+    proc twin {net} {
+        variable twin_nets
+        set index [lsearch -exact $twin_nets $net]
+        if {$index < 0} {return $net}
+        return [lindex $twin_nets [expr {$index ^ 1}]]
+    }
+
+    proc twin_segment {segment} {
+        if {[regexp {^(.*)@([LR])$} $segment -> net side]} {
+            return "[twin $net]@[expr {$side eq "L" ? "R" : "L"}]"
+        }
+        return [twin $segment]
+    }
+
+    # Device entries {name twin model W L left gate right} of the left half,
+    # listed from the outside in, become both halves with their centres. The
+    # gap between the innermost devices is centred on the axis.
+    proc mirror_row {entries centre axis gap} {
+        set placed {}
+        set cursor [expr {$centre eq "" ? -$gap / 2.0 : -[half_extent [lindex $centre 4]] - $gap}]
+        if {$centre ne ""} {
+            lassign $centre name twin_name model width length left gate right
+            lappend placed [list $name $model $width $length $left $gate $right $axis 0.0]
+        }
+        foreach entry [lreverse $entries] {
+            if {[llength $entry] == 0} continue
+            lassign $entry name twin_name model width length left gate right
+            set extent [half_extent $length]
+            set u [expr {$cursor - $extent}]
+            set offset [expr {[string match MIN* $name] ? 0.65 : 0.0}]
+            lappend placed [list $name $model $width $length $left $gate $right \
+                [expr {$axis + $u}] $offset]
+            lappend placed [list $twin_name $model $width $length [twin $right] [twin $gate] \
+                [twin $left] [expr {$axis - $u}] [expr {-$offset}]]
+            set cursor [expr {$u - $extent - $gap}]
+        }
+        return $placed
+    }
+
+    # Slots of the left half pair a lower and an upper device on one centre.
+    proc mirror_slots {slots axis gap} {
+        set lower {}
+        set upper {}
+        set cursor [expr {-$gap / 2.0}]
+        foreach slot [lreverse $slots] {
+            set extent 0.0
+            foreach device $slot {
+                if {[llength $device] > 0} {
+                    set extent [expr {max($extent, [half_extent [lindex $device 4]])}]
+                }
+            }
+            set u [expr {$cursor - $extent}]
+            foreach device $slot row {lower upper} {
+                if {[llength $device] == 0} continue
+                lassign $device name twin_name model width length left gate right
+                lappend $row [list $name $model $width $length $left $gate $right [expr {$axis + $u}] 0.0]
+                lappend $row [list $twin_name $model $width $length [twin $right] [twin $gate] \
+                    [twin $left] [expr {$axis - $u}] 0.0]
+            }
+            set cursor [expr {$u - $extent - $gap}]
+        }
+        return [list $lower $upper]
+    }
+
+    proc overlap {a b gap} {
+        lassign $a a1 a2
+        lassign $b b1 b2
+        return [expr {$a1 < $b2 + $gap && $b1 < $a2 + $gap}]
+    }
+}
+
 # STRONGARM LATCH
 # Three stripes, each two device rows around one routing channel, from the
 # bottom: the clock and power-off logic, the input pair, and the StrongARM
-# with its isolation gates, buffers and SR latch. Every channel level holds
-# one metal 2 track and one local interconnect track. Nets that leave their
-# channel rise on metal 3 lines. The four MIM capacitors sit over the logic
-# with their bottom plates on VSS, and each top plate reaches the metal 3 line
-# of its net on a metal 4 strap.
+# with its isolation gates, buffers and SR latch. The input pair and the
+# StrongARM are mirror images about the cell axis, with hold_p, side_a and
+# out_a on the left and their twins on the right. The four MIM capacitors sit
+# over the logic with their bottom plates on VSS.
 #
-# SIZE AND PINS
-# Cell 24.0 um wide and 21.365 um high, origin at the lower-left corner.
-# Coordinates in um. The procedure returns the same figures.
-#
-#   pin       layer   edge    x               y
-#   inp       metal2  top     1.93 to 2.33    20.965 to end
-#   inn       metal2  top     4.43 to 4.83    20.965 to end
-#   clk       metal2  right   22.585 to end   1.75 to 2.25
-#   sw3       metal2  right   21.935 to end   4.925 to 5.425
-#   sw3_core  metal2  right   21.285 to end   7.625 to 8.125
-#   match     metal2  right   20.635 to end   12.035 to 12.535
-#   match_b   metal2  right   19.985 to end   14.995 to 15.495
-#   VSS       metal2  right   22.8 to end     0 to 1.0
-#   VDD       metal2  right   22.8 to end     6.025 to 7.025
+# Every net that the input pair spreads over both halves (hold and side nodes)
+# has one line a side. The two lines of a net meet on a metal 2 bar in the
+# strip between the pair and the StrongARM, where the bars lie over a VDD
+# plate, and only the bars cross. out_a and out_b change levels at the axis,
+# one over metal 3 and the other over metal 4. Coordinates are in um with the
+# origin at the lower-left corner.
 
 proc orcham::draw_sa_latch {} {
     set lib orcham::latch_layout
 
-    # DEVICE STRIPES
-    # Each stripe is a list of slots, a slot is the device of the lower row
-    # and the device above it, both centred on one x. Fields are name, model,
-    # W, L, left, gate, right. A device with all three terminals on the rail
-    # is a dummy. Wide devices are split into parallel fingers, which LVS
-    # merges.
+    # FLOOR PLAN CONSTANTS
+    set cell_width 24.0
+    set axis 12.0
+    set rail 0.42              ;# tap strip height
+    set rail_gap 0.3           ;# tap strip to diffusion
+    set dummy_gap 0.74         ;# tap strip to diffusion where a gate pad faces the strip
+    set pad_reach 0.435        ;# gate pad beyond the diffusion
+    set track_clear 0.3        ;# gate pad to the via of a track
+    set pitch 0.46             ;# channel level pitch
+    set device_gap 0.2
+    set left_edge 0.9          ;# VSS spine and well margin on the left
+    set pin_strip 1.2
+    set twist_reach 0.8        ;# out_a and out_b change levels this far from the axis
+
+    # DEVICES
+    # Fields are name, model, W, L, left, gate, right. A device with all three
+    # terminals on the rail is a dummy. Wide devices are split into parallel
+    # fingers, which LVS merges.
     set logic {
         {{MCLKN    nfet_01v8 0.5  0.15 VSS         clk        clk_b}
          {MCLKP    pfet_01v8 1    0.15 VDD         clk        clk_b}}
@@ -210,121 +310,86 @@ proc orcham::draw_sa_latch {} {
         {{MCOREN   nfet_01v8 0.42 0.15 VSS         sw3_core_b sw3_core}
          {MCOREP   pfet_01v8 0.84 0.5  VDD         sw3_core_b sw3_core}}
     }
-    # Input pair: four single fingers a side in two rows, common centroid,
-    # with a dummy at each end of a row and a tail finger beyond it
-    set pair {
-        {{MTAIL_1  pfet_01v8     1   0.5  VDD  fire_b tail}
-         {MTAIL_3  pfet_01v8     1   0.5  VDD  fire_b tail}}
-        {{DUMMY_1  pfet_01v8_lvt 0.9 1.75 VDD  VDD    VDD}
-         {DUMMY_3  pfet_01v8_lvt 0.9 1.75 VDD  VDD    VDD}}
-        {{MINP_1   pfet_01v8_lvt 0.9 1.75 tail hold_p side_a}
-         {MINN_3   pfet_01v8_lvt 0.9 1.75 tail hold_n side_b}}
-        {{MINN_1   pfet_01v8_lvt 0.9 1.75 tail hold_n side_b}
-         {MINP_3   pfet_01v8_lvt 0.9 1.75 tail hold_p side_a}}
-        {{MINN_2   pfet_01v8_lvt 0.9 1.75 tail hold_n side_b}
-         {MINP_4   pfet_01v8_lvt 0.9 1.75 tail hold_p side_a}}
-        {{MINP_2   pfet_01v8_lvt 0.9 1.75 tail hold_p side_a}
-         {MINN_4   pfet_01v8_lvt 0.9 1.75 tail hold_n side_b}}
-        {{DUMMY_2  pfet_01v8_lvt 0.9 1.75 VDD  VDD    VDD}
-         {DUMMY_4  pfet_01v8_lvt 0.9 1.75 VDD  VDD    VDD}}
-        {{MTAIL_2  pfet_01v8     1   0.5  tail fire_b VDD}
-         {MTAIL_4  pfet_01v8     1   0.5  tail fire_b VDD}}
+
+    # Left halves below carry the twin's name second. The input pair is common
+    # centroid over two rows with a dummy at each end, and the upper row sits
+    # half a finger off the lower one around a dummy on the axis, so that no
+    # column of one row meets a column of the other.
+    set pair_lower {
+        {MTAIL_1 MTAIL_2 pfet_01v8     1   0.5  VDD    fire_b tail}
+        {DUMMY_1 DUMMY_2 pfet_01v8_lvt 0.9 1.75 VDD    VDD    VDD}
+        {MINP_1  MINN_4  pfet_01v8_lvt 0.9 1.75 tail   hold_p side_a}
+        {MINN_1  MINP_4  pfet_01v8_lvt 0.9 1.75 side_b hold_n tail}
     }
+    set pair_upper {
+        {MTAIL_3 MTAIL_4 pfet_01v8     1   0.5  VDD    fire_b tail}
+        {DUMMY_3 DUMMY_4 pfet_01v8_lvt 0.9 1.75 VDD    VDD    VDD}
+        {MINN_2  MINP_3  pfet_01v8_lvt 0.9 1.75 side_b hold_n tail}
+        {MINP_2  MINN_3  pfet_01v8_lvt 0.9 1.75 tail   hold_p side_a}
+    }
+    set pair_centre {DUMMY_5 DUMMY_5 pfet_01v8_lvt 0.9 1.75 VDD VDD VDD}
+    # The isolation gates sit between rail terminals on both rows, so that inp
+    # and hold_p have no switching neighbour.
     set strongarm {
-        {{MISOPP   pfet_01v8_lvt 0.42 0.35 inp    track_b hold_p}
-         {MISOPN   nfet_01v8_lvt 0.42 0.15 inp    track   hold_p}}
-        {{MISONP   pfet_01v8_lvt 0.42 0.35 hold_n track_b inn}
-         {MISONN   nfet_01v8_lvt 0.42 0.15 hold_n track   inn}}
+        {{MRESP1   MSETP1   pfet_01v8     0.84 0.5  VDD         reset_b match_b}
+         {MRESN1   MSETN1   nfet_01v8     0.84 0.15 match_b     reset_b reset_stack}}
+        {{MRESP2   MSETP2   pfet_01v8     0.84 0.5  match_b     match   VDD}
+         {MRESN2   MSETN2   nfet_01v8     0.84 0.15 reset_stack match   VSS}}
+        {{MISOPP   MISONP   pfet_01v8_lvt 0.42 0.35 inp         track_b hold_p}
+         {MISOPN   MISONN   nfet_01v8_lvt 0.42 0.15 inp         track   hold_p}}
+        {{MBUFPA   MBUFPB   pfet_01v8     1.5  0.15 VDD         out_a   reset_b}
+         {MBUFNA   MBUFNB   nfet_01v8     0.42 0.15 VSS         out_a   reset_b}}
         {{}
-         {MRSTSA   nfet_01v8     0.42 0.15 VSS    fire_b  side_a}}
-        {{MLATPA_1 pfet_01v8     1.33 0.5  side_a out_b   out_a}
-         {MRSTOA   nfet_01v8     0.42 0.15 VSS    fire_b  out_a}}
-        {{MLATPA_2 pfet_01v8     1.33 0.5  out_a  out_b   side_a}
-         {MLATNA_1 nfet_01v8     1    0.15 out_a  out_b   VSS}}
-        {{MLATPA_3 pfet_01v8     1.33 0.5  side_a out_b   out_a}
-         {MLATNA_2 nfet_01v8     1    0.15 VSS    out_b   out_a}}
-        {{MLATPB_3 pfet_01v8     1.33 0.5  out_b  out_a   side_b}
-         {MLATNB_2 nfet_01v8     1    0.15 out_b  out_a   VSS}}
-        {{MLATPB_2 pfet_01v8     1.33 0.5  side_b out_a   out_b}
-         {MLATNB_1 nfet_01v8     1    0.15 VSS    out_a   out_b}}
-        {{MLATPB_1 pfet_01v8     1.33 0.5  out_b  out_a   side_b}
-         {MRSTOB   nfet_01v8     0.42 0.15 out_b  fire_b  VSS}}
-        {{}
-         {MRSTSB   nfet_01v8     0.42 0.15 side_b fire_b  VSS}}
-        {{MBUFPA   pfet_01v8     1.5  0.15 VDD    out_a   reset_b}
-         {MBUFNA   nfet_01v8     0.42 0.15 VSS    out_a   reset_b}}
-        {{MBUFPB   pfet_01v8     1.5  0.15 set_b  out_b   VDD}
-         {MBUFNB   nfet_01v8     0.42 0.15 set_b  out_b   VSS}}
-        {{MSETP1   pfet_01v8     0.84 0.5  VDD    set_b   match}
-         {MSETN1   nfet_01v8     0.84 0.15 set_stack set_b match}}
-        {{MSETP2   pfet_01v8     0.84 0.5  match  match_b VDD}
-         {MSETN2   nfet_01v8     0.84 0.15 VSS    match_b set_stack}}
-        {{MRESP2   pfet_01v8     0.84 0.5  VDD    match   match_b}
-         {MRESN2   nfet_01v8     0.84 0.15 VSS    match   reset_stack}}
-        {{MRESP1   pfet_01v8     0.84 0.5  match_b reset_b VDD}
-         {MRESN1   nfet_01v8     0.84 0.15 reset_stack reset_b match_b}}
+         {MRSTSA   MRSTSB   nfet_01v8     0.42 0.15 VSS         fire_b  side_a}}
+        {{MLATPA_1 MLATPB_1 pfet_01v8     1.33 0.5  side_a      out_b   out_a}
+         {MRSTOA   MRSTOB   nfet_01v8     0.42 0.15 VSS         fire_b  out_a}}
+        {{MLATPA_2 MLATPB_2 pfet_01v8     1.33 0.5  out_a       out_b   side_a}
+         {MLATNA_1 MLATNB_1 nfet_01v8     1    0.15 out_a       out_b   VSS}}
+        {{MLATPA_3 MLATPB_3 pfet_01v8     1.33 0.5  side_a      out_b   out_a}
+         {MLATNA_2 MLATNB_2 nfet_01v8     1    0.15 VSS         out_b   out_a}}
     }
-    set stripes [list \
-        [dict create slots $logic     lower n upper p shift 0.0] \
-        [dict create slots $pair      lower p upper p shift 1.355] \
-        [dict create slots $strongarm lower p upper n shift 0.0]]
-
-    # The pair's gate columns sit off the finger centre, so that with the upper
-    # row shifted by half a pitch no column of one row meets one of the other.
-    # The pair channel is ordered by hand and mirrored about fire_b, so that
-    # hold_p and hold_n see the same neighbours.
-    set fixed_levels {
-        1 {side_a {0 metal2} hold_p {1 metal2} fire_b {2 metal2} tail {2 locali} hold_n {3 metal2} side_b {4 metal2}}
-    }
-
-    set gate_offset {}
-    foreach name {MINP_1 MINP_2 MINP_3 MINP_4 MINN_1 MINN_2 MINN_3 MINN_4} {
-        dict set gate_offset $name 0.65
-    }
-
-    # FLOOR PLAN CONSTANTS
-    set rail 0.42              ;# tap strip height
-    set rail_gap 0.3           ;# tap strip to diffusion
-    set dummy_gap 0.74         ;# tap strip to diffusion where a gate pad faces the strip
-    set pad_reach 0.435        ;# gate pad beyond the diffusion
-    set track_clear 0.3        ;# gate pad to the via of a track
-    set pitch 0.46             ;# channel level pitch
-    set device_gap 0.2
-    set left_edge 0.9          ;# VSS spine and well margin on the left
-    set vertical_pitch 0.65
-    set pin_strip 1.2
-    set cell_width 24.0
 
     # X PLACEMENT
-    set devices {}
-    set index 0
-    foreach stripe $stripes {
-        set cursor $left_edge
-        foreach slot [dict get $stripe slots] {
-            set extent 0.0
-            foreach device $slot {
-                if {[llength $device] > 0} {
-                    set extent [expr {max($extent, [${lib}::half_extent [lindex $device 3]])}]
-                }
-            }
-            foreach device $slot row {lower upper} {
-                if {[llength $device] == 0} continue
-                lassign $device name model width length left gate right
-                set x [expr {$cursor + $extent + ($row eq "upper" ? [dict get $stripe shift] : 0.0)}]
-                set type [dict get $stripe $row]
-                set rail_net [expr {$type eq "n" ? "VSS" : "VDD"}]
-                dict set devices $name [dict create stripe $index row $row model $model \
-                    width $width length $length left $left gate $gate right $right x $x \
-                    type $type dummy [expr {$left eq $rail_net && $gate eq $rail_net && $right eq $rail_net}]]
-            }
-            set cursor [expr {$cursor + 2 * $extent + $device_gap}]
+    set rows {}
+    set cursor $left_edge
+    foreach slot $logic {
+        set extent 0.0
+        foreach device $slot {
+            set extent [expr {max($extent, [${lib}::half_extent [lindex $device 3]])}]
         }
-        incr index
+        foreach device $slot row {lower upper} {
+            lassign $device name model width length left gate right
+            dict lappend rows 0,$row [list $name $model $width $length $left $gate $right \
+                [expr {$cursor + $extent}] 0.0]
+        }
+        set cursor [expr {$cursor + 2 * $extent + $device_gap}]
+    }
+    dict set rows 1,lower [${lib}::mirror_row $pair_lower "" $axis $device_gap]
+    dict set rows 1,upper [${lib}::mirror_row $pair_upper $pair_centre $axis $device_gap]
+    lassign [${lib}::mirror_slots $strongarm $axis $device_gap] lower upper
+    dict set rows 2,lower $lower
+    dict set rows 2,upper $upper
+    set row_types {0,lower n 0,upper p 1,lower p 1,upper p 2,lower p 2,upper n}
+
+    set devices {}
+    dict for {key entries} $rows {
+        lassign [split $key ,] stripe row
+        set type [dict get $row_types $key]
+        set rail_net [expr {$type eq "n" ? "VSS" : "VDD"}]
+        foreach entry $entries {
+            lassign $entry name model width length left gate right x offset
+            dict set devices $name [dict create stripe $stripe row $row model $model \
+                width $width length $length left $left gate $gate right $right x $x \
+                gate_offset $offset type $type \
+                dummy [expr {$left eq $rail_net && $gate eq $rail_net && $right eq $rail_net}]]
+        }
     }
 
     # COLUMNS
-    # Facing terminals of neighbouring devices on one net are joined on
-    # metal 1 beside the diffusion, and the right one needs no column.
+    # Facing terminals of neighbouring devices on one net are joined on metal 1
+    # beside the diffusion and need one column between them. Left of the axis
+    # the left device keeps it, right of the axis the right one, and a joint
+    # across the axis gets its column on the axis.
     set uses {}
     dict for {name device} $devices {
         if {[dict get $device dummy]} continue
@@ -334,192 +399,236 @@ proc orcham::draw_sa_latch {} {
     }
     set columns {}
     set bridges {}
-    set row_order {}
-    dict for {name device} $devices {
-        dict lappend row_order "[dict get $device stripe],[dict get $device row]" $name
-    }
-    dict for {key names} $row_order {
+    foreach key [lsort [dict keys $rows]] {
+        set names {}
+        foreach entry [dict get $rows $key] {lappend names [lindex $entry 0]}
         set names [lsort -command {apply {{a b} {
             upvar 1 devices devices
             expr {[dict get $devices $a x] < [dict get $devices $b x] ? -1 : 1}
         }}} $names]
-        dict set row_order $key $names
         set previous ""
         foreach name $names {
             set device [dict get $devices $name]
+            set stripe [dict get $device stripe]
             set rail_net [expr {[dict get $device type] eq "n" ? "VSS" : "VDD"}]
             set skip_left 0
+            set drop_right 0
+            set axis_column 0
             if {$previous ne ""} {
                 set before [dict get $devices $previous]
                 set net [dict get $before right]
                 if {$net eq [dict get $device left] && $net ne $rail_net
                         && ![dict get $device dummy]} {
                     lappend bridges [list $previous $name $net]
-                    set skip_left 1
-                    if {[dict get $uses $net] == 2} {
+                    set mirrored [expr {$stripe > 0}]
+                    set left_x [dict get $before x]
+                    set right_x [dict get $device x]
+                    if {$mirrored && $left_x < $axis && $right_x > $axis} {
+                        set skip_left 1
+                        set drop_right 1
+                        set axis_column [expr {[dict get $uses $net] > 2}]
+                    } elseif {$mirrored && $left_x > $axis} {
+                        set drop_right 1
+                        set skip_left [expr {[dict get $uses $net] == 2}]
+                    } else {
+                        set skip_left 1
+                        set drop_right [expr {[dict get $uses $net] == 2}]
+                    }
+                    if {$drop_right} {
                         set columns [lrange $columns 0 end-1]
+                    }
+                    if {$axis_column} {
+                        lappend columns [dict create stripe $stripe row [dict get $device row] \
+                            device $name terminal joint net $net x $axis]
                     }
                 }
             }
             if {![dict get $device dummy]} {
                 set offset [${lib}::column_offset [dict get $device length]]
-                set gate_x [expr {[dict get $device x] + [expr {[dict exists $gate_offset $name] ? [dict get $gate_offset $name] : 0.0}]}]
-                foreach terminal {left gate right} x [list [expr {[dict get $device x] - $offset}] \
-                        $gate_x [expr {[dict get $device x] + $offset}]] {
+                set x0 [dict get $device x]
+                foreach terminal {left gate right} x [list [expr {$x0 - $offset}] \
+                        [expr {$x0 + [dict get $device gate_offset]}] [expr {$x0 + $offset}]] {
                     set net [dict get $device $terminal]
                     if {$net eq $rail_net} continue
                     if {$terminal eq "left" && $skip_left} continue
-                    lappend columns [dict create stripe [dict get $device stripe] \
-                        row [dict get $device row] device $name terminal $terminal net $net x $x]
+                    lappend columns [dict create stripe $stripe row [dict get $device row] \
+                        device $name terminal $terminal net $net x $x]
                 }
             }
             set previous $name
         }
     }
 
-    # Nets in each channel, and those that leave it
-    set channel_nets {}
+    # SEGMENTS
+    # In the mirrored stripes a net has one track per half, except the nets
+    # that must cross the axis in the channel.
+    set spanning {tail match match_b}
+    set column_list {}
     foreach column $columns {
-        dict set channel_nets [dict get $column stripe] [dict get $column net] 1
-    }
-    set net_channels {}
-    dict for {stripe nets} $channel_nets {
-        foreach net [dict keys $nets] {
-            dict lappend net_channels $net $stripe
+        set net [dict get $column net]
+        if {[dict get $column stripe] == 0 || $net in $spanning} {
+            dict set column segment $net
+        } else {
+            dict set column segment "$net@[expr {[dict get $column x] < $axis ? "L" : "R"}]"
         }
+        lappend column_list $column
     }
-
-    # CAPACITORS
-    # CHOLDP and CHOLDN side by side on the bottom row, each with its side
-    # capacitor above and to the right, so that the two groups are copies.
-    # Each strap rises from its top plate to the net's metal 3 line.
-    set hold_pitch 5.86
-    set hold_x [expr {0.3 + 2.93}]
-    set hold_y [expr {0.13 + 2.2}]
-    set side_x [expr {$hold_x + 0.5}]
-    set side_y [expr {$hold_y + 2.0 + 0.84 + 1.0}]
-    set capacitors [list \
-        CHOLDP 4 $hold_x $hold_y hold_p [expr {$hold_x - 2.0}] \
-        CHOLDN 4 [expr {$hold_x + $hold_pitch}] $hold_y hold_n [expr {$hold_x + $hold_pitch - 2.0}] \
-        CSIDEA 2 $side_x $side_y side_a [expr {$side_x - 0.7}] \
-        CSIDEB 2 [expr {$side_x + $hold_pitch}] $side_y side_b [expr {$side_x + $hold_pitch - 0.7}]]
-    # metal 3 other than the plates stays 1.34 um from the capacitor layer
-    set plate_right [expr {$hold_x + $hold_pitch + 2.93}]
-    set keep_right [expr {$plate_right + 0.4 + 0.165 + 0.05}]
-    set keep_top [expr {$side_y + 1.0 + 1.34}]
+    set columns $column_list
 
     # METAL 3 LINES
-    # Fixed lines first: straps of the capacitors, then the pins.
-    set fixed {}
-    foreach {name side x y net line_x} $capacitors {
-        dict set fixed $net $line_x
+    # Left half as {net u attachments}, where an attachment is a stripe and a
+    # segment. Each gets its twin on the right. inp runs between the track and
+    # track_b lines, whose opposite swings cancel on it.
+    set left_lines {
+        {inp    -8.05 {2 inp@L}}
+        {track  -7.4  {2 track@L 0 track}}
+        {track_b -8.7 {2 track_b@L 0 track_b}}
+        {fire_b -6.75 {2 fire_b@L 1 fire_b@L 0 fire_b}}
+        {hold_p -2.9  {2 hold_p@L 1 hold_p@L}}
+        {side_a -1.85 {2 side_a@L 1 side_a@L}}
+        {hold_n -0.62 {1 hold_n@L}}
+        {side_b -4.31 {1 side_b@L}}
     }
-    set right_pins {clk sw3 sw3_core match match_b}
+    set lines {}
+    foreach entry $left_lines {
+        lassign $entry net u attachments
+        set mirrored {}
+        foreach {stripe segment} $attachments {
+            lappend mirrored $stripe [${lib}::twin_segment $segment]
+        }
+        lappend lines [dict create net $net x [expr {$axis + $u}] attach $attachments]
+        lappend lines [dict create net [${lib}::twin $net] x [expr {$axis - $u}] attach $mirrored]
+    }
     set line_limit [expr {$cell_width - 1.0 - 0.165 - 0.05}]
+    set right_pins {clk sw3 sw3_core}
     set k 0
     foreach net $right_pins {
-        dict set fixed $net [expr {$line_limit - $k * $vertical_pitch}]
+        lappend lines [dict create net $net x [expr {$line_limit - $k * 0.65}] attach [list 0 $net] pin 1]
         incr k
     }
-    set free_limit [expr {$line_limit - [llength $right_pins] * $vertical_pitch}]
-
-    # Top pins drop from the pads beside the isolation gates
-    set top_x [dict create \
-        inp [expr {($hold_x - 2.0 + $side_x - 0.7) / 2.0}] \
-        inn [expr {($hold_x - 2.0 + $side_x - 0.7) / 2.0 + 2.5}]]
-    dict for {net x} $top_x {
-        dict set fixed $net $x
-    }
-
-    # Remaining nets that span channels take the nearest free x to the
-    # middle of their columns. Nets that reach the logic channel stay right
-    # of the capacitors.
-    set lines $fixed
-    dict for {net stripes_of_net} $net_channels {
-        if {$net in {VDD VSS}} continue
-        if {[dict exists $lines $net]} continue
-        if {[llength [lsort -unique $stripes_of_net]] < 2} continue
-        set xs {}
-        foreach column $columns {
-            if {[dict get $column net] eq $net} {lappend xs [dict get $column x]}
-        }
-        set target [expr {round(([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 0.1) * 0.05}]
-        set low_bound [expr {0 in $stripes_of_net ? $keep_right : 0.5}]
-        set best ""
-        for {set step 0} {$step < 400} {incr step} {
-            foreach sign {1 -1} {
-                set x [expr {$target + $sign * $step * 0.05}]
-                if {$x < $low_bound || $x > $free_limit} continue
-                set clear 1
-                dict for {other other_x} $lines {
-                    if {abs($other_x - $x) < $vertical_pitch} {set clear 0}
-                }
-                if {$clear} {set best $x; break}
-            }
-            if {$best ne ""} break
-        }
-        if {$best eq ""} {error "sa_latch: no metal 3 line for $net"}
-        dict set lines $net $best
-    }
+    set match_x $line_limit
+    set match_b_x [expr {$line_limit - 0.65}]
 
     # TRACKS
+    set spans {}
+    foreach column $columns {
+        set key "[dict get $column stripe],[dict get $column segment]"
+        set x [dict get $column x]
+        set span [list [expr {$x - 0.16}] [expr {$x + 0.16}]]
+        if {[dict exists $spans $key]} {
+            lassign [dict get $spans $key] low high
+            set span [list [expr {min($low, $x - 0.16)}] [expr {max($high, $x + 0.16)}]]
+        }
+        dict set spans $key $span
+    }
+    set metal2_only {}
+    foreach line $lines {
+        foreach {stripe segment} [dict get $line attach] {
+            set key "$stripe,$segment"
+            set x [dict get $line x]
+            lassign [dict get $spans $key] low high
+            dict set spans $key [list [expr {min($low, $x - 0.14)}] [expr {max($high, $x + 0.14)}]]
+            if {$stripe == 0 && ![dict exists $line pin]} {lappend metal2_only $segment}
+        }
+    }
+    foreach {segment x} [list out_a@L [expr {$axis - $twist_reach}] out_b@L [expr {$axis - $twist_reach}] \
+            out_a@R [expr {$axis + $twist_reach}] out_b@R [expr {$axis + $twist_reach}]] {
+        lassign [dict get $spans 2,$segment] low high
+        dict set spans 2,$segment [list [expr {min($low, $x - 0.14)}] [expr {max($high, $x + 0.14)}]]
+    }
+    foreach {segment x} [list match $match_x match_b $match_b_x] {
+        lassign [dict get $spans 2,$segment] low high
+        dict set spans 2,$segment [list $low [expr {max($high, $x + 0.14)}]]
+    }
+
+    # Levels of the mirrored channels, left half and spanning nets. out_a and
+    # out_b swap levels 2 and 4 at the axis.
+    set fixed_levels {
+        1 {side_b@L {0 metal2} fire_b@L {1 metal2} hold_n@L {1 metal2} tail {1 locali}
+           hold_p@L {2 metal2} side_a@L {3 metal2}}
+        2 {inp@L {0 metal2} hold_p@L {0 metal2} track_b@L {1 metal2} side_a@L {1 metal2}
+           reset_b@L {1 locali} track@L {2 metal2} out_b@L {2 metal2} fire_b@L {3 metal2}
+           match {3 locali} out_a@L {4 metal2} match_b {4 locali}}
+    }
     set levels {}
     set level_count {}
     foreach stripe {0 1 2} {
-        set spans {}
-        foreach column $columns {
-            if {[dict get $column stripe] != $stripe} continue
-            set net [dict get $column net]
-            set x [dict get $column x]
-            set low [expr {$x - 0.16}]
-            set high [expr {$x + 0.16}]
-            if {[dict exists $spans $net]} {
-                lassign [dict get $spans $net] old_low old_high
-                set low [expr {min($low, $old_low)}]
-                set high [expr {max($high, $old_high)}]
-            }
-            dict set spans $net [list $low $high]
-        }
-        set metal2_only {}
-        dict for {net span} $spans {
-            if {[dict exists $lines $net]} {
-                lassign $span low high
-                set x [dict get $lines $net]
-                dict set spans $net [list [expr {min($low, $x - 0.14)}] [expr {max($high, $x + 0.14)}]]
-                lappend metal2_only $net
-            }
+        set stripe_spans {}
+        dict for {key span} $spans {
+            lassign [split $key ,] s segment
+            if {$s == $stripe} {dict set stripe_spans $segment $span}
         }
         set below {}
         foreach a $columns {
             if {[dict get $a stripe] != $stripe || [dict get $a row] ne "lower"} continue
             foreach b $columns {
                 if {[dict get $b stripe] != $stripe || [dict get $b row] ne "upper"} continue
-                if {[dict get $a net] eq [dict get $b net]} continue
+                if {[dict get $a segment] eq [dict get $b segment]} continue
                 if {abs([dict get $a x] - [dict get $b x]) < 0.40} {
-                    lappend below [list [dict get $a net] [dict get $b net]]
+                    lappend below [list [dict get $a segment] [dict get $b segment]]
                 }
             }
         }
+        set below [lsort -unique $below]
         if {[dict exists $fixed_levels $stripe]} {
-            set placed [dict get $fixed_levels $stripe]
-            if {[lsort [dict keys $placed]] ne [lsort [dict keys $spans]] || [llength $below] > 0} {
-                error "sa_latch: fixed levels of channel $stripe do not fit its nets"
+            set placed {}
+            dict for {segment place} [dict get $fixed_levels $stripe] {
+                dict set placed $segment $place
+                if {[string match *@L $segment]} {
+                    dict set placed [${lib}::twin_segment $segment] $place
+                }
+            }
+            if {[lsort [dict keys $placed]] ne [lsort [dict keys $stripe_spans]]} {
+                error "sa_latch: channel $stripe levels [lsort [dict keys $placed]] for [lsort [dict keys $stripe_spans]]"
+            }
+            foreach pair $below {
+                lassign $pair lower upper
+                if {[lindex [dict get $placed $lower] 0] >= [lindex [dict get $placed $upper] 0]} {
+                    error "sa_latch: channel $stripe needs $lower below $upper"
+                }
+            }
+            foreach a [dict keys $placed] {
+                foreach b [dict keys $placed] {
+                    if {[string compare $a $b] >= 0} continue
+                    if {[dict get $placed $a] ne [dict get $placed $b]} continue
+                    if {[${lib}::overlap [dict get $stripe_spans $a] [dict get $stripe_spans $b] 0.14]} {
+                        error "sa_latch: channel $stripe tracks $a and $b overlap"
+                    }
+                }
             }
         } else {
-            set placed [${lib}::assign_levels $spans [lsort -unique $below] $metal2_only]
+            # the pin nets reach their lines through a via stack past the last
+            # device, where no metal 2 track runs
+            set placed [${lib}::assign_levels $stripe_spans $below [lsort -unique $metal2_only] $right_pins]
         }
         set count 0
-        dict for {net place} $placed {
+        dict for {segment place} $placed {
             set count [expr {max($count, [lindex $place 0] + 1)}]
         }
-        dict set levels $stripe [dict create spans $spans placed $placed]
+        dict set levels $stripe [dict create spans $stripe_spans placed $placed]
         dict set level_count $stripe $count
     }
 
+    # CAPACITORS
+    # Each hold capacitor and the side capacitor above it sit on their own
+    # half, as mirror images, with the bottom plate vias on the outer side.
+    set hold_y [expr {0.13 + 2.2}]
+    set side_y [expr {$hold_y + 3.84}]
+    set hold_u 3.15
+    set side_u 2.15
+    set capacitors [list \
+        CHOLDN 4 [expr {$axis + $hold_u}] $hold_y 0 \
+        CHOLDP 4 [expr {$axis - $hold_u}] $hold_y h \
+        CSIDEB 2 [expr {$axis + $side_u}] $side_y 0 \
+        CSIDEA 2 [expr {$axis - $side_u}] $side_y h]
+    set plate_reach [expr {$hold_u + 2.93}]
+    # metal 3 other than the plates stays 1.34 um from the MiM layer
+    set line_floor [expr {$side_y + 1.0 + 1.34 + 0.2}]
+
     # Y PLACEMENT
-    # Rows are aligned at their channel side. A stripe's lower row sits on
-    # the strip below it, and the two p rows of neighbouring stripes share a
-    # strip.
+    # Rows are aligned at their channel side. The logic's p row and the
+    # pair's lower row share a strip. Between the pair and the StrongARM the
+    # strip lies under a VDD plate that carries the crossing bars.
     set max_width {}
     set has_dummy {}
     dict for {name device} $devices {
@@ -530,6 +639,9 @@ proc orcham::draw_sa_latch {} {
         }
         if {[dict get $device dummy]} {dict set has_dummy $key 1}
     }
+    set bar_order {hold_p hold_n VDD side_a side_b VDD}
+    set bar_pitch 0.42
+    set bar_margin 0.2
     set rail_y {}
     set edge {}
     set channel_y {}
@@ -548,19 +660,37 @@ proc orcham::draw_sa_latch {} {
         set channel_side [expr {$last + $track_clear + $pad_reach}]
         dict set edge $key $channel_side
         set top [expr {$channel_side + [dict get $max_width $key]}]
-        set y [expr {$top + ([dict exists $has_dummy $key] ? $dummy_gap : $rail_gap)}]
-        # the straps meet their lines half a micron below the pair channel,
-        # clear of the capacitors
-        if {$stripe == 0} {
-            set pair_channel [expr {$y + $rail + $dummy_gap + [dict get $max_width 1,lower] + $pad_reach + $track_clear}]
-            set y [expr {$y + max(0.0, $keep_top + 0.7 - $pair_channel)}]
+        if {$stripe == 1} {
+            set plate_bottom [expr {$top + $bar_margin}]
+            set bar_y {}
+            set shield_y {}
+            set k 0
+            foreach net $bar_order {
+                set y [expr {$plate_bottom + 0.2 + $k * $bar_pitch}]
+                if {$net eq "VDD"} {lappend shield_y $y} else {dict set bar_y $net $y}
+                incr k
+            }
+            set plate_top [expr {$plate_bottom + 0.4 + ($k - 1) * $bar_pitch}]
+            set y [expr {($plate_bottom + $plate_top - $rail) / 2.0}]
+            lappend rail_y [list VDD $y]
+            set y [expr {$plate_top + $bar_margin - $rail_gap}]
+            continue
         }
-        set net [expr {[dict get [lindex $stripes $stripe] upper] eq "n" ? "VSS" : "VDD"}]
+        set y [expr {$top + ([dict exists $has_dummy $key] ? $dummy_gap : $rail_gap)}]
+        if {$stripe == 0} {
+            # lines end 1.34 um above the side capacitors, and the pair
+            # channel stays half a micron above that
+            set pair_channel [expr {$y + $rail + $dummy_gap + [dict get $max_width 1,lower] + $pad_reach + $track_clear}]
+            set y [expr {$y + max(0.0, $line_floor + 0.5 - $pair_channel)}]
+        }
+        set net [expr {[dict get $row_types $key] eq "n" ? "VSS" : "VDD"}]
         lappend rail_y [list $net $y]
         set y [expr {$y + $rail}]
     }
-    # the p+ implant of the top strip stays inside the cell
     set cell_height [expr {[lindex [lindex $rail_y end] 1] + $rail + 0.13}]
+    if {[dict get $channel_y 1] < $line_floor + 0.5} {
+        error "sa_latch: pair channel at [dict get $channel_y 1] is too close to the capacitors"
+    }
 
     # PIN PADS
     # Right-edge pads sit beside the rows, clear of every channel, and the
@@ -590,25 +720,38 @@ proc orcham::draw_sa_latch {} {
     set drop_y [expr {$cell_height - 0.4 - 1.0 - 0.165 - 0.05}]
 
     # LINE POINTS
-    set points {}
-    dict for {stripe level_info} $levels {
-        dict for {net place} [dict get $level_info placed] {
-            if {[dict exists $lines $net]} {
-                dict lappend points $net [${lib}::track_y $channel_y $stripe [lindex $place 0] $pitch]
+    # Every line gets the tracks it attaches to, and its pad, bar or the top
+    # of its capacitor strap.
+    set drawn_lines {}
+    foreach line $lines {
+        set net [dict get $line net]
+        set points {}
+        set stacks {}
+        foreach {stripe segment} [dict get $line attach] {
+            lassign [dict get [dict get $levels $stripe] placed $segment] level layer
+            set y [${lib}::track_y $channel_y $stripe $level $pitch]
+            lappend points $y
+            if {$layer eq "locali"} {lappend stacks $y}
+        }
+        set strap ""
+        if {[dict exists $pad_y $net]} {lappend points [dict get $pad_y $net]}
+        if {$net in {inp inn}} {lappend points $drop_y}
+        set vias $points
+        set bar_vias {}
+        if {[dict exists $bar_y $net]} {
+            lappend points [dict get $bar_y $net]
+            lappend bar_vias [dict get $bar_y $net]
+            if {[llength [dict get $line attach]] > 2} {
+                set strap $line_floor
+                lappend points $strap
             }
         }
-    }
-    dict for {net y} $pad_y {
-        dict lappend points $net $y
-    }
-    foreach net {inp inn} {
-        dict lappend points $net $drop_y
-    }
-    set strap_y {}
-    foreach {name side x y net line_x} $capacitors {
-        set low [tcl::mathfunc::min {*}[dict get $points $net]]
-        dict set strap_y $net [expr {$low - 0.5}]
-        dict lappend points $net [expr {$low - 0.5}]
+        dict set line points $points
+        dict set line vias $vias
+        dict set line strap $strap
+        dict set line stacks $stacks
+        dict set line bar_vias $bar_vias
+        lappend drawn_lines $line
     }
 
     # CELL
@@ -658,19 +801,17 @@ proc orcham::draw_sa_latch {} {
     set upper_vdd [lindex [lindex $rail_y 2] 1]
     ${lib}::rect metal1 0.0 $bottom_rail 0.4 [expr {$top_rail + $rail}]
     ${lib}::rect metal1 [expr {$cell_width - 0.4}] $vdd_rail $cell_width [expr {$upper_vdd + $rail}]
+    ${lib}::rect metal1 0.6 $plate_bottom $cell_width $plate_top
     ${lib}::rect nwell 0.0 [expr {[dict get $edge 0,upper] - 0.6}] $cell_width [expr {[dict get $edge 2,lower] + 0.6}]
 
     # RAIL CONNECTIONS
     dict for {name device} $devices {
-        set key "[dict get $device stripe],[dict get $device row]"
         set row [dict get $device row]
-        set type [dict get $device type]
-        set rail_net [expr {$type eq "n" ? "VSS" : "VDD"}]
+        set rail_net [expr {[dict get $device type] eq "n" ? "VSS" : "VDD"}]
         lassign [dict get $diffusion $name] bottom top
         set length [dict get $device length]
         set x0 [dict get $device x]
         set offset [${lib}::column_offset $length]
-        # rail centre on the far side of the row
         set index [expr {2 * [dict get $device stripe] + ($row eq "upper")}]
         set rail_centre [expr {[lindex [lindex $rail_y [expr {($index + 1) / 2}]] 1] + $rail / 2.0}]
         if {[dict get $device dummy]} {
@@ -712,18 +853,24 @@ proc orcham::draw_sa_latch {} {
         set stripe [dict get $column stripe]
         set name [dict get $column device]
         set device [dict get $devices $name]
-        set net [dict get $column net]
         set x [dict get $column x]
         lassign [dict get $diffusion $name] bottom top
-        lassign [dict get [dict get $levels $stripe] placed $net] level layer
+        lassign [dict get [dict get $levels $stripe] placed [dict get $column segment]] level layer
         set y [${lib}::track_y $channel_y $stripe $level $pitch]
         set length [dict get $device length]
-        if {[dict get $column terminal] ne "gate"} {
-            set strip [expr {[dict get $device x] + ($x > [dict get $device x] ? 1 : -1) * ($length / 2.0 + 0.145)}]
-            ${lib}::rect metal1 [expr {min($strip, $x)}] $bottom [expr {max($strip, $x)}] $top
-            set start [expr {[dict get $column row] eq "lower" ? $bottom : $top}]
-        } else {
-            set start [expr {[dict get $column row] eq "lower" ? $top + 0.16 : $bottom - 0.16}]
+        set lower [expr {[dict get $column row] eq "lower"}]
+        switch [dict get $column terminal] {
+            gate {
+                set start [expr {$lower ? $top + 0.16 : $bottom - 0.16}]
+            }
+            joint {
+                set start [expr {$lower ? $top : $bottom}]
+            }
+            default {
+                set strip [expr {[dict get $device x] + ($x > [dict get $device x] ? 1 : -1) * ($length / 2.0 + 0.145)}]
+                ${lib}::rect metal1 [expr {min($strip, $x)}] $bottom [expr {max($strip, $x)}] $top
+                set start [expr {$lower ? $bottom : $top}]
+            }
         }
         ${lib}::rect metal1 [expr {$x - 0.13}] [expr {min($start, $y - 0.16)}] [expr {$x + 0.13}] [expr {max($start, $y + 0.16)}]
         if {$layer eq "metal2"} {
@@ -733,55 +880,145 @@ proc orcham::draw_sa_latch {} {
         }
     }
     dict for {stripe level_info} $levels {
-        dict for {net place} [dict get $level_info placed] {
+        dict for {segment place} [dict get $level_info placed] {
             lassign $place level layer
-            lassign [dict get [dict get $level_info spans] $net] low high
+            lassign [dict get [dict get $level_info spans] $segment] low high
             set y [${lib}::track_y $channel_y $stripe $level $pitch]
-            if {[lsearch -exact $right_pins $net] >= 0} {
-                set high [expr {max($high, [dict get $lines $net] + 0.14)}]
-            }
             ${lib}::rect $layer $low [expr {$y - 0.13}] $high [expr {$y + 0.13}]
         }
     }
 
+    # SR LATCH OUTPUTS
+    # match and match_b run on local interconnect and reach their pin lines
+    # on metal 2 from their last column.
+    set outputs [list match [expr {$axis + 9.96}] $match_x match_b [expr {$axis + 9.0}] $match_b_x]
+    foreach {net column_x line_x} $outputs {
+        set found 0
+        foreach column $columns {
+            if {[dict get $column net] eq $net && abs([dict get $column x] - $column_x) < 0.01} {set found 1}
+        }
+        if {!$found} {error "sa_latch: no $net column at $column_x"}
+        lassign [dict get [dict get $levels 2] placed $net] level layer
+        set y [${lib}::track_y $channel_y 2 $level $pitch]
+        ${lib}::flat_via1 $column_x $y
+        ${lib}::rect metal2 [expr {min($column_x, $line_x) - 0.14}] [expr {$y - 0.13}] \
+            [expr {max($column_x, $line_x) + 0.14}] [expr {$y + 0.13}]
+        if {abs($column_x - $line_x) < 0.6} {
+            ${lib}::rect metal2 [expr {min($column_x, $line_x)}] [expr {$y - 0.16}] \
+                [expr {max($column_x, $line_x)}] [expr {$y + 0.16}]
+        }
+        ${lib}::rect metal2 [expr {$line_x - 0.185}] [expr {$y - 0.14}] [expr {$line_x + 0.185}] [expr {$y + 0.14}]
+        ${lib}::rect metal3 [expr {$line_x - 0.165}] [expr {$y - 0.165}] [expr {$line_x + 0.165}] [expr {$y + 0.165}]
+        ${lib}::rect via2 [expr {$line_x - 0.14}] [expr {$y - 0.14}] [expr {$line_x + 0.14}] [expr {$y + 0.14}]
+        lappend drawn_lines [dict create net $net x $line_x points [list $y [dict get $pad_y $net]] \
+            vias [list [dict get $pad_y $net]] strap "" stacks {} bar_vias {}]
+    }
+
+    # OUTPUT TWIST
+    # out_a climbs from level 4 to level 2 on metal 3 and out_b falls from
+    # level 2 to level 4 on metal 4, crossing over the axis.
+    set low_y [${lib}::track_y $channel_y 2 2 $pitch]
+    set high_y [${lib}::track_y $channel_y 2 4 $pitch]
+    set left_x [expr {$axis - $twist_reach}]
+    set right_x [expr {$axis + $twist_reach}]
+    ${lib}::via2 $left_x $high_y
+    ${lib}::via2 $right_x $low_y
+    ${lib}::rect metal3 [expr {$left_x - 0.165}] [expr {$high_y - 0.165}] [expr {$axis + 0.165}] [expr {$high_y + 0.165}]
+    ${lib}::rect metal3 [expr {$axis - 0.165}] [expr {$low_y - 0.165}] [expr {$axis + 0.165}] [expr {$high_y + 0.165}]
+    ${lib}::rect metal3 [expr {$axis - 0.165}] [expr {$low_y - 0.165}] [expr {$right_x + 0.165}] [expr {$low_y + 0.165}]
+    foreach {x y} [list $left_x $low_y $right_x $high_y] {
+        ${lib}::via2 $x $y
+        ${lib}::via3 $x $y
+        ${lib}::rect metal3 [expr {$x - 0.2}] [expr {$y - 0.31}] [expr {$x + 0.2}] [expr {$y + 0.31}]
+    }
+    ${lib}::rect metal4 [expr {$left_x - 0.2}] [expr {$low_y - 0.2}] [expr {$axis + 0.2}] [expr {$low_y + 0.2}]
+    ${lib}::rect metal4 [expr {$axis - 0.2}] [expr {$low_y - 0.2}] [expr {$axis + 0.2}] [expr {$high_y + 0.2}]
+    ${lib}::rect metal4 [expr {$axis - 0.2}] [expr {$high_y - 0.2}] [expr {$right_x + 0.2}] [expr {$high_y + 0.2}]
+
+    # CROSSING BARS
+    # The two lines of each hold and side net meet on a bar. VDD bars part
+    # the hold bars from the side bars and close the stack, so that side_a and
+    # side_b each have one VDD neighbour.
+    set bar_x {}
+    foreach line $drawn_lines {
+        set net [dict get $line net]
+        if {[dict exists $bar_y $net]} {
+            dict lappend bar_x $net [dict get $line x]
+        }
+    }
+    dict for {net xs} $bar_x {
+        set y [dict get $bar_y $net]
+        ${lib}::rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.14}] [expr {$y - 0.13}] \
+            [expr {[tcl::mathfunc::max {*}$xs] + 0.14}] [expr {$y + 0.13}]
+    }
+    set reach [expr {[tcl::mathfunc::max {*}[dict get $bar_x side_a]] + 0.3 - $axis}]
+    foreach y $shield_y {
+        ${lib}::rect metal2 [expr {$axis - $reach}] [expr {$y - 0.13}] [expr {$axis + $reach}] [expr {$y + 0.13}]
+        foreach u {-3.6 0.0 3.6} {
+            ${lib}::flat_via1 [expr {$axis + $u}] $y
+        }
+    }
+
     # METAL 3 LINES
-    dict for {net x} $lines {
-        set ys [dict get $points $net]
+    foreach line $drawn_lines {
+        set x [dict get $line x]
+        set ys [dict get $line points]
         set low [tcl::mathfunc::min {*}$ys]
         set high [tcl::mathfunc::max {*}$ys]
         ${lib}::rect metal3 [expr {$x - 0.165}] [expr {$low - 0.165}] [expr {$x + 0.165}] [expr {$high + 0.165}]
-        foreach y $ys {
-            if {[dict exists $strap_y $net] && $y == [dict get $strap_y $net]} {
-                ${lib}::via3 $x $y
-            } else {
-                ${lib}::via2 $x $y
-            }
+        foreach y [dict get $line vias] {
+            ${lib}::via2 $x $y
+        }
+        foreach y [dict get $line bar_vias] {
+            ${lib}::flat_via2 $x $y
+        }
+        foreach y [dict get $line stacks] {
+            ${lib}::mcon $x $y
+            ${lib}::via1 $x $y
+        }
+        if {[dict get $line strap] ne ""} {
+            ${lib}::via3 $x [dict get $line strap]
         }
     }
 
     # CAPACITORS
-    foreach {name side x y net line_x} $capacitors {
-        ${lib}::capacitor $name $side $x $y
-        ${lib}::rect metal4 [expr {$line_x - 0.2}] $y [expr {$line_x + 0.2}] [dict get $strap_y $net]
+    foreach {name side x y orientation} $capacitors {
+        ${lib}::capacitor $name $side $x $y $orientation
     }
-    # side plates join the hold plates, and the hold plates reach the bottom strip
-    ${lib}::rect metal3 [expr {$hold_x - 2.93}] [expr {$hold_y + 2.0}] [expr {$hold_x + $hold_pitch + 2.93}] [expr {$side_y - 1.0}]
-    foreach x [list $hold_x [expr {$hold_x + $hold_pitch}]] {
-        set via_x [expr {$x + 1.75}]
+    # top plate straps from the line ends
+    foreach line $drawn_lines {
+        set net [dict get $line net]
+        if {[dict get $line strap] eq ""} continue
+        set y [dict get {hold_p 0 hold_n 0 side_a 1 side_b 1} $net]
+        set y [expr {$y ? $side_y : $hold_y}]
+        set x [dict get $line x]
+        ${lib}::rect metal4 [expr {$x - 0.2}] $y [expr {$x + 0.2}] [dict get $line strap]
+    }
+    # the plates join, and reach the bottom strip outside the MiM layers
+    ${lib}::rect metal3 [expr {$axis - $plate_reach}] [expr {$hold_y - 2.2}] \
+        [expr {$axis + $plate_reach}] [expr {$side_y + 1.2}]
+    foreach sign {-1 1} {
+        set via_x [expr {$axis + $sign * ($hold_u + 1.75)}]
         ${lib}::via2 $via_x [expr {$bottom_rail + $rail / 2.0}]
-        ${lib}::rect metal2 [expr {$via_x - 0.14}] [expr {$bottom_rail + 0.05}] [expr {$via_x + 0.6}] [expr {$bottom_rail + $rail - 0.05}]
-        ${lib}::rect via1 [expr {$via_x + 0.2}] [expr {$bottom_rail + 0.08}] [expr {$via_x + 0.46}] [expr {$bottom_rail + 0.34}]
+        ${lib}::rect metal2 [expr {$via_x - 0.6}] [expr {$bottom_rail + 0.05}] [expr {$via_x + 0.6}] [expr {$bottom_rail + $rail - 0.05}]
+        set hole [expr {$via_x + $sign * 0.33}]
+        ${lib}::rect via1 [expr {$hole - 0.13}] [expr {$bottom_rail + 0.08}] [expr {$hole + 0.13}] [expr {$bottom_rail + 0.34}]
     }
 
     # PINS
-    foreach net {inp inn} {
-        set x [dict get $lines $net]
-        ${lib}::rect metal2 [expr {$x - 0.14}] [expr {$drop_y - 0.185}] [expr {$x + 0.14}] $cell_height
-        ${lib}::pin $net [expr {$x - 0.2}] [expr {$cell_height - 0.4}] [expr {$x + 0.2}] $cell_height signal
-    }
-    dict for {net y} $pad_y {
-        set x [dict get $lines $net]
-        ${lib}::pin $net [expr {$x - 0.2}] [expr {$y - 0.25}] $cell_width [expr {$y + 0.25}] signal
+    set centres {}
+    foreach line $drawn_lines {
+        set net [dict get $line net]
+        set x [dict get $line x]
+        if {$net in {inp inn}} {
+            ${lib}::rect metal2 [expr {$x - 0.14}] [expr {$drop_y - 0.185}] [expr {$x + 0.14}] $cell_height
+            ${lib}::pin $net [expr {$x - 0.2}] [expr {$cell_height - 0.4}] [expr {$x + 0.2}] $cell_height signal
+            dict set centres $net [list $x [expr {$cell_height - 0.2}]]
+        } elseif {[dict exists $pad_y $net]} {
+            set y [dict get $pad_y $net]
+            ${lib}::pin $net [expr {$x - 0.2}] [expr {$y - 0.25}] $cell_width [expr {$y + 0.25}] signal
+            dict set centres $net [list [expr {($cell_width + $x - 0.2) / 2.0}] $y]
+        }
     }
     foreach {net span y} [list VSS $vss_pad $bottom_rail VDD $vdd_pad $vdd_rail] {
         lassign $span y1 y2
@@ -789,19 +1026,7 @@ proc orcham::draw_sa_latch {} {
             ${lib}::rect via1 [expr {$x - 0.13}] [expr {$y + 0.08}] [expr {$x + 0.13}] [expr {$y + 0.34}]
         }
         ${lib}::pin $net $pad_left $y1 $cell_width $y2 [expr {$net eq "VSS" ? "ground" : "power"}]
-    }
-
-    # PAD CENTRES FOR THE TILE
-    set centres {}
-    foreach net {inp inn} {
-        dict set centres $net [list [dict get $lines $net] [expr {$cell_height - 0.2}]]
-    }
-    dict for {net y} $pad_y {
-        dict set centres $net [list [expr {($cell_width + [dict get $lines $net] - 0.2) / 2.0}] $y]
-    }
-    foreach {net span} [list VSS $vss_pad VDD $vdd_pad] {
-        dict set centres $net [list [expr {$cell_width - $pin_strip / 2.0}] \
-            [expr {([lindex $span 0] + [lindex $span 1]) / 2.0}]]
+        dict set centres $net [list [expr {$cell_width - $pin_strip / 2.0}] [expr {($y1 + $y2) / 2.0}]]
     }
     set pins {}
     dict for {net centre} $centres {

@@ -3,7 +3,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import MeasureError, codes, coupling, drift, energy, kickback, model, samples, search, threshold
+from . import MeasureError, codes, coupling, drift, energy, extraction, kickback, model, samples, search, threshold
 from .waves import figure, read_table, signal
 
 
@@ -31,7 +31,8 @@ def run_search(args):
 
     decided = search.decisions(time, sw4, match, match_b, vdd)
     delays = search.decision_delays(time, sw4, match, match_b, vdd, expected)
-    start, stop = search.power_window(time, sw3, vdd, len(expected), args.period)
+    start, stop = search.power_window(time, sw3, vdd, args.power_searches or len(expected), args.period,
+                                      args.power_first, args.lead)
     row = search.supply_power(time, [(vdd, signal(table, "i(vrow)"))], start, stop)
     drivers = search.supply_power(time, [(vdd, signal(table, "i(vio)"))], start, stop)
 
@@ -115,7 +116,18 @@ def run_split_row(args):
         raise MeasureError(f"no netlist {source}")
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(energy.split_supplies(source.read_text()))
+    out.write_text(energy.split_extracted(source.read_text()))
+
+
+def run_reduce(args):
+    source = Path(args.source)
+    if not source.is_file():
+        raise MeasureError(f"no netlist {source}")
+    text, moved = extraction.ground_quiet_coupling(source.read_text())
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    print(f"{moved} coupling capacitors moved to ground")
 
 
 def run_coupling(args):
@@ -134,7 +146,8 @@ def run_energy(args):
     time = signal(table, "time")
     wires = {name: signal(table, f"v({name})") for name in ("sw1", "sw3", "sw4")}
     currents = {block: signal(table, vector) for block, vector in ENERGY_BLOCKS}
-    start, stop = search.power_window(time, wires["sw3"], vdd, args.searches, args.period)
+    start, stop = search.power_window(time, wires["sw3"], vdd, args.searches, args.period,
+                                      args.power_first, args.lead)
     split = energy.energy_split(time, wires, currents, vdd, start, stop)
     blocks = [block for block, _ in ENERGY_BLOCKS]
     for block in blocks:
@@ -156,6 +169,9 @@ def parser():
     verb.add_argument("--expect", help="expected decisions as a string of 0 and 1")
     verb.add_argument("--searches", type=int, default=32)
     verb.add_argument("--period", type=float, default=10e-6)
+    verb.add_argument("--power-first", type=int, default=0, help="first search of the power window")
+    verb.add_argument("--power-searches", type=int, help="searches in the power window (default all)")
+    verb.add_argument("--lead", type=float, default=0.5e-6, help="window start before that search's sw3")
     verb.set_defaults(run=run_search)
 
     verb = verbs.add_parser("drift", help="floating-node drift over one refresh interval")
@@ -183,10 +199,15 @@ def parser():
     verb.add_argument("--vdd", type=float)
     verb.set_defaults(run=run_kickback)
 
-    verb = verbs.add_parser("split-row", help="copy of orcham_row with one supply for each block")
-    verb.add_argument("--source", default="spice/orcham_row.spice")
+    verb = verbs.add_parser("split-row", help="copy of the extracted tile with one supply for each block")
+    verb.add_argument("--source", default="build/extracted/orcham_row.spice")
     verb.add_argument("--out", required=True)
     verb.set_defaults(run=run_split_row)
+
+    verb = verbs.add_parser("reduce", help="extraction with the quiet nets' coupling moved to ground")
+    verb.add_argument("--source", default="build/extracted/orcham_row.spice")
+    verb.add_argument("--out", required=True)
+    verb.set_defaults(run=run_reduce)
 
     verb = verbs.add_parser("coupling", help="capacitance from one net to a set of lines in an extraction")
     verb.add_argument("--netlist", help="extracted netlist (default $SIGNOFF_NETLIST)")
@@ -197,8 +218,10 @@ def parser():
     verb = verbs.add_parser("energy", help="supply energy of a search by tick and by block")
     verb.add_argument("--file", default="energy.txt")
     verb.add_argument("--vdd", type=float)
-    verb.add_argument("--searches", type=int, default=32)
+    verb.add_argument("--searches", type=int, default=32, help="searches in the window")
     verb.add_argument("--period", type=float, default=10e-6)
+    verb.add_argument("--power-first", type=int, default=0, help="first search of the window")
+    verb.add_argument("--lead", type=float, default=0.5e-6, help="window start before that search's sw3")
     verb.set_defaults(run=run_energy)
     return top
 

@@ -5,17 +5,8 @@ import numpy as np
 from . import MeasureError
 from .waves import crossings
 
-# instance name prefix of orcham_row and the supply its block gets in the split copy
-BLOCK_SUPPLIES = (
-    ("xdata", "VDD_DRIVERS"),
-    ("xref", "VDD_DRIVERS"),
-    ("xoffset", "VDD_DRIVERS"),
-    ("xcore", "VDD_CORE"),
-    ("xlatch", "VDD_LATCH"),
-)
 SUPPLY_PORTS = ("VDD_DRIVERS", "VDD_CORE", "VDD_LATCH")
 TICKS = ("auto_zero", "equalize", "amplify", "fire", "return", "idle")
-VDD_TOKEN = re.compile(r"(?<![\w\[\]])VDD(?![\w\[\]])")
 
 
 def logical_lines(text):
@@ -34,19 +25,35 @@ def logical_lines(text):
     return lines
 
 
-def supply_of(instance):
-    for prefix, supply in BLOCK_SUPPLIES:
-        if instance.lower().startswith(prefix):
+# block of a net in the tile's flat extraction, by the prefix that the instance
+# path gives its inner nets, then by the row's own nets
+EXTRACTED_BLOCKS = (
+    (re.compile(r"^xcore_"), "VDD_CORE"),
+    (re.compile(r"^xlatch_"), "VDD_LATCH"),
+    (re.compile(r"^(xdata|xref|xoffset)"), "VDD_DRIVERS"),
+    (re.compile(r"^(bd|br)\[\d+\]$|^bo$"), "VDD_DRIVERS"),
+    (re.compile(r"^(fg|inv_out|inv_ref|sw1|sw2)$"), "VDD_CORE"),
+    (re.compile(r"^(match|match_b|sw4|sw3_core)$"), "VDD_LATCH"),
+    (re.compile(r"^(stored|live|ref)\[\d+\]$|^sw3$"), "VDD_DRIVERS"),
+)
+
+
+def block_of(nets):
+    """The supply of a device or capacitor from the nets it touches, or None."""
+    for pattern, supply in EXTRACTED_BLOCKS:
+        if any(pattern.match(net) for net in nets):
             return supply
     return None
 
 
-def split_supplies(text, name="orcham_row", new_name="orcham_row_split"):
-    """A copy of the row subcircuit with one supply port for each block.
+def split_extracted(text, name="orcham_row", new_name="orcham_row_split"):
+    """A copy of the tile's flat extraction with one supply port for each block.
 
-    The drivers, the core and the latch each get their own VDD, so a bench can
-    tell their supply charge apart. Any VDD left on a line that names no known
-    block is an error, because its charge would go unseen.
+    Each device or capacitor on VDD is given to the block that its other nets
+    belong to (the core's inner nets before the latch's, the latch's before the
+    drivers'). An element between VDD and VSS alone, such as a dummy device or
+    the rails' own capacitance, carries no charge and stays with the core.
+    Anything else on VDD that names no block is an error.
     """
     body, inside, found = [], False, False
     for line in logical_lines(text):
@@ -67,11 +74,20 @@ def split_supplies(text, name="orcham_row", new_name="orcham_row_split"):
             body.append(f".ends {new_name}")
             inside = False
             continue
-        if VDD_TOKEN.search(line):
-            supply = supply_of(words[0])
+        if "VDD" in words:
+            if keyword.startswith("x"):
+                nets = [word for word in words[1:] if "=" not in word][:-1]
+            elif keyword.startswith("c"):
+                nets = words[1:3]
+            else:
+                raise MeasureError(f"element of unknown kind on VDD: {line}")
+            others = [net for net in nets if net != "VDD"]
+            supply = block_of(others)
+            if supply is None and set(others) <= {"VSS"}:
+                supply = "VDD_CORE"
             if supply is None:
                 raise MeasureError(f"line of no known block uses VDD: {line}")
-            line = VDD_TOKEN.sub(supply, line)
+            line = " ".join(supply if word == "VDD" else word for word in words)
         body.append(line)
     if not found:
         raise MeasureError(f"no subcircuit {name}")

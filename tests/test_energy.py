@@ -5,43 +5,48 @@ from orcham_meas import MeasureError
 from orcham_meas import energy
 from conftest import VDD, ramp_wave
 
-ROW = """.subckt orcham_row a b
-+ sw3 VDD VSS
-* DRIVERS
-xdata0 a b sw3 bd[0] VDD VSS xor_driver
-xoffset VDD sw3 bo VDD VSS ref_driver
-xcore fg bd[0] bo
-+ sw3 VDD VSS orcham_core
-xlatch inv_ref inv_out sw4 match match_b VDD VSS sa_latch
-xwires fg bd[0] VSS orcham_wires
-.ends orcham_row
-"""
-
 TICK = 100e-9
 SEARCH = 2e-6
 
 
-def test_split_gives_each_block_its_supply():
-    text = energy.split_supplies(ROW)
-    lines = text.splitlines()
-    assert lines[0] == ".subckt orcham_row_split a b sw3 VDD_DRIVERS VDD_CORE VDD_LATCH VSS"
-    assert "xdata0 a b sw3 bd[0] VDD_DRIVERS VSS xor_driver" in lines
-    assert "xoffset VDD_DRIVERS sw3 bo VDD_DRIVERS VSS ref_driver" in lines
-    assert "xcore fg bd[0] bo sw3 VDD_CORE VSS orcham_core" in lines
-    assert "xlatch inv_ref inv_out sw4 match match_b VDD_LATCH VSS sa_latch" in lines
+TILE = """* orcham_row, extracted by Magic
+.subckt orcham_row bd[0] live[0] sw3 sw4 match VDD VSS
+X0 xdata0_diff stored[0] live[0] VDD sky130_fd_pr__pfet_01v8 ad=0.13 pd=1.05 as=0.12 ps=1.42 w=0.42 l=0.15
+X1 bd[0] sw3 VDD VDD sky130_fd_pr__pfet_01v8 ad=0.24 pd=2.26 as=0.24 ps=2.26 w=0.84 l=0.15
+X2 VDD xcore_xinverter_power_b xcore_xinverter_main_top
++ VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+X3 match xlatch_set_b VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.5
+X4 inv_out xlatch_track_b xlatch_hold_n VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35
+X5 VDD VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.9 l=1.75
+C0 VDD fg 0.96f
+C1 sw4 VDD 0.5f
+C2 VDD VSS 20f
+.ends
+"""
+
+
+def test_split_extracted_gives_each_element_its_block():
+    lines = energy.split_extracted(TILE).splitlines()
+    assert lines[0] == ".subckt orcham_row_split bd[0] live[0] sw3 sw4 match VDD_DRIVERS VDD_CORE VDD_LATCH VSS"
+    assert lines[1].startswith("X0 xdata0_diff stored[0] live[0] VDD_DRIVERS ")
+    assert lines[2].startswith("X1 bd[0] sw3 VDD_DRIVERS VDD_DRIVERS ")
+    assert lines[3].startswith("X2 VDD_CORE xcore_xinverter_power_b xcore_xinverter_main_top VDD_CORE ")
+    assert lines[4].startswith("X3 match xlatch_set_b VDD_LATCH VDD_LATCH ")
+    assert lines[5].startswith("X4 inv_out xlatch_track_b xlatch_hold_n VDD_LATCH ")
+    assert lines[6].startswith("X5 VDD_CORE VDD_CORE VDD_CORE VDD_CORE ")
+    assert lines[7:10] == ["C0 VDD_CORE fg 0.96f", "C1 sw4 VDD_LATCH 0.5f", "C2 VDD_CORE VSS 20f"]
     assert lines[-1] == ".ends orcham_row_split"
-    assert " VDD " not in text
 
 
-def test_split_refuses_an_unknown_block_on_vdd():
+def test_split_extracted_refuses_vdd_on_an_unknown_net():
     with pytest.raises(MeasureError):
-        energy.split_supplies(ROW.replace("xwires fg bd[0] VSS", "xextra fg bd[0] VDD"))
+        energy.split_extracted(TILE.replace("C1 sw4 VDD", "C1 somewhere VDD"))
 
 
-@pytest.mark.parametrize("text", ["", ROW.replace(".ends orcham_row\n", ""), ROW.replace(" VDD VSS\n", " VSS\n", 1)])
-def test_split_refuses_a_broken_netlist(text):
+@pytest.mark.parametrize("text", ["", TILE.replace(".ends\n", ""), TILE.replace(" VDD VSS\n", " VSS\n", 1)])
+def test_split_extracted_refuses_a_broken_netlist(text):
     with pytest.raises(MeasureError):
-        energy.split_supplies(text)
+        energy.split_extracted(text)
 
 
 def search_wires(time, starts):
