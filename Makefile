@@ -92,9 +92,10 @@ build/layout/orcham_row_pair.gds: build/layout/orcham_row.gds layout/orcham_row_
 row-pair: build/netlist/orcham_row_pair.spice build/layout/orcham_row_pair.gds
 	signoff run layout/orcham_row_pair.toml --only drc,lvs
 
-# the README's picture of the drawn core, made outside CI and committed
-layout-picture: build/layout/orcham_core.gds
+# the README's pictures of the drawn core and of the row tile, made outside CI and committed
+layout-picture: build/layout/orcham_core.gds build/layout/orcham_row.gds
 	python3 layout/plot_layout.py build/layout/orcham_core.gds doc/orcham_core_layout.png
+	python3 layout/plot_layout.py build/layout/orcham_row.gds doc/orcham_row_layout.png
 
 digital:
 	benches/digital/build.sh build/digital

@@ -86,7 +86,7 @@ Xleak_latch leak_ref leak_out phase_low phase_low leak_match leak_match_b leak_s
 .control
 set num_threads=1
 save v(fg) v(inv_ref) v(gain_out) i(Vcell) i(Vleak) i(Vcin)
-tran 1n 5u
+tran 1n 5u 0 20n
 
 * TRIP POINT AND CURRENT
 meas tran trip find v(inv_ref) at=4.9u
@@ -100,7 +100,7 @@ print trip_v idd_ua
 alter @Vcin[dc] = $&level_az
 alter @Vgain[dc] = $&level_az
 alter @Vleak[dc] = $&level_az
-tran 1n 3u
+tran 1n 3u 0 20n
 meas tran leak avg i(Vleak) from=2u to=3u
 let leak_pa = leak*1e12
 print leak_pa

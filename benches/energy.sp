@@ -62,7 +62,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save sw1 sw3 sw4 vdrivers#branch vcore#branch vlatch#branch vphase#branch vloads#branch
-tran 1n 196u 0 100n
+tran 1n 326u 0 100n
 wrdata energy.txt v(sw1) v(sw3) v(sw4) i(vdrivers) i(vcore) i(vlatch) i(vphase) i(vloads)
 .endc
 .end

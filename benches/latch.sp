@@ -53,7 +53,7 @@ Xload_core sw3_core 0 0 vdd_digital vdd_digital sw3_core_next sky130_fd_sc_hd__i
 .control
 set num_threads=1
 save v(clk) v(inn) v(inn_drive) v(match) v(vdd_latch) i(Vlatch) i(Vinn) v(xdut.track) v(xdut.track_b) v(sw3_core)
-tran 0.5n 23u
+tran 0.5n 23u 0 5n
 
 * DECISIONS
 * match must be 1 exactly when inp is above inn, so the expected level alternates 0, 1, 0, ...

@@ -1,4 +1,4 @@
-Orcham search: 32 searches through the whole row, the last 16 at 100 kS/s
+Orcham search: 32 searches at 100 kS/s through the whole row
 
 * SUPPLIES
 * the row and the drivers of its inputs have separate sources, so power is split
@@ -8,9 +8,7 @@ vio vdd_io 0 {vdd}
 * SEQUENCER AND HOST
 * d_cosim cannot take back a step, so its output delay is kept above the largest
 * time step: no analog step then spans a digital event, and every wire moves 150 ns late
-* search k has R = k / 2 and D = R + k mod 2, so even searches match and odd ones miss.
-* The first 16 come every 1.5 us, the last 16 every 10 us after a refresh, and the
-* power is taken over those 16, which hold one auto-zero
+* search k has R = k / 2 and D = R + k mod 2, so even searches match and odd ones miss
 adigital null [ dsw1 dsw2 dsw3 dsw4
 + dst15 dst14 dst13 dst12 dst11 dst10 dst9 dst8 dst7 dst6 dst5 dst4 dst3 dst2 dst1 dst0
 + dlv15 dlv14 dlv13 dlv12 dlv11 dlv10 dlv9 dlv8 dlv7 dlv6 dlv5 dlv4 dlv3 dlv2 dlv1 dlv0
@@ -45,7 +43,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 save sw3 sw4 match match_b vrow#branch vio#branch
-tran 1n 196u 0 100n
+tran 1n 326u 0 100n
 wrdata search.txt v(sw3) v(sw4) v(match) v(match_b) i(vrow) i(vio)
 .endc
 .end

@@ -59,14 +59,14 @@ set num_threads=1
 save v(fg) v(inv_out)
 
 * FROM VSS
-tran 0.5n 4u
+tran 0.5n 4u 0 10n
 meas tran preset_low find v(fg) at=1.9u
 meas tran end_low find v(fg) at=3.698u
 
 * FROM VDD
 alterparam start=1
 reset
-tran 0.5n 4u
+tran 0.5n 4u 0 10n
 meas tran preset_high find v(fg) at=1.9u
 meas tran end_high find v(fg) at=3.698u
 
@@ -75,7 +75,7 @@ meas tran end_high find v(fg) at=3.698u
 alterparam start=0
 alterparam release=9.7u
 reset
-tran 0.5n 10u
+tran 0.5n 10u 0 10n
 meas tran settled find v(fg) at=9.698u
 meas tran released find v(fg) at=9.79u
 

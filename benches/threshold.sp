@@ -4,9 +4,7 @@ Orcham threshold error after auto-zero, trim by charge
 
 * INTEGRATION
 * trapezoidal integration rings fg by 1 to 2 mV in the equalize tick, where the
-* step is read at one instant, so the deck integrates by gear. KLU needs about
-* three times the Newton iterations of the default sparse solver under gear on the
-* drawn tile, so the deck keeps the default
+* step is read at one instant, so the deck integrates by gear
 .option method=gear
 
 * SUPPLIES
@@ -15,14 +13,16 @@ vio vdd_io 0 {vdd}
 
 * PHASES
 * The run starts in the auto-zero state, so the operating point already holds
-* fg at the trip point and a 4-tick auto-zero releases it. Then one 1.2 us block
-* per trial from 0.6 us on, a 4-tick auto-zero and the measured search, repeated
+* fg at the trip point and a 4-tick auto-zero releases it. Then one 1.1 us block
+* per trial from 0.6 us on, a 4-tick auto-zero and the measured search, repeated.
+* The fire tick ends 1 ns early and the next block's auto-zero starts 1 ns after
+* it, as when the sequencer serves an auto-zero right after a search
 vsw1 d_sw1 0 pwl(0 {vdd} 500n {vdd} 501n 0
-+ 600n 0 601n {vdd} 1200n {vdd} 1201n 0 1300n 0 1301n {vdd} 1400n {vdd} 1401n 0 1800n 0) r=600n
++ 600n 0 601n {vdd} 1200n {vdd} 1201n 0 1300n 0 1301n {vdd} 1400n {vdd} 1401n 0 1700n 0) r=600n
 vsw2 d_sw2 0 pwl(0 0 400n 0 401n {vdd}
-+ 600n {vdd} 700n {vdd} 701n 0 1100n 0 1101n {vdd} 1800n {vdd}) r=600n
-vsw3 d_sw3 0 pwl(0 0 600n 0 1300n 0 1301n {vdd} 1700n {vdd} 1701n 0 1800n 0) r=600n
-vsw4 d_sw4 0 pwl(0 0 600n 0 1600n 0 1601n {vdd} 1700n {vdd} 1701n 0 1800n 0) r=600n
++ 600n {vdd} 700n {vdd} 701n 0 1100n 0 1101n {vdd} 1700n {vdd}) r=600n
+vsw3 d_sw3 0 pwl(0 0 600n 0 1300n 0 1301n {vdd} 1699n {vdd} 1700n 0) r=600n
+vsw4 d_sw4 0 pwl(0 0 600n 0 1600n 0 1601n {vdd} 1699n {vdd} 1700n 0) r=600n
 xsw1 d_sw1 0 0 vdd_io vdd_io sw1 sky130_fd_sc_hd__buf_2
 xsw2 d_sw2 0 0 vdd_io vdd_io sw2 sky130_fd_sc_hd__buf_2
 xsw3 d_sw3 0 0 vdd_io vdd_io sw3 sky130_fd_sc_hd__buf_2
@@ -159,7 +159,7 @@ rs_ref0 ref_src[0] ref[0] 1k
 * flattened name, as the row has no fg port. The trim unit lacks the plate-line
 * coupling of a drawn unit, so its own step is measured at the full trim and
 * the error is scaled by it
-vgate gate 0 pwl(0 1 600n 1 1300n 1 1301n 0 1799n 0 1800n 1) r=600n
+vgate gate 0 pwl(0 1 600n 1 1300n 1 1301n 0 1699n 0 1700n 1) r=600n
 etrim trim 0 gate 0 {vdd}
 xtrim1 xrow.fg trim sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1 m=1
 xtrim2 xrow.fg trim sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 MF=1 m=1
@@ -175,19 +175,20 @@ xload_match_b match_b 0 0 vdd_io vdd_io load_match_b sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
+option klu
 save xrow.fg match vdd_row
 
 * FULL TRIM
 * D = R with the trim plate at VDD from the start, for the trim step. fg is read
 * at the end of the equalize tick, with inv_out held at inv_ref, and the
-* decision 100 ns after sw4 rises. Each block ends at a stop in the idle ticks
-* after its search, where the next trial is set up. Blocks are ordered so that
+* decision 90 ns after sw4 rises. Each block ends at a stop 5 ns before the next
+* one, after its search, where the next trial is set up. Blocks are ordered so that
 * the trim level never rises by more than half a unit step between blocks,
 * because fg then starts its 4-tick auto-zero that far above the trip point and
 * at ss_cold keeps about 0.3 % of it
-stop when time > 1.75u
-* the last trial stops the run, and 28.6 us holds the longest search (23 blocks)
-tran 1n 28.6u 0 20n
+stop when time > 1.695u
+* the last trial stops the run, and 26.3 us holds the longest search (23 blocks)
+tran 1n 26.3u 0 20n
 let value = v(vdd_row)[0]
 set supply = "$&value"
 meas tran fg_full find v(xrow.fg) at=1.395u
@@ -231,8 +232,8 @@ while high - low > 1
     set trim = "$&value"
   end
   alter etrim gain = $trim
-  let start = 0.6e-6 + 1.2e-6 * $block
-  let value = start + 1.15e-6
+  let start = 0.6e-6 + 1.1e-6 * $block
+  let value = start + 1.095e-6
   delete all
   stop when time > $&value
   resume

@@ -31,8 +31,7 @@ def run_search(args):
 
     decided = search.decisions(time, sw4, match, match_b, vdd)
     delays = search.decision_delays(time, sw4, match, match_b, vdd, expected)
-    start, stop = search.power_window(time, sw3, vdd, args.power_searches or len(expected), args.period,
-                                      args.power_first, args.lead)
+    start, stop = search.power_window(time, sw3, vdd, len(expected), args.period)
     row = search.supply_power(time, [(vdd, signal(table, "i(vrow)"))], start, stop)
     drivers = search.supply_power(time, [(vdd, signal(table, "i(vio)"))], start, stop)
 
@@ -146,8 +145,7 @@ def run_energy(args):
     time = signal(table, "time")
     wires = {name: signal(table, f"v({name})") for name in ("sw1", "sw3", "sw4")}
     currents = {block: signal(table, vector) for block, vector in ENERGY_BLOCKS}
-    start, stop = search.power_window(time, wires["sw3"], vdd, args.searches, args.period,
-                                      args.power_first, args.lead)
+    start, stop = search.power_window(time, wires["sw3"], vdd, args.searches, args.period)
     split = energy.energy_split(time, wires, currents, vdd, start, stop)
     blocks = [block for block, _ in ENERGY_BLOCKS]
     for block in blocks:
@@ -169,9 +167,6 @@ def parser():
     verb.add_argument("--expect", help="expected decisions as a string of 0 and 1")
     verb.add_argument("--searches", type=int, default=32)
     verb.add_argument("--period", type=float, default=10e-6)
-    verb.add_argument("--power-first", type=int, default=0, help="first search of the power window")
-    verb.add_argument("--power-searches", type=int, help="searches in the power window (default all)")
-    verb.add_argument("--lead", type=float, default=0.5e-6, help="window start before that search's sw3")
     verb.set_defaults(run=run_search)
 
     verb = verbs.add_parser("drift", help="floating-node drift over one refresh interval")
@@ -218,10 +213,8 @@ def parser():
     verb = verbs.add_parser("energy", help="supply energy of a search by tick and by block")
     verb.add_argument("--file", default="energy.txt")
     verb.add_argument("--vdd", type=float)
-    verb.add_argument("--searches", type=int, default=32, help="searches in the window")
+    verb.add_argument("--searches", type=int, default=32)
     verb.add_argument("--period", type=float, default=10e-6)
-    verb.add_argument("--power-first", type=int, default=0, help="first search of the window")
-    verb.add_argument("--lead", type=float, default=0.5e-6, help="window start before that search's sw3")
     verb.set_defaults(run=run_energy)
     return top
 

@@ -78,12 +78,12 @@ def supply_power(time, supplies, start, stop):
     return total
 
 
-def power_window(time, sw3, vdd, searches, period, first=0, lead=0.5e-6):
-    """Window of `searches` search periods, starting `lead` before search `first`."""
+def power_window(time, sw3, vdd, searches, period, lead=0.5e-6):
+    """Window of `searches` search periods, starting just before the first search."""
     rises = crossings(time, sw3, vdd / 2, rising=True)
-    if len(rises) <= first:
-        raise MeasureError(f"sw3 rises {len(rises)} times, so search {first} never took place")
-    start = float(rises[first]) - lead
+    if not len(rises):
+        raise MeasureError("sw3 never rises, so no search took place")
+    start = float(rises[0]) - lead
     return start, start + searches * period
 
 

@@ -87,15 +87,6 @@ def test_power_window_starts_before_the_first_search(time):
     assert stop == pytest.approx(22.5001e-6, abs=1e-9)
 
 
-def test_power_window_can_start_at_a_later_search(time):
-    sw3 = ramp_wave(time, [(3e-6, VDD), (3.4e-6, 0.0), (13e-6, VDD), (13.4e-6, 0.0)])
-    start, stop = search.power_window(time, sw3, VDD, 1, 10e-6, first=1, lead=4e-6)
-    assert start == pytest.approx(9.0001e-6, abs=1e-9)
-    assert stop == pytest.approx(19.0001e-6, abs=1e-9)
-    with pytest.raises(MeasureError):
-        search.power_window(time, sw3, VDD, 1, 10e-6, first=2)
-
-
 def test_power_window_needs_a_search(time):
     with pytest.raises(MeasureError):
         search.power_window(time, np.zeros_like(time), VDD, 2, 10e-6)

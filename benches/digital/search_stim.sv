@@ -17,12 +17,8 @@ module search_stim (
 );
   localparam time TICK          = 100ns;
   localparam time FIRST_START   = 5us;
-  localparam time FAST_PERIOD   = 1.5us;  // decisions only
-  localparam time SLOW_START    = 35us;
-  localparam time SEARCH_PERIOD = 10us;   // 100 kS/s, for the power
-  localparam time FIRST_REFRESH = 31.5us;
+  localparam time SEARCH_PERIOD = 10us;   // 100 kS/s
   localparam time REFRESH       = 160us;
-  localparam int  FAST_SEARCHES = 16;
   localparam int  SEARCHES      = 32;
   localparam logic [15:0] SIGNATURE = 16'hB4E1;
 
@@ -72,29 +68,21 @@ module search_stim (
     #(2 * TICK) rst_n = 1'b1;
   end
 
-  // The first 16 searches follow each other closely and count for the decisions
-  // alone. A refresh then starts an auto-zero at once, and the last 16 searches
-  // run at 100 kS/s, so that one refresh interval holds 16 searches and exactly
-  // one auto-zero, where the power is taken. The next refresh falls just after it.
   initial begin
     #(FIRST_START);
     for (int k = 0; k < SEARCHES; k++) begin
-      if (k == FAST_SEARCHES)
-        #(SLOW_START - $time);
       start = 1'b1;
       #(TICK) start = 1'b0;
-      #((k < FAST_SEARCHES ? FAST_PERIOD : SEARCH_PERIOD) - TICK);
+      #(SEARCH_PERIOD - TICK);
     end
   end
 
-  initial begin
-    #(FIRST_REFRESH);
+  initial
     forever begin
+      #(REFRESH - TICK);
       refresh = 1'b1;
       #(TICK) refresh = 1'b0;
-      #(REFRESH - TICK);
     end
-  end
 
   // Plates may change only while sw3 is low, so the next pattern is loaded
   // half a tick after each fire.

@@ -1,9 +1,7 @@
 Orcham model bench: fg step per mismatched bit of the row
 
 * trapezoidal integration rings on fg by 1 to 2 mV, and the step is read at one
-* instant, so the deck integrates by gear. KLU needs about three times the Newton
-* iterations of the default sparse solver under gear on the drawn tile, so the deck
-* keeps the default
+* instant, so the deck integrates by gear
 .option method=gear
 
 .param live0=0 reference=15
@@ -138,6 +136,7 @@ xload_match_b match_b 0 0 vdd_io vdd_io load_match_b sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
+option klu
 save xrow.fg
 
 * STEP PER BIT

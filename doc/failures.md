@@ -297,6 +297,7 @@ The row took 5.59 pJ a search at tt on the extracted core (energy bench on commi
 - Third attempt: the replica unpowered from the end of equalize, with inv_ref held by the latch. A first version gated the replica with sw1 directly and took the row to 0.427 uW (energy bench, 4.27 pJ), but its footer turned off before the equalize switch had opened, and the nominal threshold error at ss_cold rose from +1.06 to +1.51 mV (trapezoidal deck). The version kept turns the replica off through a NOR of sw1 and equalize, after the switch has opened. The row draws 0.440 uW (4.41 pJ), and the nominal errors with gear integration read +0.23 and +0.55 mV at tt and ss_cold against +0.57 and +0.87 mV without the change.
 - Not met: the largest term left is the plate drivers' 1.97 pJ, of which about 1.1 pJ is the coupling between neighbouring plate lines in the drawn core (0.86 pJ on the schematic). The aim stands in `signoff/pending`.
 - The row at ff_hot fell from 1.004 to 0.752 uW in the same steps (search at ff_hot in `.ci/run`, extracted core), so the earlier aim there is met and is now the project's row row_power_hot.
+- Fourth attempt, with the row drawn whole: the plate lines of the array were reordered so that few neighbours swing against each other (Plate-line coupling in the drawn core, below). On the extracted tile the plate drivers take 1.86 pJ against 1.97 pJ on the old core with schematic drivers, but the tile's own wiring and the drawn latch add more than that saves: 4.76 pJ a search at tt in all (energy bench on the extracted tile, full extraction), of which the latch takes 0.89 pJ against 0.48 pJ on the schematic. The aim stays in `signoff/pending` with that figure, and the next cut is the drawn latch's wiring (fire 0.51 pJ and return 0.24 pJ of its share).
 
 ## CI time over 120 core-minutes
 
@@ -305,3 +306,66 @@ The first clean-clone `.ci/run` with the repairs above (commit f401480) passed i
 - Cause: gear integration made a threshold sample about 20 % slower than the trapezoidal rule, and the deck still carried a warm-up search before its first block and a repeat of its first block at the end.
 - Fix: the blocks follow the 16-tick auto-zero directly, and the repeat block is gone, so a sample runs 15.2 us instead of 16.9 us. On four ss_cold samples the errors agree with the longer deck within 0.7 uV and the CPU time fell by about a quarter. At tt the nominal error moved by one bisection step (0.567 to 0.397 mV). The repeat block had read 0.1 to 12 uV on the samples it was run on (history of earlier trials, fg at the end of equalize).
 - A largest step of 50 ns instead of 20 ns would have saved 15 % more but moved every error by one or two bisection steps, so it was not kept.
+
+## Plate-line coupling in the drawn core
+
+Each plate line of the drawn core held 4.3 to 5.3 fF to a neighbouring line of the other kind, 162 fF between data and reference lines in all (`signoff extract signoff/orcham_core.toml orcham_core` on commit 51d11c5), and at equalize and at return those neighbours swing in opposite directions.
+
+- Cause: in every column of the array the bottom-plate lines of the nine rows lie side by side under the plates, and the rows alternate between data and reference units, so seven of the eight neighbouring slots held lines of opposite kinds.
+- Fix: the even rows keep to one end of the slot range and the odd rows to the other (slots 5 4 3 6 2 7 1 8 0 for rows 0 to 8), which leaves three neighbouring pairs of opposite kinds, all of them short. A search over every order that lets each via jog clear of the higher rows' lines found none with fewer. Two lines on neighbouring slots of one net now share one via on the channel track. The data-to-reference coupling fell to 97.8 fF (same extraction, drawn core of the tile), and the plate drivers' share of a search on the extracted tile is 1.86 pJ against 1.97 pJ on the old core (energy bench at tt), although the tile adds the drivers' own wiring.
+
+## Pin plan of the plate drivers
+
+The first plan for the tile put the data drivers in one row and the reference drivers in the row above, under the array's pins. With a pin of each kind at least a driver's width from the last of its kind, the pins spread over 55.7 um, the array's fan-out needed 16 jog levels, and the tile came to about 7150 um2, over the plan's 7000 um2.
+
+- Fix: every other pin goes to the lower row, whatever its kind, so both rows hold data and reference drivers. The pins then span 46 um, the fan-out's jogs run on metal 1 across the metal 2 lines (a jog waits only for jogs that overlap it and for a drop to a pin beside its own line), and the tile is 96.96 x 71.555 um (6938 um2, `make layout`). The data drivers are all mirrored, so that each data driver's stored strip lies left of its live strip and the line from the left edge never overlaps the line from the buses.
+- The core grew from 50.265 to 53.545 um in height with the deeper fan-out, and its width fell from 98.96 to 96.96 um, as the VSS route beside the array moved from 3 um to 1 um from it (5191.7 against 4974.2 um2).
+
+## Input lines of the driver rows
+
+The first track plan of the tile, first fit by the left end of each line, found no track for some lines in both rows, although no point of a row is crossed by more lines than it has tracks.
+
+- Cause: a via on a strip and a via on the neighbouring track, closer than 0.46 um in x, have metal 2 pads that touch, and the live and stored strips of a data driver are 0.4 um apart, as are the strips of two drivers that abut.
+- Fix: the pin plan keeps 0.1 um between drivers, the track plan goes back on a dead end (longest lines first), and one more track runs between the two kinds of output pad for the data drivers' lines alone.
+
+## Via 3 with no cut
+
+LVS of the first tile found every live and reference line cut off from its driver, with 40 nets too many.
+
+- Cause: the tile drew via 3 as a 0.2 um square, which Magic accepts but writes to GDS with no cut.
+- Fix: via 3 is drawn 0.32 um square, as in the core, and its metal 4 pad stays 0.34 um wide so that pads on neighbouring buses 0.64 um apart keep their spacing.
+
+## Latch hold nodes of the first drawn latch
+
+The first drawn latch was DRC and LVS clean, but its extraction decided only 7 of the 11 latch cases at tt, ss_cold and fs_cold, with an input offset above 5 mV towards match = 1 (latch bench decks on the extracted cell, outside CI).
+
+- Cause: the hold nodes saw different couplings to the nets that switch after isolation, for example 3.11 against 2.61 fF to their own side nodes and 0.31 against 0.87 fF to track, because the capacitor groups were translated rather than mirrored and the two hold lines ran over different devices. A millivolt of offset allows only about 0.03 fF of difference for each volt of swing on a 52 fF hold node.
+- Fix: the latch is mirrored about its axis, from the isolation gates to the output inverters, with the hold and side nodes crossing over on metal 2 bars between VDD bars. The hold nodes now differ by at most 0.006 fF to any switching net, and the extraction decides 11 of 11 at the four corners (delay 8.4 ns at tt, 20.3 ns at ss_cold). Balancing the hold nodes alone was not enough: side_a carried 0.43 fF more than side_b from the bar stack until a VDD bar above it evened them out.
+- The drawn latch takes 0.89 pJ a search at tt against 0.48 pJ on the schematic (energy bench on the extracted tile), and its kickback charge on inn is about 2.5 times the schematic's (0.42 against 0.18 fC at tt, latch bench on the extracted cell).
+
+## Latch power-off race
+
+The inverters were unpowered in the fire tick from the latch's fire_b, which reached sw3_core through its own chain from the clock, while the isolation gates were driven from track and track_b. The latch bench printed a lead of only 0.37 ns at ff_hot, and no row held it.
+
+- Fix: the NAND that makes sw3_core_b takes a fresh inverter of track_b in place of fire_b, so the power-off cannot start before both isolation gates are off. Its pull-up is 1 um long, because the new chain alone left a lead of 0.06 ns at ff_hot. The bench now measures from the later of track falling to 10 % and track_b rising to 90 % of the supply to sw3_core falling through half of it.
+- The lead is 0.73, 1.24, 0.46 and 0.97 ns at tt, ss_cold, ff_hot and fs_cold (latch bench, schematic), and 0.44 to 0.49 ns over 10 fixed-seed mismatch samples at ff_hot (mean 0.469 ns) against 0.36 to 0.38 ns before. The project's row latch_poweroff holds it to at least 0.3 ns at the four corners.
+
+## Planted model fault in the drawn row
+
+weak_plate_pulldown drew the plate pull-down stack of xor_driver at L = 20 um in the schematic. Once the row is simulated from its drawn tile, the patch must change the driver's layout too, and a 20 um channel does not fit the 3 um wide driver. Any length that fits settles the plate within the equalize tick, so model_step cannot see it.
+
+- Fix: the planted fault that must move the model's figure is now unit_undersized, which draws the two sub-units of bit 0 at 1.2 um instead of 1.4 um in cap_array's schematic and in the core's script alike. LVS still matches, and model_step reads 11.2 mV against its 2 mV limit (model bench at tt on the faulted copy), because the model's unit is the mean of the 16 data units while the row's step is taken on one of bit 0's searches.
+
+## Model bench row deck by trapezoid
+
+The row_step deck of the model bench integrated by trapezoid, which had rung 1 to 2 mV on fg in the threshold deck. Run by gear on the same netlists (drawn core with the reordered slots, drivers and latch as schematics), model_step went from 0.314 to 0.163 mV, with the row's steps at R = 0, 7 and 15 at 49.52, 50.01 and 50.04 mV by trapezoid and 49.67, 50.00 and 49.81 mV by gear (`signoff sim signoff/orcham.toml model --corner tt`). On the extracted tile it reads 0.18 mV.
+
+## CI time on the extracted tile
+
+Every row bench now simulates the tile's extraction, with 4636 capacitors against 774 for the core alone. A threshold sample took 317 s of CPU at tt, against about 61 s in the last CI run on the core, and a search run 244 s against 182 s.
+
+- Cause: under gear integration KLU needed three times the Newton iterations of the default solver on the full extraction (10003 against 3473 for the first 4 us of the threshold deck), and most of the extraction's coupling capacitors join the input lines and the drivers' inner nodes to their neighbours, which fills the matrix.
+- Fix: the benches simulate a copy of Magic's extraction in which every coupling capacitor between an input line (live, stored, ref) or a driver's inner node and another net is moved to ground at both ends, unless it also touches fg, inv_out, inv_ref or a net of the core or the latch (`make extraction`, `python3 -m orcham_meas reduce`, 3146 of 4636 moved). Every net keeps its total capacitance, and the input lines are held by their sources in every bench. With it KLU is the faster solver again (53 s against 68 s for the threshold deck at tt, same trials). The threshold error at tt moved from -0.12914 to -0.12935 mV and the step from 48.4665 to 48.467 mV, and the search at tt moved its row power from 0.47578 to 0.47231 uW and its delay from 12.587 to 12.56 ns.
+- The threshold deck starts in the auto-zero state, so its operating point already holds fg at the trip point and a 4-tick auto-zero releases it, in place of the 16-tick auto-zero after power-up (error -0.12929 against -0.12935 mV at tt). Its bisection starts in a window of 16 cells about the trim of zero error, which widens when the flip lies outside it, and its blocks are 1.1 us with the next auto-zero 1 ns after the fire tick.
+- Tried and dropped: taking the search's decisions from 16 searches at 1.5 us before 16 at 100 kS/s for the power saved nothing (201.7 against 204.2 s of CPU at tt), because the idle time between searches costs about 10 time points a microsecond against 250 in a search, and the power of the last 16 searches alone was 17 % higher (0.552 against 0.472 uW), as they hold the larger distances. Slower data edges (2 ns) and a looser trtol changed nothing, and the trapezoidal rule on the threshold deck saved 35 % but moved the flip by one or two bisection cells.
+- The drift deck's largest step went from 100 ns to 5 us, which saved about 10 % and moved drift_mv by 0.003 mV (schematic runs). Steps of 1 to 2 us in the search deck saved about 30 % but moved its power by 3 to 12 %, because the supply current rings at idle under the trapezoidal rule, so they were not kept.
