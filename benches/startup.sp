@@ -12,7 +12,7 @@ orcham_core first auto-zero after power-up, from fg at 0 V and at VDD
 
 * OPTIONS
 * residuals of a tenth of a millivolt need a tighter reltol than the default
-.option reltol=1e-5
+.option reltol=1e-4
 
 * SUPPLY RAMP
 Vsupply vdd_ramp 0 PWL(0 0 1u {vdd})

@@ -202,14 +202,16 @@ unlet latched
 
 * LATER TRIALS
 * block 1 at D = R and no trim, block 2 at D = R + 1 for the unit step, then a
-* bisection on a grid of VDD / 256, about 0.2 mV on fg, between the no-trim
-* trial (1) and the full-trim trial (0). It starts in a window of 16 cells about
+* bisection on a grid of VDD / 128, about 0.4 mV on fg, between the no-trim
+* trial (1) and the full-trim trial (0). The decisions near the flip move by one
+* to four cells of VDD / 256 with the trials before them, so a finer grid reads no
+* truer figure. The bisection starts in a window of 8 cells about
 * the trim of zero error and skips the trials outside it. A window edge that
 * was never tried is tried once the window is used up, and a flip beyond it
 * opens a window of twice the width on that side. Each sample ends in one cell
 * of the grid, as a bisection over the whole range would
 let low = 0
-let high = 256
+let high = 128
 set block = 1
 while high - low > 1
   set trim = 0
@@ -228,7 +230,7 @@ while high - low > 1
         let cell = top
       end
     end
-    let value = cell * $supply / 256
+    let value = cell * $supply / 128
     set trim = "$&value"
   end
   alter etrim gain = $trim
@@ -251,8 +253,8 @@ while high - low > 1
     echo "step_mv = $&step"
 
     * first window
-    let width = 16
-    let centre = floor(128 * step / trim_step + 0.5)
+    let width = 8
+    let centre = floor(64 * step / trim_step + 0.5)
     let bottom = centre - width / 2
     let top = centre + width / 2
     if bottom < low

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice against the specification before design work, by readers who had no part in it and who worked cases by hand without simulating. The first review gave findings R1 to R16; the plan was fixed and its blocks follow the fixed plan. A second reading of the fixed plan gave cases S1 to S4, which we took into the first cut of the row. A review of the landed netlists gave cases C1 to C3, and the corner crossings gave C4. The resized reset switch and plate drivers and the changed drift deck were then reviewed as the plan was (D1 to D3). A review of the drawn core gave cases E1 to E5, a review of the plan for the row tile, the array and the nearest-match mode gave T1 to T5, and the circuits changed for them were reviewed once more (F1 and F2).
+The plan was reviewed twice against the specification before design work, by readers who had no part in it and who worked cases by hand without simulating. The first review gave findings R1 to R16; the plan was fixed and its blocks follow the fixed plan. A second reading of the fixed plan gave cases S1 to S4, which we took into the first cut of the row. A review of the landed netlists gave cases C1 to C3, and the corner crossings gave C4. The resized reset switch and plate drivers and the changed drift deck were then reviewed as the plan was (D1 to D3). A review of the drawn core gave cases E1 to E5, a review of the plan for the row tile, the array and the nearest-match mode gave T1 to T5, and the circuits changed for them were reviewed once more (F1 and F2). A review of the mended circuits gave G1 to G6, of which G1 to G5 go with the drawn row tile, and a review of the plan for a search without a fast clock gave H1 to H5, which go with the clocking work that follows.
 
 Every figure below names its bench and corner, and is from a schematic simulation unless it says extracted core. "Not run" means the covering test does not exist yet.
 
@@ -239,7 +239,7 @@ One reviewer read the landed netlists, the extracted core of a sign-off run, the
      - serious
      - Once the tile is the only drawn cell, faults that patch a schematic alone are invisible and those that break LVS are crashes.
      - Circuit faults patch the schematic and the layout script alike, and orcham_core stays listed for the core decks.
-     - Not run yet. It comes with the drawn tile.
+     - latch_inputs_swapped patches orcham_row's schematic and the tile script, and decide_tt catches it. weak_plate_pulldown could not be drawn (a 20 um channel does not fit the driver), so unit_undersized, which draws bit 0's sub-units at 1.2 um in cap_array's schematic and the core script, is the fault of the model's figure (model_step 11.2 mV on the faulted copy). plate_lines_joined joins two plate lines in the tile and LVS of orcham_row catches it. orcham_core stays listed for the model's core decks, and model_step reads 0.18 mV on the tile at tt. See the README, Results, for the clean-clone run.
    * - T2
      - serious
      - Unwritten rows of an array hold 0x0000 and can win a nearest-match.
@@ -250,6 +250,11 @@ One reviewer read the landed netlists, the extracted core of a sign-off run, the
      - About 2 pJ of the 5.6 pJ a search was in no line of the budget, and unpowering the inverters from sw4 races the park device against the latch's isolation.
      - The energy bench splits the supply charge by tick and block first. The inverters are unpowered from the latch's fire_b, after its inputs are isolated, and the replica from the end of equalize.
      - Energy bench at tt (README, Energy of a search): 5.59 to 4.41 pJ, the unexplained part being the plate lines' coupling in the drawn core. The latch bench's poweroff_ns gives 1.07 ns from isolation to power-off at ss_cold. A schematic check with the inverters powered through the fire moved the flip by under 0.02 mV, and the replica's gating moved it by -0.13 to +0.17 mV over eight corners and crossings (review of the changed circuits, below). The 4.0 pJ aim is missed and stands in `signoff/pending`.
+   * - T4
+     - moderate
+     - The array logic at N = 8 keeps the shared parts at about 1.9 uW, and each row adds a gate latch and a match flop with its load, so 2.0 uW at N = 8 is missed.
+     - Row gates behind one write gate, a budget of 2.4 uW at N = 8 for searches, and nearest-matches timed in their own activity run.
+     - Not run yet. It comes with the array logic.
    * - T5
      - moderate
      - CI used 171 core-minutes, about 90 minutes on a 2-core machine, and the 60 threshold samples took 6242 s of it.
@@ -282,3 +287,51 @@ Unpowering the replica after equalize and the inverters in the fire tick changes
      - README, Results. Met.
 
 Not checked by the reviewer: mismatch with the new gating at ff_hot and at the crossings, the drawn tile (after isolation inv_out can swing by up to 1 V, and each 0.1 fF from inv_out to the latch's hold node costs about 0.05 mV on fg), the energy table, the logic and the flow. When sw3 falls 500 ps after sw4, sw3_core rises briefly and powers the inverters while the latch is in reset, which costs charge only but matters for the array, where sw3 carries the drivers of N rows.
+
+Review of the mended circuits
+-----------------------------
+
+One reviewer read the changed schematics and netlists, the pending list, CI's script and a clean-clone run of 51d11c5 with its run folders, and reran the searches outside the project at three corners, eight crossings and 16 mismatch samples on the extracted core, all of them right. The cases below were mended with the drawn row tile, except G6, which belongs to the work on the clock that follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 28 24 34
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, and state
+   * - G1
+     - moderate
+     - The isolation gates and the inverters' power-off started from the same edge along different chains, with a lead of only 0.37 ns at ff_hot that no row held and that no mismatch run had seen.
+     - The power-off takes a fresh inverter of track_b, the isolation gates' own control, so it can only start once both gates are off. The lead is measured from the later of the two.
+     - latch bench (schematic): 0.73, 1.24, 0.46 and 0.97 ns at tt, ss_cold, ff_hot and fs_cold; 0.44 to 0.49 ns over 10 fixed-seed mismatch samples at ff_hot, run once outside CI. The project's row latch_poweroff holds at least 0.3 ns at the four corners. Met.
+   * - G2
+     - moderate
+     - Data and reference plate lines lay side by side in the drawn core and swung in opposite directions, about 1.1 pJ of a 4.41 pJ search.
+     - The rows of each column of the array keep their lines to the two ends of the slot range by parity, so three neighbouring pairs of opposite kinds are left, all short. In the tile the plate lines go straight up on metal 3 at the array's pin pitch.
+     - Coupling between data and reference lines 162 fF before and 98 fF in the core of the tile, 102 fF in the whole tile (`signoff extract`). Energy bench on the extracted tile at tt: plate drivers 1.86 pJ against 1.97 pJ, but the drawn latch and the tile's wiring bring the row to 4.76 pJ, so the 4.0 pJ aim is not met and stands in `signoff/pending` with four recorded attempts.
+   * - G3
+     - low
+     - The model bench's row deck integrated by trapezoid, which had rung 1 to 2 mV on fg in the threshold deck.
+     - row_step integrates by gear.
+     - model_step 0.314 mV by trapezoid and 0.163 mV by gear on the same netlists (drawn core, schematic drivers and latch), 0.18 mV on the extracted tile. Met.
+   * - G4
+     - low
+     - T4 stood in the text of this review but not in its table.
+     - Row added above with its state.
+     - This table. Met.
+   * - G5
+     - moderate
+     - A clean-clone CI of 51d11c5 took 123.9 core-minutes, over the budget of 120, before the tile's extraction slowed every row bench.
+     - The benches simulate a copy of the tile's extraction with the input lines' and the drivers' inner coupling moved to ground, the gear decks use KLU again, the threshold deck starts in the auto-zero state with a narrower first window and 1.1 us blocks, and the start-up, az_dc and latch decks have an explicit largest step. Each bench has a budget from the clean-clone run.
+     - The README's CI time table, from the clean-clone `.ci/run` with the tile.
+   * - G6
+     - high
+     - The product with its routed logic takes 24.2 pJ a search at tt, against about 5.7 pJ for a digital compare, because the logic's 10 MHz clock runs all the time.
+     - Ticks from an oscillator in the IP and the logic in two clock domains.
+     - Not run yet. It comes with the clocking work, and logic_power stands in `signoff/pending`.
+
+No requirement of the specification was eased by any fix.
+

@@ -24,6 +24,8 @@ A search moves fg by (R - D + 0.5) steps, where D is the Hamming distance and on
 
 The phase wires sw1 to sw4 come from the sequencer `orcham_seq` (a 100 ns tick from a gated 10 MHz clock): an auto-zero before a search every 16 searches and at each refresh pulse, then per search one equalize tick, two amplify ticks and one 100 ns fire tick.
 
+The whole row is drawn as one tile of 96.96 x 71.555 um (Row tile), whose buses and supply straps run straight through it, so that rows placed one above the other form a match array with no wiring between them.
+
 ## Results
 
 The figures below come from `.ci/run` on a clean clone of commit f791351 with an empty HOME, which runs `signoff run` on `signoff/orcham.toml`, `signoff/orcham_core.toml` and `signoff/orcham_row.toml`. The first two ended in SIGNOFF PASS. The third ended in SIGNOFF OPEN, open only on the items of the row tile, which is not drawn yet (`signoff/pending`). Every bench that places the core (search, threshold, drift, startup and the model bench) simulated the extraction of the drawn core, with the plate drivers, the latch and the kit buffers as schematics. The stability and az_dc benches simulate the cap_array and az_inverter schematics, because the drawn core joins fg and fgr into one net and the auto-zero loop can only be opened between the leaves. signoff's own table marks the analog rows "met on the schematic", also those of the benches that place the core, whose drivers and latch stay schematics. We read the cell netlist of one run folder of each bench that places the core (search, threshold, drift, startup and model), and each holds the extracted core with its 774 wiring capacitors.
@@ -77,50 +79,76 @@ Open rows and parts are listed in `signoff/pending`, which CI prints.
 
 ### Energy of a search
 
-The energy bench (`benches/energy.sp`, `datasheet/datasheet.toml`, run by `make datasheet-runs`) plays the search bench's 32 searches through a copy of orcham_row whose plate drivers, core and latch each have their own supply. `make energy-row` writes that copy from `spice/orcham_row.spice` with `python3 -m orcham_meas split-row`. `python3 -m orcham_meas energy` integrates each supply over the search bench's power window and splits the charge by tick, from the phase wires at the row. The first 100 ns after a fire, when the plates return to their idle levels, is counted as return. Every figure is in pJ per search at tt, auto-zero share included, from `signoff sim datasheet/datasheet.toml energy --corner tt --samples 0` on the extracted core.
+The energy bench (`benches/energy.sp`, `datasheet/datasheet.toml`) plays the search bench's 32 searches through a copy of the extracted tile in which the plate drivers, the core and the latch each have their own supply. `make energy-row` writes that copy from Magic's full extraction of the tile with `python3 -m orcham_meas split-row`, which gives each device and capacitor on VDD to the block that its other nets belong to. `python3 -m orcham_meas energy` integrates each supply over the search bench's power window and splits the charge by tick, from the phase wires at the row. The first 100 ns after a fire, when the plates return to their idle levels, is counted as return. Every figure is in pJ per search at tt, auto-zero share included.
 
-| Tick | Plate drivers, before | after | Core, before | after | Latch, before | after | Row, before | after |
+| Tick | Plate drivers, core | tile | Core, core | tile | Latch, core | tile | Row, core | tile |
 |---|---|---|---|---|---|---|---|---|
-| auto-zero share | 0.004 | 0.003 | 0.237 | 0.246 | 0.003 | 0.003 | 0.244 | 0.252 |
-| equalize | 0.875 | 0.878 | 0.638 | 0.743 | 0.045 | 0.085 | 1.558 | 1.706 |
-| amplify | 0.022 | 0.023 | 1.299 | 0.741 | 0.012 | 0.008 | 1.333 | 0.772 |
-| fire | 0.012 | 0.010 | 0.599 | 0.111 | 0.303 | 0.275 | 0.914 | 0.396 |
-| return | 0.915 | 1.043 | 0.322 | 0.080 | 0.116 | 0.112 | 1.353 | 1.235 |
-| idle | 0.145 | 0.009 | 0.047 | 0.041 | -0.005 | -0.004 | 0.187 | 0.046 |
-| total | 1.973 | 1.967 | 3.142 | 1.963 | 0.473 | 0.479 | 5.587 | 4.409 |
+| auto-zero share | 0.003 | -0.042 | 0.246 | 0.311 | 0.003 | 0.003 | 0.252 | 0.272 |
+| equalize | 0.878 | 0.862 | 0.743 | 0.677 | 0.085 | 0.101 | 1.706 | 1.640 |
+| amplify | 0.023 | 0.058 | 0.741 | 0.749 | 0.008 | 0.044 | 0.772 | 0.851 |
+| fire | 0.010 | 0.015 | 0.111 | 0.116 | 0.275 | 0.511 | 0.396 | 0.642 |
+| return | 1.043 | 0.973 | 0.080 | 0.106 | 0.112 | 0.236 | 1.235 | 1.315 |
+| idle | 0.009 | -0.002 | 0.041 | 0.042 | -0.004 | -0.004 | 0.046 | 0.036 |
+| total | 1.967 | 1.864 | 1.963 | 2.002 | 0.479 | 0.892 | 4.409 | 4.757 |
 
-"Before" is the design of commit eb6da82 (data bits through kit buffers), "after" that of commit f401480. The phase buffers of the bench take 0.43 and 0.42 pJ more, which the row's figure leaves out. The core is the two inverters with their phase gates and park device.
+"Core" is the design of commit f401480 with only the core drawn and the drivers and latch as schematics (`signoff sim datasheet/datasheet.toml energy --corner tt --samples 0` on that commit), "tile" the drawn row of this release (the same command on commit @@COMMIT@@, full extraction). The bench's phase buffers take 0.76 pJ more on the tile, against 0.42 pJ, because the buses and the sw3 lines of the tile now carry their wiring. The negative entries are charge that the drivers' supply takes back at the auto-zero's edges.
 
-- The 2 pJ that the plan's budget did not explain is mostly in the plate lines. The same bench on the schematic of eb6da82 gives 0.86 pJ to the plate drivers against 1.97 pJ on the extracted core. Each plate line of the drawn core holds about 17 fF of wiring, of which 4.3 to 5.3 fF goes to each neighbouring line of the other kind (a data line beside a reference line), and at equalize and at return those neighbours swing in opposite directions.
-- The inverters are unpowered in the fire tick once the latch's inputs are isolated (core fire 0.60 to 0.11 pJ). The edge is taken from the latch's fire_b, after its delayed clock, so that the park device cannot lift inv_out before the sample is held. The latch bench prints the margin as poweroff_ns (1.07 ns at ss_cold after the isolation gates are off).
-- The replica inverter is unpowered from the end of equalize until the next search, and inv_ref is held by the latch (core amplify 1.30 to 0.74 pJ). Its enable falls after the equalize switch has opened.
-- The lighter latch hold node (see Design failures, equalize settling) lowered the return tick of the core.
-- The row takes 4.41 pJ a search against our aim of 4.0 pJ, which stands in `signoff/pending`. The next cut is the plate-line coupling, which the row tile's drawing can reorder.
+- Reordering the array's plate lines took the plate drivers from 1.97 to 1.86 pJ, although each plate line of the tile now also holds its driver's wiring and its vertical to the array (21.1 fF of wiring a line against 17.6 fF in the core).
+- The drawn latch takes 0.89 pJ against 0.48 pJ on its schematic, most of it in the fire and return ticks (0.51 and 0.24 pJ), where its clock, isolation and regeneration nets swing with their wiring.
+- The row takes 4.76 pJ a search on the extracted tile against our aim of 4.0 pJ, which stands in `signoff/pending` with four recorded attempts (Design failures, search energy over our aim). The next cut is the drawn latch's wiring.
 
 ### Drawn core
 
 ![Drawn core: capacitor array on the left, inverter block on the right](doc/orcham_core_layout.png)
 
-`layout/orcham_core.tcl`, run by `make layout`, draws the core with the kit's Magic device generators and writes `build/layout/orcham_core.gds`. The picture is made by `make layout-picture` (`layout/plot_layout.py`, with KLayout's Python module).
+`layout/orcham_core.tcl`, run by `make layout`, draws the core with the kit's Magic device generators and writes `build/layout/orcham_core.gds`. The tile's script draws the same core with the same procedures. The picture is made by `make layout-picture` (`layout/plot_layout.py`, with KLayout's Python module).
 
 - The 63 sub-units sit on a 7 by 9 grid at a 4.5 um by 3.0 um pitch, inside one ring of dummy sub-units whose plates are on VSS. The offset sub-unit is at the centre, and the two sub-units of every unit are point-symmetric about it, with data and reference units alternating as a checkerboard.
 - fg runs on metal 4 in the column gaps with a finger to each top plate, so every plate sees the same fg surroundings. The bottom-plate lines run on metal 2 under the plates, which shield them, and join per net in a channel below the array. No bottom-plate line passes under fg metal 4.
+- In every column the even rows, which hold one kind of unit, keep their lines to one end of the slot range and the odd rows to the other, so only three neighbouring pairs of lines swing against each other, all of them short. The array's fan-out places its pins where the plate drivers of the tile sit, with its jogs on metal 1 across the metal 2 lines.
 - The inverter block has an NMOS row and a PMOS row in their own guard rings, with the nets on fixed metal 2 tracks between them. The reset switch, its compensation device and the device's gate inverter sit at the left edge, where fg enters, and the main and replica inverters sit side by side in the same orientation between dummy devices. A VSS track runs between the reset track and inv_out along the whole reset track, and another under fg up to the main inverter. The gates that enable the replica sit at the right end.
 
 | Figure | Value | Run |
 |---|---|---|
-| orcham_core.area_um2 | 4974.2 um2 (4630.9 um2 before the repairs) | `signoff run signoff/orcham_core.toml` in `.ci/run` |
-| orcham_core.wiring_fF | 480.4 fF | same |
-| DRC (Magic full rules and the kit's KLayout deck), LVS | clean, 113 devices and 58 nets match | same |
-| Injection at release (startup inject_mv) | +0.19, +0.15, +0.42, +0.12 mV at tt, ss_cold, ff_hot, fs_cold | `signoff sim signoff/orcham.toml startup` in `.ci/run`, extracted core |
-| Injection over the other crossings | +0.08 (sf_high_hot) to +0.52 mV (fs_high_hot), a spread of 0.44 mV with the four corners | `signoff sim crossings/crossings.toml startup --corner C --samples 0`, commit e5216d1, extracted core |
-| reset to inv_out, reset to fg, compensation gate to fg | 0.45 fF, 0.31 fF, 0.30 fF (3.21, 0.26 and 0.73 fF before) | `signoff extract signoff/orcham_core.toml orcham_core` |
+| orcham_core.area_um2 | 5191.7 um2, 96.96 x 53.545 um (4974.2 um2 before the tile) | `signoff run signoff/orcham_core.toml` in the `.ci/run` named under Results |
+| orcham_core.wiring_fF | 511.2 fF | same |
+| DRC (Magic full rules and the kit's KLayout deck), LVS | clean, 104 devices and 40 ports match | same |
+| core_startup residual after the first auto-zero | -0.0005 to +0.0001 mV at tt, ss_cold and ff_hot | same |
+| Coupling between data and reference plate lines | 97.8 fF in the core (162 fF before the lines were reordered) | `signoff extract signoff/orcham_core.toml orcham_core` |
 
-Each plate line couples 1.13 to 1.18 fF to fg outside its own capacitors (0.57 fF for the offset line), about 11 % of a unit for every line, so the weights keep their ratios and the step grows with them. The lines also couple 4.3 to 5.3 fF to each neighbouring line of the other kind, which costs about 1.1 pJ a search (Energy of a search).
+Each plate line couples 1.1 to 1.2 fF to fg outside its own capacitors (0.57 fF for the offset line), about 11 % of a unit for every line, so the weights keep their ratios and the step grows with them.
 
 ### Row tile
 
-The row is drawn next as one abutting tile (plate drivers, core and latch). `signoff/orcham_row.toml` is its configuration of kind analog. It includes `signoff/orcham_row.limits.toml`, a byte copy of the locked limits, lists orcham_row with its schematic (`build/netlist/orcham_row.spice`, every leaf, the core and the estimated wire loads) and the layout file that the tile's script will write, and runs the row_startup row with `benches/row_startup.sp` on the tile alone at tt, ss_cold and ff_hot. The tile is not drawn yet, so its DRC, LVS, extraction and row_startup are open in `signoff/pending`, and the configuration ends in SIGNOFF OPEN. The deck itself runs on the schematic, where the residual after the first auto-zero is 0.002 mV at tt and the injection 0.43 mV without the drawn core's wiring (`signoff sim signoff/orcham_row.toml startup --schematic --corner tt --samples 0`).
+![Row tile: the array at the top left, the inverter block at the top right, the latch under it, the driver rows at the bottom and the buses on the right](doc/orcham_row_layout.png)
+
+`layout/orcham_row.tcl`, run by `make layout`, draws the whole row as one tile and writes `build/layout/orcham_row.gds`. It sources the core's script and the short scripts of the three other leaves (`layout/xor_driver.tcl`, `layout/ref_driver.tcl`, `layout/sa_latch.tcl`), draws each leaf once with the kit's device generators, and places them around its own copy of the core. The picture is made by `make layout-picture`.
+
+- The 32 plate drivers sit in two rows under the array, every other pin of the array in the lower row, each driver right under its pin, so every plate line runs straight up on metal 3. The array's fan-out sets its pins at the drivers' pitch. All 16 data drivers are one cell in one orientation (mirrored, so that the stored strip lies left of the live strip), and all 16 reference and offset drivers another, unmirrored.
+- The drivers' input lines run on metal 2 over the rows: stored from the left edge, live, ref and sw3 from the buses. The offset driver's code is tied to the VDD strap.
+- live[15:0], ref[14:0] and sw1 to sw4 run as buses on metal 4 from the top edge to the bottom edge over the right half of the inverter block and past the driver rows, with a VSS strap on their left and a VDD strap on the tile's right edge. sw1 and sw2 drop onto the inverter's own tracks. No line but fg and the plate lines passes over the array.
+- The latch sits under the inverter block, right of the array's pins. inv_out and inv_ref come down on metal 3 from the inverter's own tracks, more than 4 um past the end of fg. match and match_b leave on metal 2 at the right edge, and sw3_core, the inverters' power enable, rises on metal 3 along that edge to the core's sw3 pin.
+- The latch is mirrored about its axis from the isolation gates to the output inverters. Its input pair is common-centroid, four single fingers a side in two rows with dummies at the ends, and its hold and side capacitors are mirror images of each other.
+
+| Port | Edge | Layer |
+|---|---|---|
+| live[15:0], ref[14:0], sw1 to sw4 | top and bottom, same x, 74.03 to 95.79 um from the left edge at a 0.64 um pitch | metal 4 |
+| VSS, VDD | top and bottom, straps at 72.53 to 73.53 um and 96.29 to 96.96 um from the left edge | metal 4 |
+| stored[15:0] | left | metal 2 |
+| match, match_b | right | metal 2 |
+
+| Figure | Value | Run |
+|---|---|---|
+| orcham_row.area_um2 | 6938.0 um2, 96.96 x 71.555 um (the core alone 5191.7 um2) | `signoff run signoff/orcham_row.toml` in the `.ci/run` named under Results |
+| DRC (Magic's full rules and the kit's KLayout deck), LVS | clean, 445 devices and 55 ports match | same |
+| row_startup residual after the first auto-zero | -0.0003 to -0.0001 mV at tt, ss_cold and ff_hot | same, extracted row |
+| Capacitance from fg to live, stored, ref, sw4, match, match_b and the latch's inner nets | 0.0065 fF: 0.0039 fF to the latch's out_a, 0.0026 fF to its out_b, and no capacitor of 1 aF or more to the others | same (fg_coupling, own row, at most 0.1 fF) |
+| The same with a second tile abutted on top, for the lower tile's fg | 0.0638 fF: 0.0561 fF to live[10] of the upper tile's lines, 0.0039 and 0.0026 fF to its own latch | `make row-pair`, then `signoff extract layout/orcham_row_pair.toml orcham_row_pair` and `python3 -m orcham_meas coupling`, on commit @@COMMIT@@ |
+| Two tiles abutted one above the other | DRC clean, LVS matches as two rows (13863 um2) | `make row-pair` on commit @@COMMIT@@ |
+
+The upper tile's fg sees nothing of the lower tile above 1 aF. The 0.0561 fF to live[10] of the tile above is the lowest input track of its lower driver row, about 2.5 um from the lower tile's fg bar, past the core's VSS route on metal 4. At 1.8 V it moves fg by 0.26 mV when that bit of the live word changes, within the half step's margin, and the total stays under the 0.1 fF of our row.
+
+The row benches simulate a copy of Magic's extraction of the tile (`make extraction`), in which each coupling capacitor between an input line (live, stored, ref) or a driver's inner node and another net is moved to ground at both ends, unless it also touches fg, inv_out, inv_ref or a net of the core or the latch. Every net keeps its total capacitance, and the input lines are held by their sources in every bench. It keeps CI within its budget (Design failures, CI time on the extracted tile): with it a threshold sample at tt reads -0.12935 mV against -0.12914 mV on the full extraction, and the search's row power 0.4723 against 0.4758 uW. signoff checks that the copy matches the schematic and holds at least half of Magic's capacitance (orcham_row's pex item, 2303 fF). The energy bench and the coupling figures above take the full extraction.
 
 ### Block benches
 
@@ -155,6 +183,8 @@ The sign-off corners pair slow with cold and low supply, and fast with hot and h
 | fs_cold | fs, 1.62 V, 0 C, nominal | 32 | 9.2 | 0.38 | 0.818 | 2.50 | 127.6 | 9.2 | 78.7 | 0.12 |
 
 The startup residual was 0.0005 mV or less at every crossing, and the injection spread over the crossings and the sign-off corners is 0.44 mV. The first run of the crossings, before the reset switch was widened, found 40.7 degrees of phase margin at fs, 1.62 V, 0 C, so that corner (fs_cold) joined the sign-off configuration, where every row that holds at every corner is judged. The inverter current row (6 uA at tt) reads up to 6.5 uA at the high-supply crossings, where it does not apply.
+
+The crossings have not been run on the drawn tile. Their drivers and latch were schematics, and the tile's figures at the four corners are those under Results.
 
 Each run gets its own `--out` folder, because `signoff sim` keeps one folder for each bench of a configuration and refuses a second run while the first holds it. The target fails when a run printed no figures, ended in an error or could not be read, or when a row that holds at every corner is missed. The 45 runs took about 20 minutes on 4 cores, beside other runs.
 
@@ -214,7 +244,7 @@ A plusarg that does not read as one number stops the run. Another testbench can 
 
 ### Model bench
 
-The model takes its four parameters from block benches of the drawn core at the bench's corner, never from the row's own step. `python3 -m orcham_meas model` is the command bench `model` of `signoff/orcham.toml`. It writes three decks around signoff's models and cells (`$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`, which hold the extracted core), runs them in ngspice and then runs the model in Icarus with what they gave.
+The model takes its four parameters from block benches of the drawn core at the bench's corner, never from the row's own step. `python3 -m orcham_meas model` is the command bench `model` of `signoff/orcham.toml`. It writes three decks around signoff's models and cells (`$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`, which hold the extracted core and the extracted row), runs them in ngspice and then runs the model in Icarus with what they gave.
 
 | Parameter | Bench (`benches/model/`) | How it is taken |
 |---|---|---|
@@ -223,7 +253,7 @@ The model takes its four parameters from block benches of the drawn core at the 
 | Voff | core_release.sp | fg 90 ns after the reset switch opens minus fg at the end of a 16-tick auto-zero, with the inverter still powered |
 | Ileak | core_ac.sp | current into fg in the idle state with fg held at the trip point, averaged over the last 1 us of a 3 us transient, gmin 1e-15 |
 
-`row_step.sp` runs the whole row (extracted core, schematic drivers and latch) as the threshold bench does, and takes fg at the end of the equalize tick at D = R and D = R + 1 for R = 0, 7 and 15. `benches/model/model_step_tb.sv` drives the model through the same phases. step_error_mv is the model's step minus the row's at the R where the two differ most, with its sign.
+`row_step.sp` runs the extracted row as the threshold bench does, integrating by gear, and takes fg at the end of the equalize tick at D = R and D = R + 1 for R = 0, 7 and 15. `benches/model/model_step_tb.sv` drives the model through the same phases. step_error_mv is the model's step minus the row's at the R where the two differ most, with its sign.
 
 | Figure at tt | Value |
 |---|---|
@@ -236,7 +266,7 @@ The model takes its four parameters from block benches of the drawn core at the 
 | model step | 49.83 mV |
 | step_error_mv (model_step, within 2 mV) | +0.23 mV |
 
-These come from the model bench in the `.ci/run` named under Results (extracted core). Cpar grew by 3.5 fF with the larger compensation device of the reset switch, and Voff fell with the injection. row_step.sp still integrates by the trapezoidal rule and reads fg at one instant, where the threshold deck rang by 1 to 2 mV with the lighter latch hold node. The row's steps at the three codes agree within 0.33 mV, so we have not moved it to gear, but we have not checked it either. The planted fault weak_plate_pulldown draws the plate pull-down stack of xor_driver at L = 20 um, so a data plate is still falling when the equalize tick ends. The AC benches drive the core's plates directly and do not see it, while the row's step falls to 43.9 mV at R = 0, and step_error_mv reads +5.93 mV (the fault's rerun in the same `.ci/run`, which signoff counted as caught).
+These come from the model bench in the `.ci/run` named under Results (extracted core for the parameters, extracted row for the steps). The row's deck integrated by the trapezoidal rule until this release. On the same netlists (drawn core, schematic drivers and latch) gear took step_error_mv from 0.314 to 0.163 mV, with the row's steps at 49.52, 50.01 and 50.04 mV by trapezoid and 49.67, 50.00 and 49.81 mV by gear (`signoff sim signoff/orcham.toml model --corner tt`). The planted fault unit_undersized draws bit 0's two sub-units at 1.2 um. The model's unit is the mean of the 16 data units, so it hardly moves, while the row's step on bit 0 falls, and step_error_mv reads 11.2 mV on the faulted copy (`signoff sim` of the model bench at tt on a copy with the patch applied).
 
 ### Logic bench and reset test
 
@@ -304,16 +334,9 @@ The run took 534 s in `signoff sim` on a shared machine, of which the flow's own
 
 ## Running it
 
-The project needs these tools, all present on the development machines (the project installs only its Python packages): `signoff` (the sign-off command, which runs Magic, Netgen and KLayout for the drawn core), ngspice 45 with XSPICE and d_cosim, xschem, Magic, Icarus Verilog 13, OpenROAD-flow-scripts under `$FLOW_HOME` with its Yosys and OpenROAD, the sky130A kit under `$PDK_ROOT`, and Python 3.11 with KLayout's Python module for the layout picture. `signoff` judges every row, and only a run whose last line is SIGNOFF PASS is signed off.
+The project needs these tools, all present on the development machines (the project installs only its Python packages): `signoff` (the sign-off command, which runs Magic, Netgen and KLayout for the drawn core and the drawn tile), ngspice 45 with XSPICE and d_cosim, xschem, Magic, Icarus Verilog 13, OpenROAD-flow-scripts under `$FLOW_HOME` with its Yosys and OpenROAD, the sky130A kit under `$PDK_ROOT`, and Python 3.11 with KLayout's Python module for the layout picture. `signoff` judges every row, and only a run whose last line is SIGNOFF PASS is signed off.
 
-Two commands set the project up and test it. The first installs the Python packages, builds everything and runs the row at typical (32 searches on the extracted core, printing the decisions, the delay and the power). The second runs every test and the sign-off:
-
-```
-make typical
-make check
-```
-
-`make typical` runs `make install` (the Python packages of `requirements.txt`) and `make all`, then `signoff sim signoff/orcham.toml search --corner tt --samples 0` into `build/typical`. `make all` netlists the five leaf schematics into `build/netlist/` (with `orcham_core.spice`, the drawn core's schematic that holds cap_array and az_inverter, and `orcham_row.spice`, the row tile's schematic with every leaf), draws the core into `build/layout/orcham_core.gds` and compiles the sequencer image for d_cosim into `build/digital/`. `make check` runs the measurement tests (pytest), the sequencer test (Icarus), `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. CI runs `.ci/run`, which checks the tools, runs `make install` and calls `make check`. `make crossings`, `make threshold-codes`, `make flow`, `make layout-picture` and the datasheet targets below run outside CI.
+`make typical` (see Results) runs `make install` (the Python packages of `requirements.txt`) and `make all`, then `signoff sim signoff/orcham.toml search --corner tt --samples 0` into `build/typical`. `make all` netlists the five leaf schematics into `build/netlist/` (with `orcham_core.spice`, the drawn core's schematic that holds cap_array and az_inverter, and `orcham_row.spice`, the row tile's schematic with every leaf), draws the core and the tile into `build/layout/`, writes the tile's extraction and the benches' copy of it into `build/extracted/` (`make extraction`) and compiles the sequencer image for d_cosim into `build/digital/`. `make check` runs the measurement tests (pytest), the sequencer test (Icarus), `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`. CI runs `.ci/run`, which checks the tools, runs `make install` and calls `make check`. `make crossings`, `make threshold-codes`, `make flow`, `make row-pair`, `make layout-picture` and the datasheet targets below run outside CI.
 
 The datasheet's own runs are kept outside CI in `datasheet/datasheet.toml`, which includes `signoff/orcham.toml` and adds three benches: noise (the .noise estimate of the noise on fg at the auto-zero and amplify operating points), kickback (the latch's kick on inv_out against inv_ref, referred to fg) and search_waves (one search at D = R and one at D = R + 1). `make datasheet-runs` runs them and the drift bench at their corners and writes `build/datasheet/figures.md`, `make datasheet-threshold` runs the 30 threshold samples at tt and ss_cold, and `make datasheet-plots THRESHOLD_RUN=build/datasheet/threshold` draws the pictures in `doc/` with `doc/plot_datasheet.py`. matplotlib is not installed on the development machines, so that script draws with KLayout's Python module.
 
@@ -322,15 +345,15 @@ The datasheet's own runs are kept outside CI in `datasheet/datasheet.toml`, whic
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cells: xor_driver, ref_driver, cap_array, az_inverter, sa_latch |
-| `spice/` | orcham_core, orcham_row and the estimated wire loads, hand-written SPICE |
+| `spice/` | orcham_core, orcham_row, two abutted rows and the estimated wire loads of the block benches, hand-written SPICE |
 | `rtl/` | orcham_logic with the sequencer (orcham_seq is the sequencer alone with its own gate, for d_cosim), orcham_ctrl and the clock gate |
 | `model/` | orcham_model, the real-number model of the row (its bench is in `benches/model/`) |
 | `flow/` | OpenROAD flow script, its configuration and SDC, the activity testbench of the routed logic |
 | `benches/` | ngspice testbenches; `benches/lib/` has the bench-side input buffers, `benches/digital/` the d_cosim stimulus, `benches/logic/` the logic bench and the reset test, `benches/model/` the model bench's decks and its model testbench |
 | `orcham_meas/` | waveform measurements that the benches call after each run |
 | `tests/` | pytest tests of the measurements; `tests/rtl/` the sequencer test; `tests/faults/` the planted faults |
-| `signoff/` | sign-off configurations (the row's benches, the drawn core, the row tile), their locked limits and the pending list |
-| `layout/` | the Magic script that draws orcham_core, and the script that pictures it |
+| `signoff/` | sign-off configurations (the row's benches, the drawn core, the drawn row tile), their locked limits and the pending list |
+| `layout/` | the Magic scripts that draw orcham_core, the three other leaves and the row tile, two abutted tiles with their configuration, and the script that pictures a layout |
 | `crossings/` | configuration of the corner crossings and the script that tables their runs |
 | `datasheet/` | configuration of the datasheet's own benches and the script that tables their runs |
 | `doc/` | design review, design failures, the datasheet pictures and the script that draws them |
@@ -339,18 +362,20 @@ The datasheet's own runs are kept outside CI in `datasheet/datasheet.toml`, whic
 
 | Bench | What it runs | Prints |
 |---|---|---|
-| search | whole row, sequencer in d_cosim, 32 searches over 326 us | correct_decisions, delay_ns, power_uw, row_power_uw |
-| threshold | whole row, phases from PWL sources through kit buffers, static data from DC levels through 1 kOhm, gear integration, one transient a sample: a 16-tick auto-zero, then one 1.2 us block a trial (a 4-tick auto-zero and the measured search), with the next trim set between blocks by stop, alter and resume; bisection of a trim charge on fg, reference distance R as a parameter (15 in the row) | error_mv, step_mv, trim_step_mv |
-| drift | two rows, phases from PWL sources through kit buffers, static data through 1 kOhm, 16 searches and 160 us of idle, reltol = 1e-4 | drift_mv |
-| stability | cap_array and az_inverter schematics, .ac loop gain through a Tian probe between fgr and fg | phase_margin_deg |
-| startup | core, supply ramp, fg preset to 0 V and to VDD, 16-tick auto-zero | residual_mv, inject_mv |
-| model | command: AC, release and idle decks of the core, the row's step at R = 0, 7 and 15, and the model in Icarus | cu_ff, cpar_ff, voff_mv, ileak_pa, step_error_mv |
-| az_dc | az_inverter and cap_array schematics | trip_v, idd_ua, gain, cin_ff, leak_pa |
-| latch | sa_latch from 50 kOhm sources | correct, delay_ns, kick_mv, poweroff_ns |
+| search | extracted row, sequencer in d_cosim, 32 searches over 326 us | correct_decisions, delay_ns, power_uw, row_power_uw |
+| threshold | extracted row, phases from PWL sources through kit buffers, static data from DC levels through 1 kOhm, gear integration, one transient a sample: the operating point in the auto-zero state and a 4-tick release, then one 1.1 us block a trial (a 4-tick auto-zero and the measured search), with the next trim set between blocks by stop, alter and resume; a bisection of a trim charge on fg on a grid of VDD / 256 that starts in a window of 16 cells about the trim of zero error, reference distance R as a parameter (15 in the row) | error_mv, step_mv, trim_step_mv |
+| drift | two extracted rows, phases from PWL sources through kit buffers, static data through 1 kOhm, 16 searches and 160 us of idle, reltol = 1e-4 | drift_mv |
+| stability | cap_array, az_inverter and sa_latch schematics, .ac loop gain through a Tian probe between fgr and fg | phase_margin_deg |
+| startup | extracted core with the sa_latch schematic, supply ramp, fg preset to 0 V and to VDD, 16-tick auto-zero (also orcham_core's core_startup) | residual_mv, inject_mv |
+| startup (orcham_row) | the extracted row alone, the same phases (row_startup) | residual_mv, inject_mv |
+| coupling (orcham_row) | command: the tile's extraction, no corners | fg_coupling_ff and its three largest terms |
+| model | command: AC, release and idle decks of the extracted core, the extracted row's step at R = 0, 7 and 15 (gear), and the model in Icarus | cu_ff, cpar_ff, voff_mv, ileak_pa, step_error_mv |
+| az_dc | az_inverter, cap_array and sa_latch schematics | trip_v, idd_ua, gain, cin_ff, leak_pa |
+| latch | sa_latch schematic from 50 kOhm sources | correct, delay_ns, kick_mv, poweroff_ns |
 | logic | orcham_logic and orcham_model in Icarus, 198 ms of simulated time | searches, plate_moves, failures |
 | reset | orcham_logic in Icarus from unknown inputs | unknown_outputs |
 | flow | command, the logic through OpenROAD, no corners | violations, setup_slack_ns, hold_slack_ns, power_uw, area_um2 |
-| energy (outside CI) | the search bench's searches through a copy of the row with one supply for each block | pJ a search by block and by tick |
+| energy (outside CI) | the search bench's searches through a copy of the extracted tile with one supply for each block | pJ a search by block and by tick |
 
 ### CI time
 
@@ -377,6 +402,6 @@ The searches count the four corners, the five mismatch samples of decide_mismatc
 
 The run of commit f791351 took 19.3 minutes on 8 cores, with 117.2 minutes of user time and 1.3 minutes of sys time, 118.5 core-minutes against the 120 of the budget, so 1.5 core-minutes are left. The first run of the repaired circuits (commit f401480) took 122.0 core-minutes, over the budget, and the threshold deck was shortened after it (doc/failures.md, CI time over 120 core-minutes). The run before the repairs took 171 core-minutes, and CI's threshold samples took 6242 s of it.
 
-Four planted faults live in `tests/faults/` as patches that signoff applies to a copy of the project. latch_inputs_swapped swaps the latch inputs where orcham_row places the latch, so every decision inverts, and decide_tt must fail. weak_plate_pulldown draws the plate pull-down stack of xor_driver at L = 20 um, so a data plate is still falling when the equalize tick ends, and model_step must fail. fgr_pin_missed moves the metal 3 bar that joins fg and fgr in the layout script off the fgr pin, and LVS of orcham_core must fail. thermometer_off_by_one sets one reference plate too many in orcham_ctrl, and logic_bench must fail.
+Five planted faults live in `tests/faults/` as patches that signoff applies to a copy of the project. latch_inputs_swapped swaps the latch inputs where orcham_row places the latch, in the row's schematic and in the tile's script alike, so LVS still matches, every decision of the extracted row inverts and decide_tt must fail. unit_undersized draws the two sub-units of bit 0 at 1.2 um instead of 1.4 um, in cap_array's schematic and in the core's script alike, so the row's step for that bit falls away from the model's and model_step must fail. plate_lines_joined joins the plate lines of the tile's first two drivers, and LVS of orcham_row must fail. fgr_pin_missed moves the metal 3 bar that joins fg and fgr in the core's script off the fgr pin, and LVS of orcham_core must fail. thermometer_off_by_one sets one reference plate too many in orcham_ctrl, and logic_bench must fail. The earlier weak_plate_pulldown, a plate pull-down stack at L = 20 um, cannot be drawn in the 3 um wide driver, and any length that fits settles within the equalize tick (Design failures, planted model fault in the drawn row).
 
 Every bench drives the row's phase wires through sky130_fd_sc_hd__buf_2 buffers on their own supply and loads match and match_b with a kit inverter. The data bits move only while sw3 is low, so no bench gives them a kit buffer. The search bench takes each bit from its d_cosim bridge (100 ps edges) through 1 kOhm, and the threshold, drift and model benches hold the data still for the whole run, each bit from a DC level through 1 kOhm (doc/failures.md, CI time on the extracted core and CI time of the search bench). The d_cosim output delay is 150 ns, above the 100 ns largest time step, because d_cosim cannot take back a step (see `doc/failures.md`); every wire therefore moves 150 ns after the sequencer's clock edge.

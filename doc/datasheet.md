@@ -6,7 +6,7 @@ A search moves fg away from the trip point by
 
     dV = (R - D + 0.5) * VDD * Cu / Ctot,    Ctot = 31.5 Cu + Cpar
 
-where D is the Hamming distance. D <= R leaves fg at least half a step above the trip point (match = 1) and D >= R + 1 at least half a step below it (match = 0). The capacitor array, fg, the inverters and the reset switch form the drawn core. The plate drivers and the latch are schematics in this release.
+where D is the Hamming distance. D <= R leaves fg at least half a step above the trip point (match = 1) and D >= R + 1 at least half a step below it (match = 0). The capacitor array, fg, the inverters and the reset switch form the drawn core, and the row is drawn whole around it as one tile, with the plate drivers in two rows under the array and the latch under the inverter block, so that rows abut into a match array.
 
 ```
  host  --- orcham_logic (10 MHz, gated) ---+--- sw1 sw2 sw3 sw4 (shared by the rows of an array)
@@ -27,19 +27,19 @@ where D is the Hamming distance. D <= R leaves fg at least half a step above the
 
 ### Row (orcham_row)
 
-| Pin | Direction | Function |
-|---|---|---|
-| stored[15:0] | in | stored signature, from orcham_logic |
-| live[15:0] | in | live word captured at start |
-| ref[14:0] | in | thermometer code of R, ref[i] = 1 for i < R |
-| sw1 | in | powers the inverters; with sw2 low it closes the reset switch (auto-zero) |
-| sw2 | in | low during the hold ticks of an auto-zero, high otherwise |
-| sw3 | in | applies the plates; with sw1 it also shorts inv_out to inv_ref (equalize) |
-| sw4 | in | fires the StrongARM |
-| match, match_b | out | decision of the last fire, held until the next |
-| VDD, VSS | supply | 1.62 to 1.98 V |
+| Pin | Direction | Function | Edge of the tile |
+|---|---|---|---|
+| stored[15:0] | in | stored signature, from orcham_logic | left, metal 2 |
+| live[15:0] | in | live word captured at start | top and bottom, metal 4 bus |
+| ref[14:0] | in | thermometer code of R, ref[i] = 1 for i < R | top and bottom, metal 4 bus |
+| sw1 | in | powers the inverters; with sw2 low it closes the reset switch (auto-zero) | top and bottom, metal 4 bus |
+| sw2 | in | low during the hold ticks of an auto-zero, high otherwise | top and bottom, metal 4 bus |
+| sw3 | in | applies the plates; with sw1 it also shorts inv_out to inv_ref (equalize) | top and bottom, metal 4 bus |
+| sw4 | in | fires the StrongARM | top and bottom, metal 4 bus |
+| match, match_b | out | decision of the last fire, held until the next | right, metal 2 |
+| VDD, VSS | supply | 1.62 to 1.98 V | top and bottom, metal 4 straps |
 
-Every input is a full-swing CMOS level from the kit's standard cells.
+Every input is a full-swing CMOS level from the kit's standard cells. The buses and straps run straight through the tile, 72.53 to 96.96 um from its left edge (buses at a 0.64 um pitch from 74.03 um), so that a tile placed on another shares them with no wiring between the two.
 
 ### Logic (orcham_logic)
 
@@ -169,10 +169,10 @@ R = 15 takes the 30 samples of the threshold row in `.ci/run` in place of a run 
 
 | Block | Area | Source |
 |---|---|---|
-| Core (capacitor array, fg, inverters, reset switch) | 4974.2 um2 | drawn, `signoff run signoff/orcham_core.toml` (orcham_core.area_um2) |
-| 16 xor_driver, 16 ref_driver and sa_latch | about 1010 um2 | estimate, not drawn: each device counted as (W + 0.9 um) (L + 0.8 um), doubled for wiring; the latch's 40 um2 of MIM can sit over its devices |
+| Row tile (drivers, core and latch), 96.96 x 71.555 um | 6938.0 um2 | drawn, `signoff run signoff/orcham_row.toml` (orcham_row.area_um2), in the clean-clone `.ci/run` named under Characteristics |
+| of which the core (capacitor array, fg, inverters, reset switch), 96.96 x 53.545 um | 5191.7 um2 | drawn, `signoff run signoff/orcham_core.toml` (orcham_core.area_um2), same run |
 | orcham_logic | 5777 um2 of standard cells | routed by the flow (area_um2) |
-| Row and logic | about 11760 um2 | sum of the above |
+| Row and logic | about 12715 um2 | sum of the tile and the logic |
 
 | Power at 100 kS/s, auto-zero every 16 searches | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|
@@ -197,6 +197,10 @@ The 30 samples of the threshold bench at tt and ss_cold (extracted, the run of `
 ![fg over one refresh interval at ff_hot](datasheet_drift.png)
 
 fg at idle over one 160 us refresh interval at ff_hot, with the 16 searches blanked (drift bench, extracted, from `make datasheet-runs`).
+
+![Row tile](orcham_row_layout.png)
+
+The row tile: the capacitor array at the top left, the inverter block at the top right, the latch under the inverter block, the two rows of plate drivers at the bottom and the shared buses on the right, running from the top edge to the bottom edge (`make layout-picture`).
 
 ![Drawn core](orcham_core_layout.png)
 

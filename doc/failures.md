@@ -366,6 +366,8 @@ Every row bench now simulates the tile's extraction, with 4636 capacitors agains
 
 - Cause: under gear integration KLU needed three times the Newton iterations of the default solver on the full extraction (10003 against 3473 for the first 4 us of the threshold deck), and most of the extraction's coupling capacitors join the input lines and the drivers' inner nodes to their neighbours, which fills the matrix.
 - Fix: the benches simulate a copy of Magic's extraction in which every coupling capacitor between an input line (live, stored, ref) or a driver's inner node and another net is moved to ground at both ends, unless it also touches fg, inv_out, inv_ref or a net of the core or the latch (`make extraction`, `python3 -m orcham_meas reduce`, 3146 of 4636 moved). Every net keeps its total capacitance, and the input lines are held by their sources in every bench. With it KLU is the faster solver again (53 s against 68 s for the threshold deck at tt, same trials). The threshold error at tt moved from -0.12914 to -0.12935 mV and the step from 48.4665 to 48.467 mV, and the search at tt moved its row power from 0.47578 to 0.47231 uW and its delay from 12.587 to 12.56 ns.
-- The threshold deck starts in the auto-zero state, so its operating point already holds fg at the trip point and a 4-tick auto-zero releases it, in place of the 16-tick auto-zero after power-up (error -0.12929 against -0.12935 mV at tt). Its bisection starts in a window of 16 cells about the trim of zero error, which widens when the flip lies outside it, and its blocks are 1.1 us with the next auto-zero 1 ns after the fire tick.
+- The threshold deck starts in the auto-zero state, so its operating point already holds fg at the trip point and a 4-tick auto-zero releases it, in place of the 16-tick auto-zero after power-up (error -0.12929 against -0.12935 mV at tt). Its blocks are 1.1 us, with the next auto-zero 1 ns after the fire tick. Its bisection ends on a grid of VDD / 128 (about 0.4 mV on fg) instead of VDD / 256, starting in a window of 8 cells about the trim of zero error, which widens when the flip lies outside it. The flip of a sample moves by one to four cells of VDD / 256 with the trials before it (one cell with a 19 ns largest step instead of 20 ns, two cells between two trial orders on one sample, four cells at tt when the full-trim block was dropped from the start), so the finer grid read no truer figure. On four samples at tt the errors moved by at most 0.42 mV (-0.45, -0.16, -1.24 and +1.47 mV against -0.03, -0.07, -1.15 and +1.39 mV), and the nominal errors read -0.05 and -0.24 mV at tt and ss_cold against -0.13 and -0.00 mV.
+- First CI run on the tile (commit 178cc9b, clean clone, empty HOME): 21.3 minutes on 8 cores and 126.7 core-minutes, over the budget. The threshold samples took 3882 s of it (64.7 s each), the ten searches 2476 s and the tile's start-up runs 293 s. The coarser threshold grid above came after it, and the start-up decks of the core and of the tile moved from reltol = 1e-5 to 1e-4, which still resolves their residuals of a few microvolts (the tile at ss_cold: -0.0001 against +0.0064 mV, and the core at tt: -0.0005 mV at both) in 40 % of the time.
+- Dropping the full-trim block from the threshold deck's start, with the trim unit's step taken from the first bisection trial, would have saved one block in seven, but it moved the nominal error at tt by 0.68 mV (four cells, above), which our 3 mV aim row could not absorb, so it was not kept.
 - Tried and dropped: taking the search's decisions from 16 searches at 1.5 us before 16 at 100 kS/s for the power saved nothing (201.7 against 204.2 s of CPU at tt), because the idle time between searches costs about 10 time points a microsecond against 250 in a search, and the power of the last 16 searches alone was 17 % higher (0.552 against 0.472 uW), as they hold the larger distances. Slower data edges (2 ns) and a looser trtol changed nothing, and the trapezoidal rule on the threshold deck saved 35 % but moved the flip by one or two bisection cells.
 - The drift deck's largest step went from 100 ns to 5 us, which saved about 10 % and moved drift_mv by 0.003 mV (schematic runs). Steps of 1 to 2 us in the search deck saved about 30 % but moved its power by 3 to 12 %, because the supply current rings at idle under the trapezoidal rule, so they were not kept.
