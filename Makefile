@@ -116,18 +116,16 @@ pending:
 
 # The configurations run side by side, because the short ones (the drawn core and the
 # drawn tile alone) would otherwise wait for the whole row. Each log is printed when its
-# run ends. The row's benches run four at a time and the short configurations' two at a
-# time: with eight ngspice runs side by side on this machine's eight cores every run took
-# about a quarter longer in user time (README, CI time), and CI is bound by core time.
-SIGNOFF_JOBS := 4
+# run ends. The short ones take two cores each, so that their few runs do not crowd the
+# row's benches, which take every core.
 SIGNOFF_JOBS_SHORT := 2
 
 signoff: all
 	@mkdir -p build/logs; status=0; pids=""; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  jobs=$(SIGNOFF_JOBS_SHORT); test $$name = orcham && jobs=$(SIGNOFF_JOBS); \
-	  ( signoff run -j $$jobs $$config > build/logs/signoff-$$name.log 2>&1; echo $$? > build/logs/signoff-$$name.status ) & \
+	  jobs=""; test $$name = orcham || jobs="-j $(SIGNOFF_JOBS_SHORT)"; \
+	  ( signoff run $$jobs $$config > build/logs/signoff-$$name.log 2>&1; echo $$? > build/logs/signoff-$$name.status ) & \
 	  pids="$$pids $$!"; \
 	done; \
 	wait $$pids; \

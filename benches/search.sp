@@ -42,8 +42,45 @@ option klu
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-save sw3 sw4 match match_b vrow#branch vio#branch
+save sw3 sw4 match match_b vrow#branch vio#branch vdd_row
+
+* STOP AT THE FIRST WRONG DECISION
+* search k starts 5 us + k x 10 us in, and match holds its decision until the next
+* fire, so each decision is read 1 us before the next search starts. A wrong one
+* ends the run there and names the search in search_stopped.txt, and the
+* measurement counts every search from it on as wrong, so a row that decides
+* wrong costs the searches up to its first miss, not all 32
+let k = 0
+let check = 14e-6
+stop when time > 14u
 tran 1n 326u 0 100n
+let value = v(vdd_row)[0]
+set supply = "$&value"
+let stopped = 0
+while k < 32
+  meas tran held find v(match) at=$&check
+  let odd = k - 2 * floor(k / 2)
+  if odd = 0 & held < $supply / 2
+    let stopped = 1
+  end
+  if odd = 1 & held > $supply / 2
+    let stopped = 1
+  end
+  unlet held
+  if stopped = 1
+    break
+  end
+  let k = k + 1
+  let check = check + 10e-6
+  delete all
+  if k < 32
+    stop when time > $&check
+  end
+  resume
+end
+if stopped = 1
+  echo "stopped_after = $&k" > search_stopped.txt
+end
 wrdata search.txt v(sw3) v(sw4) v(match) v(match_b) i(vrow) i(vio)
 .endc
 .end

@@ -30,6 +30,16 @@ def run_search(args):
                 else search.alternating(args.searches))
 
     decided = search.decisions(time, sw4, match, match_b, vdd)
+    stopped = search.stopped_after(bench_file(args.stopped))
+    if stopped is not None:
+        # the deck ended the run at its first wrong decision, so only the count is given
+        # and every row on delay or power fails for want of a value
+        if len(decided) != stopped + 1:
+            raise MeasureError(f"the run stopped after search {stopped} but holds {len(decided)} fires")
+        figure("correct_decisions", search.count_correct(search.padded(decided, len(expected)), expected))
+        print(f"the run stopped at the wrong decision of search {stopped}, so the searches after it "
+              "count as wrong and neither delay nor power is given", file=sys.stderr)
+        return
     delays = search.decision_delays(time, sw4, match, match_b, vdd, expected)
     start, stop = search.power_window(time, sw3, vdd, len(expected), args.period)
     row = search.supply_power(time, [(vdd, signal(table, "i(vrow)"))], start, stop)
@@ -167,6 +177,8 @@ def parser():
     verb.add_argument("--expect", help="expected decisions as a string of 0 and 1")
     verb.add_argument("--searches", type=int, default=32)
     verb.add_argument("--period", type=float, default=10e-6)
+    verb.add_argument("--stopped", default="search_stopped.txt",
+                      help="file in which the deck names the search where it stopped, if it did")
     verb.set_defaults(run=run_search)
 
     verb = verbs.add_parser("drift", help="floating-node drift over one refresh interval")

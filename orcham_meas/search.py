@@ -26,6 +26,26 @@ def decisions(time, sw4, match, match_b, vdd, before=1e-9):
     return result
 
 
+def stopped_after(path):
+    """Index of the search at which the deck stopped the run, or None if it ran to the end."""
+    if not path.is_file():
+        return None
+    words = path.read_text().split()
+    if len(words) != 3 or words[:2] != ["stopped_after", "="]:
+        raise MeasureError(f"cannot read {path}: {' '.join(words)!r}")
+    try:
+        return int(float(words[2]))
+    except ValueError:
+        raise MeasureError(f"cannot read {path}: {words[2]!r} is not a search number") from None
+
+
+def padded(decided, count):
+    """Decisions of a run that stopped early, with None for every search it did not run."""
+    if len(decided) > count:
+        raise MeasureError(f"{len(decided)} fires for {count} expected decisions")
+    return list(decided) + [None] * (count - len(decided))
+
+
 def count_correct(decided, expected):
     if len(decided) != len(expected):
         raise MeasureError(f"{len(decided)} fires for {len(expected)} expected decisions")

@@ -64,3 +64,35 @@ def test_drift_reports_the_larger_magnitude(tmp_path, capsys):
     out = capsys.readouterr().out
     assert "drift_d16_mv = 1.6\n" in out
     assert "drift_mv = -4.8\n" in out
+
+
+def test_run_stopped_at_a_wrong_decision_gives_the_count_alone(tmp_path, time, capsys):
+    """A deck that stopped after the second fire: the searches after it count as wrong."""
+    fires = [5e-6, 15e-6]
+    sw4, match, match_b = latch_waves(time, fires, [1, 1], [6e-9, 8e-9], start=0)
+    sw3 = ramp_wave(time, [step for fire in fires for step in ((fire - 0.3e-6, VDD), (fire + 0.1e-6, 0.0))])
+    row = np.full_like(time, -0.5e-6)
+    write_table(tmp_path / "search.txt", {"time": time, "v(sw3)": sw3, "v(sw4)": sw4, "v(match)": match,
+                                          "v(match_b)": match_b, "i(vrow)": row, "i(vio)": row / 5})
+    (tmp_path / "search_stopped.txt").write_text("stopped_after = 1\n")
+    assert main(["search", "--file", str(tmp_path / "search.txt"), "--vdd", "1.8", "--expect", "101",
+                 "--period", "10e-6", "--stopped", str(tmp_path / "search_stopped.txt")]) == 0
+    captured = capsys.readouterr()
+    assert "correct_decisions = 1" in captured.out
+    assert "power_uw" not in captured.out
+    assert "delay_ns" not in captured.out
+    assert "stopped at the wrong decision of search 1" in captured.err
+
+
+def test_stop_file_that_disagrees_with_the_fires_exits_non_zero(tmp_path, time):
+    run_search_file(tmp_path, time, [1, 0, 1], start=0)
+    (tmp_path / "search_stopped.txt").write_text("stopped_after = 0\n")
+    assert main(["search", "--file", str(tmp_path / "search.txt"), "--vdd", "1.8", "--expect", "101",
+                 "--stopped", str(tmp_path / "search_stopped.txt")]) == 2
+
+
+def test_unreadable_stop_file_exits_non_zero(tmp_path, time):
+    run_search_file(tmp_path, time, [1, 0, 1], start=0)
+    (tmp_path / "search_stopped.txt").write_text("stopped after one\n")
+    assert main(["search", "--file", str(tmp_path / "search.txt"), "--vdd", "1.8", "--expect", "101",
+                 "--stopped", str(tmp_path / "search_stopped.txt")]) == 2
