@@ -259,7 +259,7 @@ One reviewer read the landed netlists, the extracted core of a sign-off run, the
      - moderate
      - CI used 171 core-minutes, about 90 minutes on a 2-core machine, and the 60 threshold samples took 6242 s of it.
      - The threshold trials run in one transient, the drift bench takes its phases from PWL sources, the search bench's data bits come through 1 kOhm, and every bench has a core-second budget.
-     - `.ci/run` on a clean clone with an empty HOME: 19.3 minutes on 8 cores and 118.5 core-minutes, with a budget for each bench (README, CI time). Met, with 1.5 core-minutes to spare. The tile's extraction is not in it yet.
+     - `.ci/run` on a clean clone with an empty HOME, with the tile's extraction in every row bench: 16.7 minutes on 8 cores and 109.2 core-minutes, with a budget for each bench (README, CI time). Met, with 10.8 core-minutes to spare.
 
 Review of the changed inverter and latch
 ----------------------------------------
@@ -325,8 +325,8 @@ One reviewer read the changed schematics and netlists, the pending list, CI's sc
    * - G5
      - moderate
      - A clean-clone CI of 51d11c5 took 123.9 core-minutes, over the budget of 120, before the tile's extraction slowed every row bench.
-     - The benches simulate a copy of the tile's extraction with the input lines' and the drivers' inner coupling moved to ground, the gear decks use KLU again, the threshold deck starts in the auto-zero state with a narrower first window and 1.1 us blocks, and the start-up, az_dc and latch decks have an explicit largest step. Each bench has a budget from the clean-clone run.
-     - The README's CI time table, from the clean-clone `.ci/run` with the tile.
+     - The benches simulate a copy of the tile's extraction with the input lines' and the drivers' inner coupling moved to ground, the gear decks use KLU again, the threshold deck starts in the auto-zero state with a window of 8 cells on a grid of VDD / 128 and 1.1 us blocks, the start-up decks run at reltol = 1e-4, the start-up, az_dc and latch decks have an explicit largest step, the search stops at its first wrong decision, so the planted latch fault costs one search, and the two short configurations take two cores each. Each bench has a budget from the clean-clone run.
+     - Clean-clone `.ci/run` of f12f685 with an empty HOME: 16.7 minutes on 8 cores and 109.2 core-minutes, against 21.3 minutes and 126.7 core-minutes for the first run with the tile (README, CI time). Every row and sample count stands. Met.
    * - G6
      - high
      - The product with its routed logic takes 24.2 pJ a search at tt, against about 5.7 pJ for a digital compare, because the logic's 10 MHz clock runs all the time.

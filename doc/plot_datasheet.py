@@ -228,14 +228,19 @@ def draw(panels, path, comment):
 # SEARCH WAVES
 
 def core_words(folders):
-    """How the runs in these folders simulated the core, from the cell netlists that signoff wrote."""
+    """How the runs in these folders simulated the row, from the cell netlists that signoff wrote."""
     kinds = set()
     for folder in folders:
         cells = Path(folder) / "cells.spice"
         if not cells.is_file():
             raise MeasureError(f"no cell netlist {cells}")
-        kinds.add("extracted core" if "orcham_core, extracted by Magic" in cells.read_text(errors="replace")
-                  else "core not extracted")
+        text = cells.read_text(errors="replace")
+        if "orcham_row, extracted by the project" in text:
+            kinds.add("extracted row")
+        elif "orcham_core, extracted by Magic" in text:
+            kinds.add("extracted core")
+        else:
+            kinds.add("row not extracted")
     return " and ".join(sorted(kinds))
 
 

@@ -371,3 +371,7 @@ Every row bench now simulates the tile's extraction, with 4636 capacitors agains
 - Dropping the full-trim block from the threshold deck's start, with the trim unit's step taken from the first bisection trial, would have saved one block in seven, but it moved the nominal error at tt by 0.68 mV (four cells, above), which our 3 mV aim row could not absorb, so it was not kept.
 - Tried and dropped: taking the search's decisions from 16 searches at 1.5 us before 16 at 100 kS/s for the power saved nothing (201.7 against 204.2 s of CPU at tt), because the idle time between searches costs about 10 time points a microsecond against 250 in a search, and the power of the last 16 searches alone was 17 % higher (0.552 against 0.472 uW), as they hold the larger distances. Slower data edges (2 ns) and a looser trtol changed nothing, and the trapezoidal rule on the threshold deck saved 35 % but moved the flip by one or two bisection cells.
 - The drift deck's largest step went from 100 ns to 5 us, which saved about 10 % and moved drift_mv by 0.003 mV (schematic runs). Steps of 1 to 2 us in the search deck saved about 30 % but moved its power by 3 to 12 %, because the supply current rings at idle under the trapezoidal rule, so they were not kept.
+- Second CI run on the tile (commit 4628bac, clean clone, empty HOME): 20.1 minutes on 8 cores, 120.2 minutes of user time and 1.5 of sys, 121.7 core-minutes, still over the budget. The threshold samples took 60.0 s each by their folders' times, the ten searches 2698 s.
+- Runs side by side contend for the machine's cores. The same 8 threshold samples at tt took 431.6 s of user time with eight runs side by side (`signoff sim -j 8 signoff/orcham.toml threshold --corner tt --samples 8`) and 347.4 s with four (`-j 4`), 24 % more for the same figures, which were equal to the last digit. Four runs at a time for the row's configuration would bring the run within 120 core-minutes, but the row's benches alone would then take about 25 minutes on the clock, over the 20 minutes of the budget on 8 cores, so it was not kept. The two short configurations now take two cores each, so that at the start of CI their runs do not crowd the row's.
+- Gear integration on the start-up, search and drift decks made the tile's start-up run slower (45.8 against 36.4 s at tt), so it was not kept. A largest step of 50 ns in the threshold deck saved nothing (94.8 against 94.0 s for two samples at tt), and abstol = 1e-10 in the search deck saved 3.5 % (208.5 against 216.1 s at tt) and moved the row power by 0.2 %, and a largest step of 100 ns in the tile's start-up deck saved 20 % (30.2 against 37.8 s at tt) but moved its residual from -0.0002 to +0.0027 mV, so none of them was kept. Of a threshold sample's 47 s at tt, 7.5 s go to reading the netlist before the first time point, nearly all of it in the kit's transistor subcircuits of the tile's 410 transistors (0.35 s without them).
+- Fix: the planted fault latch_inputs_swapped reran the whole search, about 210 s on the clock after the other benches had ended. The search deck now reads each decision 1 us before the next search starts and ends the run at the first wrong one, and the measurement then counts the searches not run as wrong and gives neither delay nor power, so every row on them fails for want of a value. With the fault applied the run stops after search 0 and takes 16.6 s of user time, and decide_tt reads 0 (`signoff sim signoff/orcham.toml search --corner tt` on a patched copy). The stops moved the time steps of a run that decides right: at tt the power read 0.549948 against 0.550207 uW, the row power 0.47237 against 0.472605 uW and the delay 12.586 against 12.5714 ns.
