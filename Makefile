@@ -62,7 +62,7 @@ build/layout/orcham_core.gds: layout/orcham_core.tcl
 	test -s $@
 
 # the tile draws its own copy of the core with the same procedures
-build/layout/orcham_row.gds: layout/orcham_row.tcl layout/orcham_core.tcl layout/xor_driver.tcl layout/ref_driver.tcl layout/sa_latch.tcl
+build/layout/orcham_row.gds: layout/orcham_row.tcl layout/orcham_core.tcl layout/leaf_layout.tcl layout/xor_driver.tcl layout/ref_driver.tcl layout/sa_latch.tcl
 	@mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/orcham_row.tcl < /dev/null > build/layout/magic_row.log 2>&1 || { tail -20 build/layout/magic_row.log; exit 1; }

@@ -137,7 +137,7 @@ Each plate line couples 1.1 to 1.2 fF to fg outside its own capacitors (0.57 fF 
 
 ![Row tile: the array at the top left, the inverter block at the top right, the latch under it, the driver rows at the bottom and the buses on the right](doc/orcham_row_layout.png)
 
-`layout/orcham_row.tcl`, run by `make layout`, draws the whole row as one tile and writes `build/layout/orcham_row.gds`. It sources the core's script and the short scripts of the three other leaves (`layout/xor_driver.tcl`, `layout/ref_driver.tcl`, `layout/sa_latch.tcl`), draws each leaf once with the kit's device generators, and places them around its own copy of the core. The picture is made by `make layout-picture`.
+`layout/orcham_row.tcl`, run by `make layout`, draws the whole row as one tile and writes `build/layout/orcham_row.gds`. It sources the core's script and the short scripts of the three other leaves (`layout/xor_driver.tcl`, `layout/ref_driver.tcl`, `layout/sa_latch.tcl`; the two drivers share their drawing helpers in `layout/leaf_layout.tcl`), draws each leaf once with the kit's device generators, and places them around its own copy of the core. The picture is made by `make layout-picture`.
 
 - The 32 plate drivers sit in two rows under the array, every other pin of the array in the lower row, each driver right under its pin, so every plate line runs straight up on metal 3. The array's fan-out sets its pins at the drivers' pitch. All 16 data drivers are one cell in one orientation (mirrored, so that the stored strip lies left of the live strip), and all 16 reference and offset drivers another, unmirrored.
 - The drivers' input lines run on metal 2 over the rows: stored from the left edge, live, ref and sw3 from the buses. The offset driver's code is tied to the VDD strap.
