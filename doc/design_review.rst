@@ -259,7 +259,7 @@ One reviewer read the landed netlists, the extracted core of a sign-off run, the
      - moderate
      - CI used 171 core-minutes, about 90 minutes on a 2-core machine, and the 60 threshold samples took 6242 s of it.
      - The threshold trials run in one transient, the drift bench takes its phases from PWL sources, the search bench's data bits come through 1 kOhm, and every bench has a core-second budget.
-     - `.ci/run` on a clean clone with an empty HOME, with the tile's extraction in every row bench: 16.7 minutes on 8 cores and 109.2 core-minutes, with a budget for each bench (README, CI time). Met, with 10.8 core-minutes to spare.
+     - `.ci/run` on a clean clone with an empty HOME, with the tile's extraction in every row bench: 18.7 minutes on 8 cores and 119.3 core-minutes for commit b70b6f3, and 16.7 minutes and 109.2 core-minutes for the same work in the run before it, with a budget for each bench (README, CI time). Met, with 0.7 core-minutes to spare on the slower run.
 
 Review of the changed inverter and latch
 ----------------------------------------
@@ -305,7 +305,7 @@ One reviewer read the changed schematics and netlists, the pending list, CI's sc
    * - G1
      - moderate
      - The isolation gates and the inverters' power-off started from the same edge along different chains, with a lead of only 0.37 ns at ff_hot that no row held and that no mismatch run had seen.
-     - The power-off takes a fresh inverter of track_b, the isolation gates' own control, so it can only start once both gates are off. The lead is measured from the later of the two.
+     - The power-off takes a fresh inverter of track_b, the isolation gates' own control, so it can only start once both gates are off. Their lead is measured from the later of the two.
      - latch bench (schematic): 0.73, 1.24, 0.46 and 0.97 ns at tt, ss_cold, ff_hot and fs_cold; 0.44 to 0.49 ns over 10 fixed-seed mismatch samples at ff_hot, run once outside CI. The project's row latch_poweroff holds at least 0.3 ns at the four corners. Met.
    * - G2
      - moderate
@@ -326,7 +326,7 @@ One reviewer read the changed schematics and netlists, the pending list, CI's sc
      - moderate
      - A clean-clone CI of 51d11c5 took 123.9 core-minutes, over the budget of 120, before the tile's extraction slowed every row bench.
      - The benches simulate a copy of the tile's extraction with the input lines' and the drivers' inner coupling moved to ground, the gear decks use KLU again, the threshold deck starts in the auto-zero state with a window of 8 cells on a grid of VDD / 128 and 1.1 us blocks, the start-up decks run at reltol = 1e-4, the start-up, az_dc and latch decks have an explicit largest step, the search stops at its first wrong decision, so the planted latch fault costs one search, and the two short configurations take two cores each. Each bench has a budget from the clean-clone run.
-     - Clean-clone `.ci/run` of f12f685 with an empty HOME: 16.7 minutes on 8 cores and 109.2 core-minutes, against 21.3 minutes and 126.7 core-minutes for the first run with the tile (README, CI time). Every row and sample count stands. Met.
+     - Clean-clone `.ci/run` of b70b6f3 with an empty HOME: 18.7 minutes on 8 cores and 119.3 core-minutes, and 16.7 minutes and 109.2 core-minutes for the same benches and netlists in the run of f12f685, against 21.3 minutes and 126.7 core-minutes for the first run with the tile (README, CI time). Every row and sample count stands. Met, with a small margin on a slow run.
    * - G6
      - high
      - The product with its routed logic takes 24.2 pJ a search at tt, against about 5.7 pJ for a digital compare, because the logic's 10 MHz clock runs all the time.

@@ -28,7 +28,7 @@ The whole row is drawn as one tile of 96.96 x 71.555 um (Row tile), whose buses 
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit f12f685 with an empty HOME, which runs `signoff run` on `signoff/orcham.toml`, `signoff/orcham_core.toml` and `signoff/orcham_row.toml`. All three ended in SIGNOFF PASS. Every bench that places the whole row (search, threshold, drift, the row's startup and the row step of the model bench) simulated the benches' copy of the drawn tile's extraction (Row tile), with only the kit buffers of the benches as schematics. The startup bench of `signoff/orcham.toml` and of `signoff/orcham_core.toml`, and the AC, release and idle decks of the model bench, simulated the extraction of the drawn core with the sa_latch schematic. The stability and az_dc benches simulate the cap_array, az_inverter and sa_latch schematics, because the drawn core joins fg and fgr into one net and the auto-zero loop can only be opened between the leaves, and the latch bench the sa_latch schematic. signoff's own table marks every analog row "met on the schematic", also those of the benches that place the tile. We read the cell netlist of one run folder of each bench that places the tile or the core (search, threshold, drift, startup in both configurations, the row's startup and model), and each holds the extraction named above: the search, threshold and drift folders hold the 1689 capacitors of the benches' copy of the tile, the row's startup folder the same with the kit buffers as signoff extracted them, the startup folders the 774 capacitors of the extracted core, and the model folder both.
+The figures below come from `.ci/run` on a clean clone of commit b70b6f3 with an empty HOME, which runs `signoff run` on `signoff/orcham.toml`, `signoff/orcham_core.toml` and `signoff/orcham_row.toml`. All three ended in SIGNOFF PASS. Every bench that places the whole row (search, threshold, drift, the row's startup and the row step of the model bench) simulated the benches' copy of the drawn tile's extraction (Row tile), with only the kit buffers of the benches as schematics. The startup bench of `signoff/orcham.toml` and of `signoff/orcham_core.toml`, and the AC, release and idle decks of the model bench, simulated the extraction of the drawn core with the sa_latch schematic. The stability and az_dc benches simulate the cap_array, az_inverter and sa_latch schematics, because the drawn core joins fg and fgr into one net and the auto-zero loop can only be opened between the leaves, and the latch bench the sa_latch schematic. signoff's own table marks every analog row "met on the schematic", also those of the benches that place the tile. We read the cell netlist of one run folder of each bench that places the tile or the core (search, threshold, drift, startup in both configurations, the row's startup and model), and each holds the extraction named above: the search, threshold and drift folders hold the 1689 capacitors of the benches' copy of the tile, the row's startup folder the same with the kit buffers as signoff extracted them, the startup folders the 774 capacitors of the extracted core, and the model folder both.
 
 | Row of the specification | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
@@ -179,7 +179,7 @@ These figures back findings R1 to R3 and G1 of the design review (`doc/design_re
 | latch: clock to output at 1 mV (ns) | 5.4 | 12.1 | 3.4 | 9.1 |
 | latch: lead of both isolation gates off over the inverters' power-off, worst of 11 fires (ns) | 0.73 | 1.24 | 0.46 | 0.97 |
 
-The latch's power-off now takes a fresh inverter of track_b, the isolation gates' own control, so the inverters cannot lose power before both isolation gates are off (finding G1). Over 10 fixed-seed mismatch samples at ff_hot, the corner of the smallest lead, the lead was 0.44 to 0.49 ns (0.46 ns nominal), above the 0.3 ns of latch_poweroff in every sample (`signoff sim -j 8 signoff/orcham.toml latch --corner ff_hot --samples 10` on commit f12f685, schematic, once, outside CI). In those samples the latch decided 7, 9 or 11 of its 11 cases. The deck has four cases of 1 mV, so the counts fit an input-pair offset above 1 mV in some samples, but which cases were missed was not read. latch_decisions judges the latch without mismatch, and in the row the latch's offset reaches fg divided by the window gain, where the threshold bench's mismatch samples hold it.
+The latch's power-off now takes a fresh inverter of track_b, the isolation gates' own control, so the inverters cannot lose power before both isolation gates are off (finding G1). Over 10 fixed-seed mismatch samples at ff_hot, the corner of the smallest lead, the isolation gates' lead was 0.44 to 0.49 ns (0.46 ns nominal), above the 0.3 ns of latch_poweroff in every sample (`signoff sim -j 8 signoff/orcham.toml latch --corner ff_hot --samples 10` on commit f12f685, schematic, once, outside CI). In those samples the latch decided 7, 9 or 11 of its 11 cases. The deck has four cases of 1 mV, so the counts fit an input-pair offset above 1 mV in some samples, but which cases were missed was not read. latch_decisions judges the latch without mismatch, and in the row the latch's offset reaches fg divided by the window gain, where the threshold bench's mismatch samples hold it.
 
 The latch holds inv_out and inv_ref on 4 x 4 um MIM capacitors (about 38 fF) behind its isolation gates, and its PMOS input pair is W 3.6 um, L 1.75 um. With them the window gain (inv_out minus inv_ref at the fire, over the step on fg) is 23.0 at ss_cold and 36.6 at tt, against 12.7 at ss_cold with the earlier 7 x 7 um capacitors and 7.2 um pair, and the latch's kickback is 0.04 mV on fg (kickback bench of `make datasheet-runs` on commit 771ab2a, extracted core).
 
@@ -400,26 +400,26 @@ CI is bound by throughput, and a machine of this kind may have 2 cores, so the w
 
 | Bench | Runs in CI | Wall time a run (s) | Core-seconds, all runs | Budget (core-seconds) |
 |---|---|---|---|---|
-| threshold | 60 | 54.2 | 3181 | 3280 |
-| search | 10 | 256.8 (9 runs), 9.3 (the planted fault's) | 2269 | 2340 |
-| flow | 1 | 296.8 | 290 | 300 |
-| drift | 1 | 242.6 | 237 | 245 |
-| startup (orcham_row) | 3 | 49.9 | 146 | 155 |
-| model | 2 | 69.6 | 136 | 145 |
-| startup (orcham_core) | 3 | 19.3 | 57 | 60 |
-| startup | 4 | 11.4 | 45 | 50 |
-| latch | 4 | 9.4 | 37 | 40 |
-| az_dc | 4 | 8.2 | 32 | 35 |
-| logic | 2 | 10.6 | 21 | 25 |
-| stability | 4 | 0.9 | 4 | 5 |
-| coupling (orcham_row) | 1 | 0.5 | 0 | 5 |
+| threshold | 60 | 57.8 | 3323 | 3325 |
+| search | 10 | 297.5 (9 runs), 12.7 (the planted fault's) | 2580 | 2590 |
+| flow | 1 | 366.7 | 352 | 355 |
+| drift | 1 | 287.3 | 276 | 280 |
+| startup (orcham_row) | 3 | 55.3 | 159 | 160 |
+| model | 2 | 80.3 | 154 | 155 |
+| startup (orcham_core) | 3 | 21.5 | 62 | 65 |
+| startup | 4 | 11.4 | 44 | 45 |
+| latch | 4 | 11.0 | 42 | 45 |
+| az_dc | 4 | 9.2 | 35 | 35 |
+| logic | 2 | 13.7 | 26 | 30 |
+| stability | 4 | 1.1 | 4 | 5 |
+| coupling (orcham_row) | 1 | 1.0 | 1 | 5 |
 | reset | 1 | 0.1 | 0 | 5 |
-| make all (with the tile's extraction), pytest, the sequencer test, DRC, LVS and extraction of the core and the tile, the faults' builds, signoff itself | | | 100 | 115 |
-| Total | | | 6555 | 6805 |
+| make all (with the tile's extraction), pytest, the sequencer test, DRC, LVS and extraction of the core and the tile, the faults' builds, signoff itself | | | 100 | 100 |
+| Total | | | 7158 | 7200 |
 
-The searches count the four corners, the five mismatch samples of decide_mismatch at ss_cold and the rerun of latch_inputs_swapped, which stops after its first search, and the model and logic lines the reruns of their planted faults. The wall times of the runs add up to 6602 s, while user plus sys of the whole `.ci/run` was 6555 s. The core-seconds above are the wall times scaled by 0.978, so that they add up to that total with about 100 s left for the steps that are not benches, which is our estimate of those steps. They are estimates for each bench, not separate measurements.
+The searches count the four corners, the five mismatch samples of decide_mismatch at ss_cold and the rerun of latch_inputs_swapped, which stops after its first search, and the model and logic lines the reruns of their planted faults. The wall times of the runs add up to 7360 s, while user plus sys of the whole `.ci/run` was 7158 s. The core-seconds above are the wall times scaled by 0.959, so that they add up to that total with about 100 s left for the steps that are not benches, which is our estimate of those steps. They are estimates for each bench, not separate measurements.
 
-The run of commit f12f685 took 16.7 minutes on 8 cores, with 107.8 minutes of user time and 1.4 minutes of sys time, 109.2 core-minutes against the 120 of the budget, so 10.8 core-minutes are left. The first two runs with the tile's extraction took 21.3 minutes and 126.7 core-minutes (commit 178cc9b) and 20.1 minutes and 121.7 core-minutes (commit 4628bac), both over the budget; the threshold grid, the start-up decks' tolerance, the stop at the first wrong search and the short configurations' cores came between them and this run (Design failures, CI time on the extracted tile). The last run on the drawn core alone, before the tile, took 118.5 core-minutes (commit f791351), and the run before the repairs of the circuits 171 core-minutes.
+The run of commit b70b6f3 took 18.7 minutes on 8 cores, with 117.8 minutes of user time and 1.5 minutes of sys time, 119.3 core-minutes against the 120 of the budget, so 0.7 core-minutes are left. The run of the commit before it (f12f685), whose benches, circuits and extraction are the same (b70b6f3 only moved the drivers' drawing helpers into one script, with an unchanged extraction), took 16.7 minutes and 109.2 core-minutes, with every bench's runs about 9 % faster (a search 256.8 s against 297.5 s, the flow 296.8 s against 366.7 s). The machine's speed therefore moves by about a tenth between runs, and a slow run leaves little of the budget. The first two runs with the tile's extraction took 21.3 minutes and 126.7 core-minutes (commit 178cc9b) and 20.1 minutes and 121.7 core-minutes (commit 4628bac), both over the budget; the threshold grid, the start-up decks' tolerance, the stop at the first wrong search and the short configurations' cores came between them and the last two runs (Design failures, CI time on the extracted tile). The last run on the drawn core alone, before the tile, took 118.5 core-minutes (commit f791351), and the run before the repairs of the circuits 171 core-minutes.
 
 Five planted faults live in `tests/faults/` as patches that signoff applies to a copy of the project. latch_inputs_swapped swaps the latch inputs where orcham_row places the latch, in the row's schematic and in the tile's script alike, so LVS still matches, every decision of the extracted row inverts and decide_tt must fail. The search then stops after its first search. unit_undersized draws the two sub-units of bit 0 at 1.2 um instead of 1.4 um, in cap_array's schematic and in the core's script alike, so the row's step for that bit falls away from the model's and model_step must fail. plate_lines_joined joins the plate lines of the tile's first two drivers, and LVS of orcham_row must fail. fgr_pin_missed moves the metal 3 bar that joins fg and fgr in the core's script off the fgr pin, and LVS of orcham_core must fail. thermometer_off_by_one sets one reference plate too many in orcham_ctrl, and logic_bench must fail. The earlier weak_plate_pulldown, a plate pull-down stack at L = 20 um, cannot be drawn in the 3 um wide driver, and any length that fits settles within the equalize tick (Design failures, planted model fault in the drawn row).
 

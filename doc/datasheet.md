@@ -99,7 +99,7 @@ A search therefore takes 4 ticks (400 ns) on the row, and an auto-zero 6 ticks (
 
 ## Characteristics
 
-Each figure names its bench and says where it comes from. "Extracted row" means the benches' copy of the drawn tile's extraction with only the benches' kit buffers as schematics, "extracted core" the drawn core's extraction with the latch as a schematic, "schematic" the leaf schematics, and "model" the real-number model. Corner figures come from `.ci/run` (which runs `signoff run` on the three configurations in `signoff/`) on a clean clone of commit f12f685, and the energy from `make datasheet-runs` on the same circuits and layout. The crossings, the window gain, the kickback and the noise have not been run on the tile: they come from `make crossings` and `make datasheet-runs` on commit 771ab2a, with the drawn core and the plate drivers and latch as schematics, and are marked so. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C), ff_hot (1.98 V, 70 C, low R and C) and fs_cold (fs, 1.62 V, 0 C).
+Each figure names its bench and says where it comes from. "Extracted row" means the benches' copy of the drawn tile's extraction with only the benches' kit buffers as schematics, "extracted core" the drawn core's extraction with the latch as a schematic, "schematic" the leaf schematics, and "model" the real-number model. Corner figures come from `.ci/run` (which runs `signoff run` on the three configurations in `signoff/`) on a clean clone of commit b70b6f3, and the energy from `make datasheet-runs` on the same circuits and layout. The crossings, the window gain, the kickback and the noise have not been run on the tile: they come from `make crossings` and `make datasheet-runs` on commit 771ab2a, with the drawn core and the plate drivers and latch as schematics, and are marked so. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, high R and C), ff_hot (1.98 V, 70 C, low R and C) and fs_cold (fs, 1.62 V, 0 C).
 
 | Parameter | Min | Typ (tt) | Max | Unit | Bench, source |
 |---|---|---|---|---|---|
@@ -192,11 +192,11 @@ The search at D = R moves fg half a step above the trip point and the one at D =
 
 ![Threshold error of the 30 mismatch samples at tt and ss_cold](datasheet_threshold.png)
 
-The 30 samples of the threshold bench at tt and ss_cold (extracted row, the `.ci/run` named under Characteristics), with the specification's 12 mV limit and the 6 mV stretch.
+The 30 samples of the threshold bench at tt and ss_cold (extracted row, the `.ci/run` of commit f12f685, whose threshold samples the run named under Characteristics repeats to the last digit), with the specification's 12 mV limit and the 6 mV stretch.
 
 ![fg over one refresh interval at ff_hot](datasheet_drift.png)
 
-fg at idle over one 160 us refresh interval at ff_hot, with the 16 searches blanked (drift bench, extracted row, the `.ci/run` named under Characteristics).
+fg at idle over one 160 us refresh interval at ff_hot, with the 16 searches blanked (drift bench, extracted row, the `.ci/run` of commit f12f685, whose drift figures the run named under Characteristics repeats).
 
 ![Row tile](orcham_row_layout.png)
 

@@ -348,7 +348,7 @@ The first drawn latch was DRC and LVS clean, but its extraction decided only 7 o
 The inverters were unpowered in the fire tick from the latch's fire_b, which reached sw3_core through its own chain from the clock, while the isolation gates were driven from track and track_b. The latch bench printed a lead of only 0.37 ns at ff_hot, and no row held it.
 
 - Fix: the NAND that makes sw3_core_b takes a fresh inverter of track_b in place of fire_b, so the power-off cannot start before both isolation gates are off. Its pull-up is 1 um long, because the new chain alone left a lead of 0.06 ns at ff_hot. The bench now measures from the later of track falling to 10 % and track_b rising to 90 % of the supply to sw3_core falling through half of it.
-- The lead is 0.73, 1.24, 0.46 and 0.97 ns at tt, ss_cold, ff_hot and fs_cold (latch bench, schematic), and 0.44 to 0.49 ns over 10 fixed-seed mismatch samples at ff_hot (mean 0.469 ns) against 0.36 to 0.38 ns before. The project's row latch_poweroff holds it to at least 0.3 ns at the four corners.
+- The isolation gates' lead is 0.73, 1.24, 0.46 and 0.97 ns at tt, ss_cold, ff_hot and fs_cold (latch bench, schematic), and 0.44 to 0.49 ns over 10 fixed-seed mismatch samples at ff_hot (mean 0.469 ns) against 0.36 to 0.38 ns before. The project's row latch_poweroff holds it to at least 0.3 ns at the four corners.
 
 ## Planted model fault in the drawn row
 
@@ -375,3 +375,4 @@ Every row bench now simulates the tile's extraction, with 4636 capacitors agains
 - Runs side by side contend for the machine's cores. The same 8 threshold samples at tt took 431.6 s of user time with eight runs side by side (`signoff sim -j 8 signoff/orcham.toml threshold --corner tt --samples 8`) and 347.4 s with four (`-j 4`), 24 % more for the same figures, which were equal to the last digit. Four runs at a time for the row's configuration would bring the run within 120 core-minutes, but the row's benches alone would then take about 25 minutes on the clock, over the 20 minutes of the budget on 8 cores, so it was not kept. The two short configurations now take two cores each, so that at the start of CI their runs do not crowd the row's.
 - Gear integration on the start-up, search and drift decks made the tile's start-up run slower (45.8 against 36.4 s at tt), so it was not kept. A largest step of 50 ns in the threshold deck saved nothing (94.8 against 94.0 s for two samples at tt), and abstol = 1e-10 in the search deck saved 3.5 % (208.5 against 216.1 s at tt) and moved the row power by 0.2 %, and a largest step of 100 ns in the tile's start-up deck saved 20 % (30.2 against 37.8 s at tt) but moved its residual from -0.0002 to +0.0027 mV, so none of them was kept. Of a threshold sample's 47 s at tt, 7.5 s go to reading the netlist before the first time point, nearly all of it in the kit's transistor subcircuits of the tile's 410 transistors (0.35 s without them).
 - Fix: the planted fault latch_inputs_swapped reran the whole search, about 210 s on the clock after the other benches had ended. The search deck now reads each decision 1 us before the next search starts and ends the run at the first wrong one, and the measurement then counts the searches not run as wrong and gives neither delay nor power, so every row on them fails for want of a value. With the fault applied the run stops after search 0 and takes 16.6 s of user time, and decide_tt reads 0 (`signoff sim signoff/orcham.toml search --corner tt` on a patched copy). The stops moved the time steps of a run that decides right: at tt the power read 0.549948 against 0.550207 uW, the row power 0.47237 against 0.472605 uW and the delay 12.586 against 12.5714 ns.
+- Runs after the fix, each on a clean clone with an empty HOME: commit f12f685 took 16.7 minutes on 8 cores and 109.2 core-minutes, and commit b70b6f3, with the same benches and an unchanged extraction, 18.7 minutes and 119.3 core-minutes, every bench about 9 % slower. Both are within the budget, but the machine's speed varies by about a tenth between runs, so a slow run leaves under a core-minute; the next cut would have to come from the benches themselves, where the kit's transistor subcircuits cost 7.5 s of reading a run.
