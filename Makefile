@@ -12,8 +12,8 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # CORNER CROSSINGS
-# search goes first because it is the longest run and paces the whole set
-CROSSING_BENCHES := search az_dc latch stability startup
+# the searches go first because they are the longest runs and pace the whole set
+CROSSING_BENCHES := search search_far az_dc latch stability startup
 CROSSING_CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' crossings/crossings.toml) fs_cold
 CROSSING_JOBS := 8
 

@@ -49,7 +49,7 @@ option klu
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
-save xbench.xrow.fg xbench.xrow.inv_out xbench.xrow.inv_ref xbench.xrow.xlatch.track sw1 sw4 match
+save xbench.xrow.fg xbench.xrow.inv_out xbench.xrow.inv_ref xbench.xrow.xlatch_track sw1 sw4 match
 
 * RUNS
 * fg a little below and a little above its decision level, each without and with the fire.
@@ -75,7 +75,7 @@ foreach side below above
     let inv_out = v(xbench.xrow.inv_out)
     let inv_ref = v(xbench.xrow.inv_ref)
     let sw1 = v(sw1)
-    let track = v(xbench.xrow.xlatch.track)
+    let track = v(xbench.xrow.xlatch_track)
     let sw4 = v(sw4)
     let match = v(match)
     wrdata kick_{$side}_{$shot}.txt fg inv_out inv_ref track sw1 sw4 match

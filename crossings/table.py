@@ -9,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 MAIN_FIGURES = {
     "search": ["correct_decisions", "delay_ns", "timed_fires", "power_uw"],
+    "search_far": ["correct_decisions", "delay_ns", "timed_fires"],
     "az_dc": ["trip_v", "idd_ua", "gain", "cin_ff", "leak_pa"],
     "latch": ["correct", "delay_ns", "kick_mv"],
     "stability": ["dc_gain", "phase_margin_deg", "unity_gain_mhz"],

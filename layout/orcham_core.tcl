@@ -607,19 +607,19 @@ namespace eval orcham::inverter_layout {
 }
 
 # SIZE AND PINS
-# Cell 49.1 um wide and 14.905 um high (731.8 um2), origin at the lower-left
+# Cell 50.54 um wide and 14.905 um high (753.3 um2), origin at the lower-left
 # corner. Coordinates in um. The width follows the device table, and the
 # procedure returns it for the core.
 #
 #   pin      layer   edge              x             y
 #   fgr      metal3  left              0 to 0.55     3.93 to 4.43
 #   fg       metal3  left              0 to 0.55     6.69 to 7.19
-#   inv_out  metal2  right             48.7 to end   4.97 to 5.23
-#   sw3      metal2  right             48.7 to end   5.43 to 5.69
-#   inv_ref  metal2  right             48.7 to end   6.81 to 7.07
-#   sw1      metal2  right             48.7 to end   7.27 to 7.53
-#   sw2      metal2  right             48.7 to end   7.73 to 7.99
-#   VDD      metal2  right             48.4 to end   11.12 to 14.705
+#   inv_out  metal2  right             50.14 to end  4.97 to 5.23
+#   sw3      metal2  right             50.14 to end  5.43 to 5.69
+#   inv_ref  metal2  right             50.14 to end  6.81 to 7.07
+#   sw1      metal2  right             50.14 to end  7.27 to 7.53
+#   sw2      metal2  right             50.14 to end  7.73 to 7.99
+#   VDD      metal2  right             49.84 to end  11.12 to 14.705
 #   VSS      metal2  bottom and right  0.2 to end    0 to 0.63
 
 proc orcham::draw_az_inverter {} {
@@ -646,11 +646,13 @@ proc orcham::draw_az_inverter {} {
         {Mend_n_right      nfet_01v8_lvt 0.42 3.75 VSS            VSS         VSS}
         {Mend_p_right      pfet_01v8_lvt 0.6  2.25 VDD            VDD         VDD}
         {Mmain_foot        nfet_01v8     1.0  0.15 main_bottom    power       VSS}
-        {Mmain_head        pfet_01v8     1.0  0.15 main_top       power_b     VDD}
+        {Mmain_head        pfet_01v8     1.0  0.15 main_top       power_b     main_supply}
+        {}
+        {Mmain_equalize_head pfet_01v8   1.0  0.15 main_supply    equalize    VDD}
         {Mreplica_foot     nfet_01v8     1.0  0.15 replica_bottom replica_on  VSS}
         {Mreplica_head     pfet_01v8     1.0  0.15 replica_top    replica_on_b VDD}
         {Mequalize_n       nfet_01v8_lvt 0.42 0.15 inv_out        equalize    inv_ref}
-        {Mequalize_p       pfet_01v8_lvt 0.42 0.35 inv_out        equalize_b  inv_ref}
+        {Mequalize_p       pfet_01v8_lvt 0.42 0.5  inv_out        equalize_b  inv_ref}
         {}
         {Mpark             pfet_01v8     0.42 0.15 inv_out        power       VDD}
         {Msw2_n            nfet_01v8     0.42 0.15 sw2_b          sw2         VSS}
@@ -682,8 +684,9 @@ proc orcham::draw_az_inverter {} {
     }
     # Source and drain columns of the reset pair sit further out from the
     # gate column, to keep reset and dummy_on off fgr. Every 0.1 fF from
-    # dummy_on to fg moves the injection by about 0.6 mV at ff_hot.
-    set spread {Mdummy 1.0 Mreset 0.15}
+    # dummy_on to fg moves the injection by about 0.6 mV at ff_hot. The
+    # equalize NMOS takes the columns of its long PMOS, which carry the same nets.
+    set spread {Mdummy 1.0 Mreset 0.15 Mequalize_n 0.085}
 
     set left_pins {fg fgr}
     set right_pins {inv_out inv_ref sw1 sw2 sw3}
@@ -778,7 +781,7 @@ proc orcham::draw_az_inverter {} {
         inv_out 2
         sw3 3
         main_bottom 4  equalize 4  dummy_on 4
-        main_top 5  equalize_b 5
+        main_top 5  equalize_b 5  main_supply 5
         fg 6  inv_ref 6
         replica_bottom 7  sw2_b 7  sw1 7
         replica_top 8  sw2 8
@@ -993,7 +996,7 @@ proc orcham::draw_core {array inverter_width} {
     set array_height [dict get $array height]
     set array_fg [dict get $array fg]
     set array_vss [dict get $array vss]
-    set gap 5.0
+    set gap 3.56        ;# the VSS riser and fg's drop to the inverter
     set inverter_x [expr {$array_width + $gap}]
     set inverter_y [expr {([lindex $array_fg 1] + [lindex $array_fg 3]) / 2.0 - 6.94}]    ;# fg pin centre on the strap centre
     set inverter_height 14.905
@@ -1016,7 +1019,7 @@ proc orcham::draw_core {array inverter_width} {
     lassign $array_vss x1 y1 x2 y2
     set left -1.0
     set top [expr {$array_height + 0.6}]
-    set drop [expr {$inverter_x - 3.0}]
+    set drop [expr {$array_width + 0.71}]
     ${lib}::rect metal4 $left $y1 $x2 $y2
     ${lib}::rect metal4 $left $y1 [expr {$left + 1.0}] [expr {$top + 1.0}]
     ${lib}::rect metal4 $left $top [expr {$drop + 1.0}] [expr {$top + 1.0}]

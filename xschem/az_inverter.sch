@@ -186,7 +186,7 @@ C {lab_pin.sym} 2030 -250 0 1 {name=l324 lab=VSS}
 T {minimum, replica inverter} 1950 -340 0 0 0.2 0.2 {}
 T {MAIN INVERTER} -1400 100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1350 280 0 0 {name=Mmain_head L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -1330 250 0 1 {name=l81 lab=VDD}
+C {lab_pin.sym} -1330 250 0 1 {name=l81 lab=main_supply}
 C {lab_pin.sym} -1370 280 0 0 {name=l82 lab=power_b}
 C {lab_pin.sym} -1330 310 0 1 {name=l83 lab=main_top}
 C {lab_pin.sym} -1330 280 0 1 {name=l84 lab=VDD}
@@ -213,7 +213,18 @@ C {lab_pin.sym} -1330 850 0 1 {name=l93 lab=main_bottom}
 C {lab_pin.sym} -1370 880 0 0 {name=l94 lab=power}
 C {lab_pin.sym} -1330 910 0 1 {name=l95 lab=VSS}
 C {lab_pin.sym} -1330 880 0 1 {name=l96 lab=VSS}
-T {footer: under 1 kOhm} -1410 790 0 0 0.2 0.2 {}
+T {footer: under 1 kOhm. On in the equalize tick,
+since a pull towards VSS keeps the latch's pair
+in its range} -1410 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -930 280 0 0 {name=Mmain_equalize_head L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -910 250 0 1 {name=l401 lab=VDD}
+C {lab_pin.sym} -950 280 0 0 {name=l402 lab=equalize}
+C {lab_pin.sym} -910 310 0 1 {name=l403 lab=main_supply}
+C {lab_pin.sym} -910 280 0 1 {name=l404 lab=VDD}
+T {off in the equalize tick: with fg far below its
+trip point the main inverter would pull the shorted
+outputs up to where the latch's PMOS pair cannot
+decide. Same size as the header} -990 170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -930 480 0 0 {name=Mpark L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -910 450 0 1 {name=l97 lab=VDD}
 C {lab_pin.sym} -950 480 0 0 {name=l98 lab=power}
@@ -281,9 +292,12 @@ C {lab_pin.sym} 570 510 0 1 {name=l127 lab=inv_ref}
 C {lab_pin.sym} 570 480 0 1 {name=l128 lab=VSS}
 T {equalize: lvt pair, still on
 at a 0.75 V trip point at ss} 490 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 550 730 0 0 {name=Mequalize_p L=0.35 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 550 730 0 0 {name=Mequalize_p L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 570 700 0 1 {name=l129 lab=inv_ref}
 C {lab_pin.sym} 530 730 0 0 {name=l130 lab=equalize_b}
 C {lab_pin.sym} 570 760 0 1 {name=l131 lab=inv_out}
 C {lab_pin.sym} 570 730 0 1 {name=l132 lab=VDD}
-T {equalize: L = 0.35 um, the lvt minimum} 490 640 0 0 0.2 0.2 {}
+T {equalize: L = 0.5 um, because at the 0.35 um
+minimum an off lvt PMOS leaks 0.1 to 0.24 uA at ff
+and fs, 70 C, and would draw inv_ref towards inv_out
+in amplify} 490 610 0 0 0.2 0.2 {}

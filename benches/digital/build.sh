@@ -9,3 +9,7 @@ sequencer=("$root/rtl/orcham_clock_gate.sv" "$root/rtl/orcham_phases.sv" "$root/
 # Icarus image for d_cosim (simulation = "ivlng" loads it through libvvp)
 iverilog -g2012 -Wall -s search_stim -o "$out/search_stim.vvp" \
   "${sequencer[@]}" "$root/benches/digital/search_stim.sv"
+
+# the same host with far misses after matches, for the far-search deck
+iverilog -g2012 -Wall -s search_stim -Psearch_stim.FAR=1 -o "$out/search_far_stim.vvp" \
+  "${sequencer[@]}" "$root/benches/digital/search_stim.sv"

@@ -6,7 +6,9 @@
 //   [4:19] stored[15:0], [20:35] live[15:0], [36:50] reference[14:0]
 // reference is the row's ref[14:0], renamed because ref is a keyword. The
 // Icarus shim carries at most 32 bits a port, so the vector stays split.
-module search_stim (
+module search_stim #(
+  parameter bit FAR = 1'b0
+) (
   output logic        sw1,
   output logic        sw2,
   output logic        sw3,
@@ -19,7 +21,7 @@ module search_stim (
   localparam time FIRST_START   = 5us;
   localparam time SEARCH_PERIOD = 10us;   // 100 kS/s
   localparam time REFRESH       = 160us;
-  localparam int  SEARCHES      = 32;
+  localparam int  SEARCHES      = FAR ? 34 : 32;
   localparam logic [15:0] SIGNATURE = 16'hB4E1;
 
   logic clk = 1'b0;
@@ -45,15 +47,26 @@ module search_stim (
 
   // PATTERN
   // Search k: R = k / 2 and D = R + k mod 2, so even k match and odd k miss.
+  // With FAR, even k match at D = R and each odd k misses far above R, the pair
+  // k / 2 giving D = 2 to 16 at R = 0 and then D = 15 and 16 at R = 7.
   function automatic logic [15:0] rotate_left(input logic [15:0] value, input int shift);
     return (value << shift) | (value >> (16 - shift));
   endfunction
 
   function automatic void load_pattern(input int k);
-    int distance, reference_distance;
+    int distance, reference_distance, pair;
     logic [15:0] mask;
-    reference_distance = k / 2;
-    distance           = reference_distance + k % 2;
+    pair = k / 2;
+    if (!FAR) begin
+      reference_distance = pair;
+      distance           = reference_distance + k % 2;
+    end else if (pair < 15) begin
+      reference_distance = 0;
+      distance           = (k % 2) ? pair + 2 : 0;
+    end else begin
+      reference_distance = 7;
+      distance           = (k % 2) ? pair : 7;
+    end
     mask               = (distance >= 16) ? 16'hFFFF : 16'((32'd1 << distance) - 1);
     stored    = SIGNATURE;
     live      = SIGNATURE ^ rotate_left(mask, (3 * k) % 16);
