@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice against the specification before design work, by readers who had no part in it and who worked cases by hand without simulating. The first review gave findings R1 to R16; the plan was fixed and its blocks follow the fixed plan. A second reading of the fixed plan gave cases S1 to S4, which we took into the first cut of the row. A review of the landed netlists gave cases C1 to C3, and the corner crossings gave C4. The resized reset switch and plate drivers and the changed drift deck were then reviewed as the plan was (D1 to D3). A review of the drawn core gave cases E1 to E5, a review of the plan for the row tile, the array and the nearest-match mode gave T1 to T5, and the circuits changed for them were reviewed once more (F1 and F2). A review of the mended circuits gave G1 to G6, of which G1 to G5 go with the drawn row tile, and a review of the plan for a search without a fast clock gave H1 to H5, which go with the clocking work that follows.
+The plan was reviewed twice against the specification before design work, by readers who had no part in it and who worked cases by hand without simulating. The first review gave findings R1 to R16; the plan was fixed and its blocks follow the fixed plan. A second reading of the fixed plan gave cases S1 to S4, which we took into the first cut of the row. A review of the landed netlists gave cases C1 to C3, and the corner crossings gave C4. The resized reset switch and plate drivers and the changed drift deck were then reviewed as the plan was (D1 to D3). A review of the drawn core gave cases E1 to E5, a review of the plan for the row tile, the array and the nearest-match mode gave T1 to T5, and the circuits changed for them were reviewed once more (F1 and F2). A review of the mended circuits gave G1 to G6, of which G1 to G5 go with the drawn row tile, and a review of the plan for a search without a fast clock gave H1 to H5, which go with the clocking work that follows. Searches far above R on the drawn tile gave K1.
 
 Every figure below names its bench and corner, and is from a schematic simulation unless it says extracted core. "Not run" means the covering test does not exist yet.
 
@@ -224,7 +224,7 @@ One reviewer read the landed netlists, the extracted core of a sign-off run, the
      - moderate
      - The threshold mean moved by about -2 mV from tt to ss_cold, because one equalize tick left the common level of inv_out and inv_ref unsettled at ss_cold.
      - Confirmed by runs with the nodes saved and with a two-tick equalize (doc/failures.md, equalize settling). The lighter hold node of E2 settles in one tick.
-     - threshold_error at tt and ss_cold, 30 samples, extracted core (`.ci/run`): 1.84 and 1.87 mV, means +0.45 and +0.48 mV, against 3.78 and 3.65 mV with means +0.46 and -1.21 mV before. Met.
+     - threshold_error at tt and ss_cold, 30 samples, extracted core (`.ci/run`): 1.84 and 1.87 mV, means +0.45 and +0.48 mV, against 3.78 and 3.65 mV with means +0.46 and -1.21 mV before. Met then. Since K1 the extracted row reads 2.53 and 2.84 mV with means +1.09 and +1.38 mV (`.ci/run` of 25e65ad), over this case's 0.5 mV.
    * - E4
      - high
      - The row with its own logic draws more than the product's 2 uW at tt, because almost all of the logic's power is what an array needs once.
@@ -316,7 +316,7 @@ One reviewer read the changed schematics and netlists, the pending list, CI's sc
      - low
      - The model bench's row deck integrated by trapezoid, which had rung 1 to 2 mV on fg in the threshold deck.
      - row_step integrates by gear.
-     - model_step 0.314 mV by trapezoid and 0.163 mV by gear on the same netlists (drawn core, schematic drivers and latch), 0.18 mV on the extracted tile. Met.
+     - model_step 0.314 mV by trapezoid and 0.163 mV by gear on the same netlists (drawn core, schematic drivers and latch), -0.19 mV on the extracted tile (`.ci/run` of 25e65ad). Met.
    * - G4
      - low
      - T4 stood in the text of this review but not in its table.
@@ -332,6 +332,24 @@ One reviewer read the changed schematics and netlists, the pending list, CI's sc
      - The product with its routed logic takes 24.2 pJ a search at tt, against about 5.7 pJ for a digital compare, because the logic's 10 MHz clock runs all the time.
      - Ticks from an oscillator in the IP and the logic in two clock domains.
      - Not run yet. It comes with the clocking work, and logic_power stands in `signoff/pending`.
+
+Found on the drawn tile
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 9 28 24 34
+
+   * - Case
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by, and state
+   * - K1
+     - serious
+     - ss_cold: a far miss (D >= R + 8) after a match decided match.
+     - Main inverter's PMOS cut from VDD in equalize; equalize PMOS at 0.5 um.
+     - decide_far, decision_delay_far. Met.
 
 No requirement of the specification was eased by any fix.
 

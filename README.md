@@ -4,6 +4,8 @@ Orcham is a 16-bit Hamming-distance match row for an always-on image sensor, on 
 
 A search moves fg by (R - D + 0.5) steps, where D is the Hamming distance and one step is VDD Cu / Ctot, so D <= R gives match = 1 and D >= R + 1 gives match = 0.
 
+Each search starts with an equalize tick that shorts inv_out to inv_ref while the replica drives them to its trip point. The main inverter's PMOS is cut from VDD in that tick, so a search far above R cannot pull the two up to where the latch's PMOS input pair no longer decides.
+
 ```
  stored[15:0]  live[15:0]        ref[14:0]               VDD
       |            |                 |                     |
@@ -28,28 +30,28 @@ The whole row is drawn as one tile of 96.96 x 71.555 um (Row tile), whose buses 
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit b70b6f3 with an empty HOME, which runs `signoff run` on `signoff/orcham.toml`, `signoff/orcham_core.toml` and `signoff/orcham_row.toml`. All three ended in SIGNOFF PASS. Every bench that places the whole row (search, threshold, drift, the row's startup and the row step of the model bench) simulated the benches' copy of the drawn tile's extraction (Row tile), with only the kit buffers of the benches as schematics. The startup bench of `signoff/orcham.toml` and of `signoff/orcham_core.toml`, and the AC, release and idle decks of the model bench, simulated the extraction of the drawn core with the sa_latch schematic. The stability and az_dc benches simulate the cap_array, az_inverter and sa_latch schematics, because the drawn core joins fg and fgr into one net and the auto-zero loop can only be opened between the leaves, and the latch bench the sa_latch schematic. signoff's own table marks every analog row "met on the schematic", also those of the benches that place the tile. We read the cell netlist of one run folder of each bench that places the tile or the core (search, threshold, drift, startup in both configurations, the row's startup and model), and each holds the extraction named above: the search, threshold and drift folders hold the 1689 capacitors of the benches' copy of the tile, the row's startup folder the same with the kit buffers as signoff extracted them, the startup folders the 774 capacitors of the extracted core, and the model folder both.
+The figures below come from `.ci/run` on a clean clone of commit 25e65ad with an empty HOME, which runs `signoff run` on `signoff/orcham.toml`, `signoff/orcham_core.toml` and `signoff/orcham_row.toml`. All three ended in SIGNOFF PASS. Every bench that places the whole row (search, search_far, threshold, drift, the row's startup and the row step of the model bench) simulated the benches' copy of the drawn tile's extraction (Row tile), with only the kit buffers of the benches as schematics. The startup bench of `signoff/orcham.toml` and of `signoff/orcham_core.toml`, and the AC, release and idle decks of the model bench, simulated the extraction of the drawn core with the sa_latch schematic. The stability and az_dc benches simulate the cap_array, az_inverter and sa_latch schematics, because the drawn core joins fg and fgr into one net and the auto-zero loop can only be opened between the leaves, and the latch bench the sa_latch schematic. signoff's own table marks every analog row "met on the schematic", also those of the benches that place the tile. We counted the capacitors in the cell netlist of one run folder of each bench that places the tile or the core (search, search_far, threshold, drift, startup in both configurations, the row's startup and model), and each holds the extraction named above: the search, search_far, threshold and drift folders hold the 1709 capacitors of the benches' copy of the tile, the row's startup folder the same with the kit buffers as signoff extracted them (1745), the startup folder of `signoff/orcham.toml` the 786 capacitors of the extracted core (807 in `signoff/orcham_core.toml`, with the kit buffers extracted), and the model folder both.
 
 | Row of the specification | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
 | decide_tt: right decisions of 32 searches | 32 of 32 | 32 | tt | extracted row |
 | decide_corners: the same at every corner | 32 of 32 | 32, 32, 32, 32 | tt, ss_cold, ff_hot, fs_cold | extracted row |
-| decision_delay: sw4 rising to latched output | at most 100 ns | 26.9 ns | ss_cold | extracted row |
-| supply_power at 100 kS/s, auto-zero every 16 searches | at most 2 uW | 0.550 uW | tt | extracted row |
-| threshold_error, abs(mean) + 3 sigma of 30 samples | at most 12 mV | 2.49 mV, 1.90 mV | tt, ss_cold | extracted row |
+| decision_delay: sw4 rising to latched output | at most 100 ns | 20.8 ns | ss_cold | extracted row |
+| supply_power at 100 kS/s, auto-zero every 16 searches | at most 2 uW | 0.531 uW | tt | extracted row |
+| threshold_error, abs(mean) + 3 sigma of 30 samples | at most 12 mV | 2.53 mV, 2.84 mV | tt, ss_cold | extracted row |
 | threshold_error_stretch | at most 6 mV | met, as above | tt, ss_cold | extracted row |
-| node_drift over 160 us | at most 5 mV | -0.363 mV | ff_hot | extracted row |
-| az_phase_margin of the auto-zero loop | at least 45 deg | 78.7 deg (fs_cold), 88.4 to 88.6 deg elsewhere | all four | schematic leaves |
-| az_startup residual after the first auto-zero | at most 1 mV | within 0.0008 mV | all four | extracted core |
-| core_startup, the drawn core alone | at most 1 mV | -0.0006 to +0.0014 mV | tt, ss_cold, ff_hot | extracted core |
-| row_startup, the drawn tile alone | at most 1 mV | -0.0002 to +0.0064 mV | tt, ss_cold, ff_hot | extracted row |
-| model_step: model step per bit against the transistors | within 2 mV | 0.18 mV | tt | model against extracted row |
+| node_drift over 160 us | at most 5 mV | +0.028 mV | ff_hot | extracted row |
+| az_phase_margin of the auto-zero loop | at least 45 deg | 79.5 deg (fs_cold), 88.5 to 88.6 deg elsewhere | all four | schematic leaves |
+| az_startup residual after the first auto-zero | at most 1 mV | within 0.0006 mV | all four | extracted core |
+| core_startup, the drawn core alone | at most 1 mV | -0.0006 to +0.0003 mV | tt, ss_cold, ff_hot | extracted core |
+| row_startup, the drawn tile alone | at most 1 mV | -0.0026 to +0.0020 mV | tt, ss_cold, ff_hot | extracted row |
+| model_step: model step per bit against the transistors | within 2 mV | -0.19 mV | tt | model against extracted row |
 | flow_violations, flow_setup_slack, flow_hold_slack | 0, at least 0 ns, at least 0 ns | 0, 26.68 ns, 0.174 ns | slow and fast (own) | routed logic, see Logic flow |
 | logic_bench, logic_bench_searches, logic_reset | 0 failures, at least 1000 searches, 0 unknown outputs | 0, 1125, 0 | own | RTL and model, see Logic and model |
 
-Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C), ff_hot (ff, 1.98 V, 70 C, low R and C) and fs_cold (fs, 1.62 V, 0 C), where the corner crossings found the auto-zero loop's lowest phase margin. The threshold error is +0.06 mV mean with 0.81 mV sigma at tt and +0.04 mV with 0.62 mV sigma at ss_cold, on unit steps of 48.31 to 48.83 mV and 44.66 to 44.99 mV. The drift figure is the larger of two rows run side by side, at D = 16 (-0.363 mV) and at D = 0 (-0.307 mV), both with R = 0. doc/failures.md explains why most of it is capacitive settling rather than leakage.
+Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C), ff_hot (ff, 1.98 V, 70 C, low R and C) and fs_cold (fs, 1.62 V, 0 C), where the corner crossings found the auto-zero loop's lowest phase margin. The threshold error is +1.09 mV mean with 0.48 mV sigma at tt and +1.38 mV with 0.49 mV sigma at ss_cold, on unit steps of 49.08 to 49.48 mV and 45.18 to 45.54 mV. The mean sits about 1 mV above zero, from the charge that the equalize switch leaves on inv_out as the main inverter's PMOS powers up (Design failures, far misses after a match). The drift figure is the larger of two rows run side by side, at D = 0 (+0.028 mV) and at D = 16 (+0.004 mV), both with R = 0.
 
-The decision delay at ss_cold is 26.9 ns on the tile against 13.3 ns with the latch as a schematic (`.ci/run` of commit f791351), because the drawn latch's regeneration and output nets carry their wiring. It stays well inside the 100 ns of the specification and the fire tick.
+The decision delay at ss_cold is 20.8 ns on the tile against 13.3 ns with the latch as a schematic (`.ci/run` of commit f791351), because the drawn latch's regeneration and output nets carry their wiring. It stays well inside the 100 ns of the specification and the fire tick.
 
 The row's schematic now holds the leaves alone, without the estimated wire loads that it carried before the tile was drawn, and the search bench has not been run on it since, so no schematic figure of the whole row is given.
 
@@ -57,27 +59,29 @@ The project adds rows of its own, all met in the same run:
 
 | Row | Limit | Figure | Corner | Source |
 |---|---|---|---|---|
-| supply_power_hot | at most 2 uW | 0.908 uW | ff_hot | extracted row |
-| row_power_hot, the row alone | at most 1 uW | 0.810 uW | ff_hot | extracted row |
-| threshold_error_aim, abs(mean) + 3 sigma of 30 samples | at most 3 mV | 2.49 mV, 1.90 mV | tt, ss_cold | extracted row |
+| supply_power_hot | at most 2 uW | 0.870 uW | ff_hot | extracted row |
+| row_power_hot, the row alone | at most 1 uW | 0.773 uW | ff_hot | extracted row |
+| threshold_error_aim, abs(mean) + 3 sigma of 30 samples | at most 3 mV | 2.53 mV, 2.84 mV | tt, ss_cold | extracted row |
+| decide_far, 34 searches, each far miss (D = 2 to 16 at R = 0, D = 15 and 16 at R = 7) after a match at D = R | 34 of 34 | 34, 34, 34, 34 | tt, ss_cold, ff_hot, fs_cold | extracted row |
+| decision_delay_far, sw4 rising to latched output over the same searches | at most 100 ns | 27.2 ns | ss_cold | extracted row |
 | decide_mismatch, 5 fixed-seed mismatch samples | 32 of 32 in each | 32 in each | ss_cold | extracted row |
 | latch_decisions, 100 mV down to 1 mV either way | 11 of 11 | 11 | all four | schematic |
 | latch_delay at 1 mV | at most 100 ns | 12.1 ns | ss_cold | schematic |
 | latch_poweroff, isolation gates off before the inverters' power-off, worst of 11 fires | at least 0.3 ns | 0.46 ns | ff_hot | schematic |
-| inverter_input_capacitance | at most 50 fF | 19.9 to 20.6 fF | all four | schematic |
-| inverter_current | at most 6 uA | 3.42 uA | tt | schematic |
+| inverter_input_capacitance | at most 50 fF | 14.4 to 14.8 fF | all four | schematic |
+| inverter_current | at most 6 uA | 3.39 uA | tt | schematic |
 | node_leakage, gmin 1e-15 | within 5 pA | -0.36 pA | ff_hot | schematic |
-| fg_coupling (orcham_row), fg to the inputs, sw4, the outputs and the latch's inner nets | at most 0.1 fF | 0.0065 fF | no corner | tile extraction (Row tile) |
+| fg_coupling (orcham_row), fg to the inputs, sw4, the outputs and the latch's inner nets | at most 0.1 fF | 0.0111 fF | no corner | tile extraction (Row tile) |
 | tile_area (orcham_row) | at most 7000 um2 | 6938.0 um2 | no corner | drawn tile |
 
 The search bench splits the power between the row and the bench's phase buffers with the output loads (same run, extracted row):
 
 | Corner | Row (uW) | Phase buffers and loads (uW) | Total (uW) |
 |---|---|---|---|
-| tt | 0.472 | 0.078 | 0.550 |
-| ss_cold | 0.320 | 0.063 | 0.382 |
-| ff_hot | 0.810 | 0.097 | 0.908 |
-| fs_cold | 0.366 | 0.062 | 0.428 |
+| tt | 0.453 | 0.078 | 0.531 |
+| ss_cold | 0.316 | 0.063 | 0.378 |
+| ff_hot | 0.773 | 0.097 | 0.870 |
+| fs_cold | 0.348 | 0.062 | 0.410 |
 
 On the drawn core with the drivers and latch as schematics the row drew 0.440 uW at tt and 0.752 uW at ff_hot, and the buffers 0.043 and 0.055 uW (`.ci/run` of commit f791351). The tile adds the wiring of the plate lines, the buses and the latch, and the buffers now drive the buses and the sw3 lines with their wiring. The row's aim of 1.0 uW at ff_hot is held by row_power_hot. Our aim of 4.0 pJ a search at tt is missed after four attempts, and stands in `signoff/pending` with the best figure (Energy of a search).
 
@@ -98,19 +102,20 @@ The energy bench (`benches/energy.sp`, `datasheet/datasheet.toml`) plays the sea
 
 | Tick | Plate drivers, core | tile | Core, core | tile | Latch, core | tile | Row, core | tile |
 |---|---|---|---|---|---|---|---|---|
-| auto-zero share | 0.003 | -0.042 | 0.246 | 0.311 | 0.003 | 0.003 | 0.252 | 0.272 |
-| equalize | 0.878 | 0.862 | 0.743 | 0.677 | 0.085 | 0.101 | 1.706 | 1.640 |
-| amplify | 0.023 | 0.058 | 0.741 | 0.749 | 0.008 | 0.044 | 0.772 | 0.851 |
-| fire | 0.010 | 0.015 | 0.111 | 0.116 | 0.275 | 0.511 | 0.396 | 0.642 |
-| return | 1.043 | 0.973 | 0.080 | 0.106 | 0.112 | 0.236 | 1.235 | 1.315 |
-| idle | 0.009 | -0.002 | 0.041 | 0.042 | -0.004 | -0.004 | 0.046 | 0.036 |
-| total | 1.967 | 1.864 | 1.963 | 2.002 | 0.479 | 0.892 | 4.409 | 4.757 |
+| auto-zero share | 0.003 | -0.043 | 0.246 | 0.313 | 0.003 | 0.002 | 0.252 | 0.272 |
+| equalize | 0.878 | 0.865 | 0.743 | 0.506 | 0.085 | 0.101 | 1.706 | 1.472 |
+| amplify | 0.023 | 0.055 | 0.741 | 0.762 | 0.008 | 0.040 | 0.772 | 0.857 |
+| fire | 0.010 | 0.016 | 0.111 | 0.119 | 0.275 | 0.511 | 0.396 | 0.646 |
+| return | 1.043 | 0.971 | 0.080 | 0.108 | 0.112 | 0.239 | 1.235 | 1.318 |
+| idle | 0.009 | -0.003 | 0.041 | 0.016 | -0.004 | 0.001 | 0.046 | 0.014 |
+| total | 1.967 | 1.861 | 1.963 | 1.823 | 0.479 | 0.894 | 4.409 | 4.579 |
 
-"Core" is the design of commit f401480 with only the core drawn and the drivers and latch as schematics (`signoff sim datasheet/datasheet.toml energy --corner tt --samples 0` on that commit), "tile" the drawn row of this release (the same command, full extraction, on a working tree whose layout scripts, schematics, energy bench and energy measurement are those of commit f12f685). The bench's phase buffers take 0.76 pJ more on the tile, against 0.42 pJ, because the buses and the sw3 lines of the tile now carry their wiring. The negative entries are charge that the drivers' supply takes back at the auto-zero's edges.
+"Core" is the design of commit f401480 with only the core drawn and the drivers and latch as schematics (`signoff sim datasheet/datasheet.toml energy --corner tt --samples 0` on that commit), "tile" the drawn row of this release (the same command, full extraction, in `make datasheet-runs` on commit 25e65ad). The bench's phase buffers take 0.76 pJ more on the tile, against 0.42 pJ, because the buses and the sw3 lines of the tile now carry their wiring. The negative entries are charge that the drivers' supply takes back at the auto-zero's edges.
 
 - Reordering the array's plate lines took the plate drivers from 1.97 to 1.86 pJ, although each plate line of the tile now also holds its driver's wiring and its vertical to the array (21.1 fF of wiring a line against 17.6 fF in the core).
 - The drawn latch takes 0.89 pJ against 0.48 pJ on its schematic, most of it in the fire and return ticks (0.51 and 0.24 pJ), where its clock, isolation and regeneration nets swing with their wiring.
-- The row takes 4.76 pJ a search on the extracted tile against our aim of 4.0 pJ, which stands in `signoff/pending` with four recorded attempts (Design failures, search energy over our aim). The next cut is the drawn latch's wiring.
+- In the equalize tick the core takes 0.51 pJ, because the main inverter's PMOS is cut from VDD there.
+- The row takes 4.58 pJ a search on the extracted tile against our aim of 4.0 pJ, which stands in `signoff/pending` with four recorded attempts (Design failures, search energy over our aim). The next cut is the drawn latch's wiring.
 
 ### Drawn core
 
@@ -121,14 +126,14 @@ The energy bench (`benches/energy.sp`, `datasheet/datasheet.toml`) plays the sea
 - The 63 sub-units sit on a 7 by 9 grid at a 4.5 um by 3.0 um pitch, inside one ring of dummy sub-units whose plates are on VSS. The offset sub-unit is at the centre, and the two sub-units of every unit are point-symmetric about it, with data and reference units alternating as a checkerboard.
 - fg runs on metal 4 in the column gaps with a finger to each top plate, so every plate sees the same fg surroundings. The bottom-plate lines run on metal 2 under the plates, which shield them, and join per net in a channel below the array. No bottom-plate line passes under fg metal 4.
 - In every column the even rows, which hold one kind of unit, keep their lines to one end of the slot range and the odd rows to the other, so only three neighbouring pairs of lines swing against each other, all of them short. The array's fan-out places its pins where the plate drivers of the tile sit, with its jogs on metal 1 across the metal 2 lines.
-- The inverter block has an NMOS row and a PMOS row in their own guard rings, with the nets on fixed metal 2 tracks between them. The reset switch, its compensation device and the device's gate inverter sit at the left edge, where fg enters, and the main and replica inverters sit side by side in the same orientation between dummy devices. A VSS track runs between the reset track and inv_out along the whole reset track, and another under fg up to the main inverter. The gates that enable the replica sit at the right end.
+- The inverter block has an NMOS row and a PMOS row in their own guard rings, with the nets on fixed metal 2 tracks between them. The reset switch, its compensation device and the device's gate inverter sit at the left edge, where fg enters, and the main and replica inverters sit side by side in the same orientation between dummy devices. A VSS track runs between the reset track and inv_out along the whole reset track, and another under fg up to the main inverter. A PMOS in series with the main inverter's header, which opens in the equalize tick, sits beside the header, and the gates that enable the replica sit at the right end. The equalize switch's PMOS is 0.5 um long, because an off lvt PMOS at the 0.35 um minimum leaks 0.1 to 0.24 uA at ff and fs, 70 C.
 
 | Figure | Value | Run |
 |---|---|---|
 | orcham_core.area_um2 | 5191.7 um2, 96.96 x 53.545 um (4974.2 um2 before the tile) | `signoff run signoff/orcham_core.toml` in the `.ci/run` named under Results |
-| orcham_core.wiring_fF | 511.2 fF | same |
-| DRC (Magic full rules and the kit's KLayout deck), LVS | clean, 104 devices and 40 ports match | same |
-| core_startup residual after the first auto-zero | -0.0006 to +0.0014 mV at tt, ss_cold and ff_hot | same |
+| orcham_core.wiring_fF | 515.8 fF | same |
+| DRC (Magic full rules and the kit's KLayout deck), LVS | clean, 105 devices and 40 ports match | same |
+| core_startup residual after the first auto-zero | -0.0006 to +0.0003 mV at tt, ss_cold and ff_hot | same |
 | Coupling between data and reference plate lines | 97.8 fF in the core (162 fF before the lines were reordered) | `signoff extract signoff/orcham_core.toml orcham_core` |
 
 Each plate line couples 1.1 to 1.2 fF to fg outside its own capacitors (0.57 fF for the offset line), about 11 % of a unit for every line, so the weights keep their ratios and the step grows with them.
@@ -155,15 +160,15 @@ Each plate line couples 1.1 to 1.2 fF to fg outside its own capacitors (0.57 fF 
 | Figure | Value | Run |
 |---|---|---|
 | orcham_row.area_um2 | 6938.0 um2, 96.96 x 71.555 um (the core alone 5191.7 um2) | `signoff run signoff/orcham_row.toml` in the `.ci/run` named under Results |
-| DRC (Magic's full rules and the kit's KLayout deck), LVS | clean, 445 devices and 55 ports match | same |
-| row_startup residual after the first auto-zero | -0.0002 to +0.0064 mV at tt, ss_cold and ff_hot | same, extracted row |
-| Capacitance from fg to live, stored, ref, sw4, match, match_b and the latch's inner nets | 0.0065 fF: 0.0039 fF to the latch's out_a, 0.0026 fF to its out_b, and no capacitor of 1 aF or more to the others | same (fg_coupling, own row, at most 0.1 fF) |
+| DRC (Magic's full rules and the kit's KLayout deck), LVS | clean, 446 devices and 55 ports match | same |
+| row_startup residual after the first auto-zero | -0.0026 to +0.0020 mV at tt, ss_cold and ff_hot | same, extracted row |
+| Capacitance from fg to live, stored, ref, sw4, match, match_b and the latch's inner nets | 0.0111 fF: 0.0070 fF to the latch's out_b, 0.0040 fF to its out_a, and no capacitor of 1 aF or more to the others | same (fg_coupling, own row, at most 0.1 fF) |
 | The same with a second tile abutted on top, for the lower tile's fg | 0.0638 fF: 0.0561 fF to live[10] of the upper tile's lines, 0.0039 and 0.0026 fF to its own latch | `make row-pair`, then `signoff extract layout/orcham_row_pair.toml orcham_row_pair` and `python3 -m orcham_meas coupling`, on a working tree whose layout scripts are those of commit f12f685 |
 | Two tiles abutted one above the other | DRC clean, LVS matches as two rows (13863 um2) | `make row-pair`, same tree |
 
 The upper tile's fg sees nothing of the lower tile above 1 aF. The 0.0561 fF to live[10] of the tile above is the lowest input track of its lower driver row, about 2.5 um from the lower tile's fg bar, past the core's VSS route on metal 4. At 1.8 V it moves fg by 0.26 mV when that bit of the live word changes, within the half step's margin, and the total stays under the 0.1 fF of our row.
 
-The row benches simulate a copy of Magic's extraction of the tile (`make extraction`), in which each coupling capacitor between an input line (live, stored, ref) or a driver's inner node and another net is moved to ground at both ends, unless it also touches fg, inv_out, inv_ref or a net of the core or the latch. Every net keeps its total capacitance, and the input lines are held by their sources in every bench. It keeps CI within its budget (Design failures, CI time on the extracted tile): with it a threshold sample at tt reads -0.12935 mV against -0.12914 mV on the full extraction, and the search's row power 0.4723 against 0.4758 uW. signoff checks that the copy matches the schematic and holds at least half of Magic's capacitance (orcham_row's pex item, 2303 fF). The energy bench and the coupling figures above take the full extraction.
+The row benches simulate a copy of Magic's extraction of the tile (`make extraction`), in which each coupling capacitor between an input line (live, stored, ref) or a driver's inner node and another net is moved to ground at both ends, unless it also touches fg, inv_out, inv_ref or a net of the core or the latch. Every net keeps its total capacitance, and the input lines are held by their sources in every bench. It keeps CI within its budget (Design failures, CI time on the extracted tile): with it a threshold sample at tt reads -0.12935 mV against -0.12914 mV on the full extraction, and the search's row power 0.4723 against 0.4758 uW. signoff checks that the copy matches the schematic and holds at least half of Magic's capacitance (orcham_row's pex item, 2307 fF). The energy bench and the coupling figures above take the full extraction.
 
 ### Block benches
 
@@ -172,20 +177,20 @@ These figures back findings R1 to R3 and G1 of the design review (`doc/design_re
 | Figure | tt | ss_cold | ff_hot | fs_cold |
 |---|---|---|---|---|
 | inverter trip point (V) | 0.841 | 0.735 | 0.955 | 0.818 |
-| both inverters' current at the trip point (uA) | 3.42 | 1.32 | 6.52 | 2.50 |
-| main inverter gain at the trip point | 132.5 | 151.0 | 104.3 | 127.5 |
-| capacitance added to fg, equalize state (fF) | 20.6 | 19.9 | 20.6 | 20.2 |
+| both inverters' current at the trip point (uA) | 3.39 | 1.31 | 6.46 | 2.48 |
+| main inverter gain at the trip point | 132.5 | 150.9 | 104.7 | 127.7 |
+| capacitance added to fg, equalize state (fF) | 14.8 | 14.7 | 14.7 | 14.4 |
 | latch: cases right of 11, inputs at 0.55 V | 11 | 11 | 11 | 11 |
 | latch: clock to output at 1 mV (ns) | 5.4 | 12.1 | 3.4 | 9.1 |
 | latch: lead of both isolation gates off over the inverters' power-off, worst of 11 fires (ns) | 0.73 | 1.24 | 0.46 | 0.97 |
 
 The latch's power-off now takes a fresh inverter of track_b, the isolation gates' own control, so the inverters cannot lose power before both isolation gates are off (finding G1). Over 10 fixed-seed mismatch samples at ff_hot, the corner of the smallest lead, the isolation gates' lead was 0.44 to 0.49 ns (0.46 ns nominal), above the 0.3 ns of latch_poweroff in every sample (`signoff sim -j 8 signoff/orcham.toml latch --corner ff_hot --samples 10` on commit f12f685, schematic, once, outside CI). In those samples the latch decided 7, 9 or 11 of its 11 cases. The deck has four cases of 1 mV, so the counts fit an input-pair offset above 1 mV in some samples, but which cases were missed was not read. latch_decisions judges the latch without mismatch, and in the row the latch's offset reaches fg divided by the window gain, where the threshold bench's mismatch samples hold it.
 
-The latch holds inv_out and inv_ref on 4 x 4 um MIM capacitors (about 38 fF) behind its isolation gates, and its PMOS input pair is W 3.6 um, L 1.75 um. With them the window gain (inv_out minus inv_ref at the fire, over the step on fg) is 23.0 at ss_cold and 36.6 at tt, against 12.7 at ss_cold with the earlier 7 x 7 um capacitors and 7.2 um pair, and the latch's kickback is 0.04 mV on fg (kickback bench of `make datasheet-runs` on commit 771ab2a, extracted core).
+The latch holds inv_out and inv_ref on 4 x 4 um MIM capacitors (about 38 fF) behind its isolation gates, and its PMOS input pair is W 3.6 um, L 1.75 um. With them the window gain (inv_out minus inv_ref at the fire, over the step on fg) is 18.6 at ss_cold and 29.6 at tt, and the latch's kickback is 0.23 and 0.11 mV on fg (kickback bench of `make datasheet-runs` on commit 25e65ad, extracted row). The extracted core with the latch as a schematic gave 23.0 and 36.6 and 0.04 and 0.03 mV (commit 771ab2a), and most of the difference is the drawn latch's wiring (Design failures, far misses after a match). With the earlier 7 x 7 um capacitors and 7.2 um pair the window gain at ss_cold was 12.7.
 
 ### Corner crossings
 
-The sign-off corners pair slow with cold and low supply, and fast with hot and high supply. `make crossings` runs the search, az_dc, latch, stability and startup benches at the other crossings of the specification's ranges (1.62 to 1.98 V, 0 to 70 C) with `signoff sim` and `crossings/crossings.toml`, which includes `signoff/orcham.toml` and adds the corners below. CI does not run it. Every run passed (`make crossings` on commit 771ab2a, before the tile was drawn, so search and startup are on the extracted core with the plate drivers and the latch as schematics and the rest on the schematic leaves of that commit). Power is the row with the bench's phase buffers and output loads:
+The sign-off corners pair slow with cold and low supply, and fast with hot and high supply. `make crossings` runs the search, search_far, az_dc, latch, stability and startup benches at the other crossings of the specification's ranges (1.62 to 1.98 V, 0 to 70 C) with `signoff sim` and `crossings/crossings.toml`, which includes `signoff/orcham.toml` and adds the corners below. CI does not run it. Every run of the benches other than search_far passed (`make crossings` on commit 771ab2a, before the tile was drawn, so search and startup are on the extracted core with the plate drivers and the latch as schematics and the rest on the schematic leaves of that commit). Power is the row with the bench's phase buffers and output loads:
 
 | Crossing | Process, VDD, temperature, R and C | Decisions of 32 | sw4 to match (ns) | Power (uW) | Trip point (V) | Inverter current (uA) | Gain | Latch at 1 mV (ns) | Phase margin (deg) | Injection (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -202,6 +207,22 @@ The sign-off corners pair slow with cold and low supply, and fast with hot and h
 The startup residual was 0.0005 mV or less at every crossing, and the injection spread over the crossings and the sign-off corners is 0.44 mV. The first run of the crossings, before the reset switch was widened, found 40.7 degrees of phase margin at fs, 1.62 V, 0 C, so that corner (fs_cold) joined the sign-off configuration, where every row that holds at every corner is judged. The inverter current row (6 uA at tt) reads up to 6.5 uA at the high-supply crossings, where it does not apply.
 
 The crossings have not been run on the drawn tile, nor on the latch of its G1 repair (the power-off gate now follows the isolation control). Their drivers and latch were schematics, and the tile's figures at the four corners are those under Results.
+
+The far-search bench was run alone at the nine crossings on the extracted tile of commit 25e65ad, with the same `signoff sim` lines and `crossings/table.py` as `make crossings`, outside CI. Every crossing decided 34 of 34:
+
+| Crossing | Decisions of 34 | sw4 to match (ns) |
+|---|---|---|
+| ss_low_hot | 34 | 20.9 |
+| ff_low_hot | 34 | 13.5 |
+| ff_high_cold | 34 | 8.3 |
+| ss_cold_lowrc | 34 | 27.6 |
+| ff_hot_highrc | 34 | 8.4 |
+| sf_low_cold | 34 | 24.4 |
+| sf_high_hot | 34 | 10.3 |
+| fs_high_hot | 34 | 10.9 |
+| fs_cold | 34 | 16.6 |
+
+On the same commit the bench decided 34 of 34 in each of five fixed-seed mismatch samples at ss_cold and at fs_cold, with sw4 to match up to 28.9 ns (a configuration outside the project that gave decide_far five samples there, run once). Searches far below R after a miss (R = 15 with D = 0 to 13 after D = 16, and R = 8 with D = 0 after D = 9) decided 32 of 32 at the four corners, worst 21.1 ns at ss_cold, in a stimulus variant outside the project, run once.
 
 Each run gets its own `--out` folder, because `signoff sim` keeps one folder for each bench of a configuration and refuses a second run while the first holds it. The target fails when a run printed no figures, ended in an error or could not be read, or when a row that holds at every corner is missed. The 45 runs took about 20 minutes on 4 cores, beside other runs.
 
@@ -274,16 +295,18 @@ The model takes its four parameters from block benches of the drawn core at the 
 
 | Figure at tt | Value |
 |---|---|
-| trip point | 0.841 V |
+| trip point | 0.838 V |
 | Cu (mean data unit, drawn) | 10.76 fF |
-| Ctot, Cpar | 389.7 fF, 50.7 fF |
+| Ctot, Cpar | 383.5 fF, 44.4 fF |
 | Voff | +0.18 mV |
-| Ileak | -0.23 pA |
-| row step at R = 0, 7, 15 | 49.52, 49.85, 49.66 mV |
-| model step | 49.71 mV |
-| step_error_mv (model_step, within 2 mV) | +0.18 mV |
+| Ileak | -0.11 pA |
+| row step at R = 0, 7, 15 | 50.38, 50.71, 50.52 mV |
+| model step | 50.52 mV |
+| step_error_mv (model_step, within 2 mV) | -0.19 mV |
 
-These come from the model bench in the `.ci/run` named under Results (extracted core with the sa_latch schematic for the parameters, the benches' copy of the extracted tile for the steps). The row's deck integrated by the trapezoidal rule until this release. On the same netlists (drawn core, schematic drivers and latch) gear took step_error_mv from 0.314 to 0.163 mV, with the row's steps at 49.52, 50.01 and 50.04 mV by trapezoid and 49.67, 50.00 and 49.81 mV by gear (`signoff sim signoff/orcham.toml model --corner tt`). The planted fault unit_undersized draws bit 0's two sub-units at 1.2 um. The model's unit is the mean of the 16 data units, so it hardly moves, while the row's step on bit 0 falls, and step_error_mv reads 11.2 mV on the faulted copy (`signoff sim` of the model bench at tt on a copy with the patch applied).
+Cpar is measured in the equalize state, where the main inverter's PMOS is cut from VDD, so it holds less of the inverter's gate than the powered states do. The row's step is taken in the same state.
+
+These come from the model bench in the `.ci/run` named under Results (extracted core with the sa_latch schematic for the parameters, the benches' copy of the extracted tile for the steps). The row's deck integrated by the trapezoidal rule until this release. On the same netlists (drawn core, schematic drivers and latch) gear took step_error_mv from 0.314 to 0.163 mV, with the row's steps at 49.52, 50.01 and 50.04 mV by trapezoid and 49.67, 50.00 and 49.81 mV by gear (`signoff sim signoff/orcham.toml model --corner tt`). The planted fault unit_undersized draws bit 0's two sub-units at 1.2 um. The model's unit is the mean of the 16 data units, so it hardly moves, while the row's step on bit 0 falls, and step_error_mv reads 11.3 mV on the faulted copy (the fault's rerun in the `.ci/run` named under Results).
 
 ### Logic bench and reset test
 
@@ -333,7 +356,7 @@ Everything is written under `$SIGNOFF_DIR/flow` in signoff and under `build/flow
 | Clock tree | the seven gated clocks only, one tree each of clkbuf_1, no dummy loads |
 | NUM_CORES | 2 |
 
-The kit has no Liberty at 1.62 V, 0 C or at 1.98 V, so the timing corners lie just beyond the specification's range. Cold is the slow side at 1.60 V because of temperature inversion. Both port budgets assume a host and a row on the same clock, and the row's decision on match_in comes 26.9 ns after sw4 at ss_cold (extracted row), within the 100 ns of its tick and the 200 ns before orcham_logic loads it.
+The kit has no Liberty at 1.62 V, 0 C or at 1.98 V, so the timing corners lie just beyond the specification's range. Cold is the slow side at 1.60 V because of temperature inversion. Both port budgets assume a host and a row on the same clock, and the row's decision on match_in comes at most 27.2 ns after sw4 at ss_cold (far-search bench, extracted row), within the 100 ns of its tick and the 200 ns before orcham_logic loads it.
 
 The figures come from `signoff sim signoff/orcham.toml flow` on commit 2a2cc33, and are those of the routed logic at the slow and fast corners (power and area at typical).
 
@@ -345,7 +368,7 @@ The figures come from `signoff sim signoff/orcham.toml flow` on commit 2a2cc33, 
 | power_uw at 100 kS/s | 1.98 uW | tt |
 | area_um2, standard cells without fill and taps | 5777 um2 | |
 
-OpenSTA splits the power into 1.05 uW of flops and latches, 0.33 uW of clock tree and 0.60 uW of other cells. That is still far above the 0.5 uW that the energy budget of Orcham architecture (section Budgets) gives the logic, and with the row's 0.47 uW (search row_power_uw at tt, extracted row, `.ci/run` named under Results) the two draw 2.45 uW, above the product's 2 uW. OpenSTA's power per instance, on the same routed design and activity, gives 0.30 uW to the block gate's latch, which sees every edge of the free 10 MHz clock, and 0.21 uW to the output buffers, which drive the SDC's 50 fF loads. The 12 sequencer flops clocked at every gated tick take 0.42 uW. Before the group gates, all 97 flops shared one gated clock and the logic drew 5.22 uW. doc/failures.md records the three attempts, and the item stands in `signoff/pending`.
+OpenSTA splits the power into 1.05 uW of flops and latches, 0.33 uW of clock tree and 0.60 uW of other cells. That is still far above the 0.5 uW that the energy budget of Orcham architecture (section Budgets) gives the logic, and with the row's 0.45 uW (search row_power_uw at tt, extracted row, `.ci/run` named under Results) the two draw 2.43 uW, above the product's 2 uW. OpenSTA's power per instance, on the same routed design and activity, gives 0.30 uW to the block gate's latch, which sees every edge of the free 10 MHz clock, and 0.21 uW to the output buffers, which drive the SDC's 50 fF loads. The 12 sequencer flops clocked at every gated tick take 0.42 uW. Before the group gates, all 97 flops shared one gated clock and the logic drew 5.22 uW. doc/failures.md records the three attempts, and the item stands in `signoff/pending`.
 
 The run took 534 s in `signoff sim` on a shared machine, of which the flow's own steps took 208 s. The runs of the first two attempts took 278 s and 317 s.
 
@@ -380,6 +403,7 @@ The datasheet's own runs are kept outside CI in `datasheet/datasheet.toml`, whic
 | Bench | What it runs | Prints |
 |---|---|---|
 | search | extracted row, sequencer in d_cosim, 32 searches over 326 us; the run stops at the first wrong decision, and the searches not run count as wrong | correct_decisions, delay_ns, power_uw, row_power_uw |
+| search_far | the same with 34 searches over 346 us, each far miss (D = 2 to 16 at R = 0, D = 15 and 16 at R = 7) after a match at D = R | correct_decisions, delay_ns |
 | threshold | extracted row, phases from PWL sources through kit buffers, static data from DC levels through 1 kOhm, gear integration, one transient a sample: the operating point in the auto-zero state and a 4-tick release, then one 1.1 us block a trial (a 4-tick auto-zero and the measured search), with the next trim set between blocks by stop, alter and resume; a bisection of a trim charge on fg on a grid of VDD / 128 (about 0.4 mV on fg) that starts in a window of 8 cells about the trim of zero error, reference distance R as a parameter (15 in the row) | error_mv, step_mv, trim_step_mv |
 | drift | two extracted rows, phases from PWL sources through kit buffers, static data through 1 kOhm, 16 searches and 160 us of idle, reltol = 1e-4 | drift_mv |
 | stability | cap_array, az_inverter and sa_latch schematics, .ac loop gain through a Tian probe between fgr and fg | phase_margin_deg |
@@ -400,26 +424,27 @@ CI is bound by throughput, and a machine of this kind may have 2 cores, so the w
 
 | Bench | Runs in CI | Wall time a run (s) | Core-seconds, all runs | Budget (core-seconds) |
 |---|---|---|---|---|
-| threshold | 60 | 57.8 | 3323 | 3325 |
-| search | 10 | 297.5 (9 runs), 12.7 (the planted fault's) | 2580 | 2590 |
-| flow | 1 | 366.7 | 352 | 355 |
-| drift | 1 | 287.3 | 276 | 280 |
-| startup (orcham_row) | 3 | 55.3 | 159 | 160 |
-| model | 2 | 80.3 | 154 | 155 |
-| startup (orcham_core) | 3 | 21.5 | 62 | 65 |
-| startup | 4 | 11.4 | 44 | 45 |
-| latch | 4 | 11.0 | 42 | 45 |
-| az_dc | 4 | 9.2 | 35 | 35 |
-| logic | 2 | 13.7 | 26 | 30 |
-| stability | 4 | 1.1 | 4 | 5 |
-| coupling (orcham_row) | 1 | 1.0 | 1 | 5 |
-| reset | 1 | 0.1 | 0 | 5 |
-| make all (with the tile's extraction), pytest, the sequencer test, DRC, LVS and extraction of the core and the tile, the faults' builds, signoff itself | | | 100 | 100 |
-| Total | | | 7158 | 7200 |
+| threshold | 60 | 15.5 | 887 | 980 |
+| search | 10 | 64.7 (9 runs), 4.0 (the planted fault's) | 559 | 620 |
+| search_far | 4 | 61.7 | 235 | 260 |
+| flow | 1 | 123.1 | 117 | 130 |
+| drift | 1 | 60.1 | 57 | 65 |
+| model | 2 | 27.2, 24.3 (the planted fault's) | 49 | 55 |
+| startup (orcham_row) | 3 | 16.5 | 47 | 55 |
+| startup (orcham_core) | 3 | 5.5 | 16 | 20 |
+| latch | 4 | 3.3 | 13 | 15 |
+| startup | 4 | 3.1 | 12 | 15 |
+| logic | 2 | 4.5 | 9 | 10 |
+| az_dc | 4 | 2.1 | 8 | 10 |
+| stability | 4 | 0.4 | 2 | 5 |
+| coupling (orcham_row) | 1 | 0.4 | 0 | 5 |
+| reset | 1 | 0.0 | 0 | 5 |
+| make all (with the tile's extraction), pytest, the sequencer test, DRC, LVS and extraction of the core and the tile, the faults' builds, signoff itself | | | 100 | 110 |
+| Total | | | 2111 | 2370 |
 
-The searches count the four corners, the five mismatch samples of decide_mismatch at ss_cold and the rerun of latch_inputs_swapped, which stops after its first search, and the model and logic lines the reruns of their planted faults. The wall times of the runs add up to 7360 s, while user plus sys of the whole `.ci/run` was 7158 s. The core-seconds above are the wall times scaled by 0.959, so that they add up to that total with about 100 s left for the steps that are not benches, which is our estimate of those steps. They are estimates for each bench, not separate measurements.
+The searches count the four corners, the five mismatch samples of decide_mismatch at ss_cold and the rerun of latch_inputs_swapped, which stops after its first search, and the model and logic lines the reruns of their planted faults. The wall times of the runs add up to 2109 s, while user plus sys of the whole `.ci/run` was 2111 s. The core-seconds above are the wall times scaled by 0.953, so that they add up to that total with about 100 s left for the steps that are not benches, which is our estimate of those steps. They are estimates for each bench, not separate measurements. Each budget is about a tenth above its figure, and the total stays within the 7200 core-seconds of 120 core-minutes.
 
-The run of commit b70b6f3 took 18.7 minutes on 8 cores, with 117.8 minutes of user time and 1.5 minutes of sys time, 119.3 core-minutes against the 120 of the budget, so 0.7 core-minutes are left. The run of the commit before it (f12f685), whose benches, circuits and extraction are the same (b70b6f3 only moved the drivers' drawing helpers into one script, with an unchanged extraction), took 16.7 minutes and 109.2 core-minutes, with every bench's runs about 9 % faster (a search 256.8 s against 297.5 s, the flow 296.8 s against 366.7 s). The machine's speed therefore moves by about a tenth between runs, and a slow run leaves little of the budget. The first two runs with the tile's extraction took 21.3 minutes and 126.7 core-minutes (commit 178cc9b) and 20.1 minutes and 121.7 core-minutes (commit 4628bac), both over the budget; the threshold grid, the start-up decks' tolerance, the stop at the first wrong search and the short configurations' cores came between them and the last two runs (Design failures, CI time on the extracted tile). The last run on the drawn core alone, before the tile, took 118.5 core-minutes (commit f791351), and the run before the repairs of the circuits 171 core-minutes.
+The run of commit 25e65ad took 5.8 minutes on 8 cores, with 34.3 minutes of user time and 0.9 minutes of sys time, 35.2 core-minutes against the 120 of the budget. This machine ran the same benches 3.0 to 4.6 times faster than the one of the earlier runs (a search 64.7 s against 297.5 s, a threshold sample 15.5 s against 57.8 s, the flow 123.1 s against 366.7 s in the run of commit b70b6f3, which took 18.7 minutes and 119.3 core-minutes), so the budgets above hold for this machine's speed. At the speeds of that run, the far-search bench's four runs would add about 1090 core-seconds, and the whole run would take about 137 core-minutes, over the budget. The earlier runs with the tile's extraction took 126.7 core-minutes (commit 178cc9b), 121.7 (4628bac), 109.2 (f12f685) and 119.3 (b70b6f3) on that slower machine (Design failures, CI time on the extracted tile), the last run on the drawn core alone 118.5 core-minutes (commit f791351), and the run before the repairs of the circuits 171 core-minutes.
 
 Five planted faults live in `tests/faults/` as patches that signoff applies to a copy of the project. latch_inputs_swapped swaps the latch inputs where orcham_row places the latch, in the row's schematic and in the tile's script alike, so LVS still matches, every decision of the extracted row inverts and decide_tt must fail. The search then stops after its first search. unit_undersized draws the two sub-units of bit 0 at 1.2 um instead of 1.4 um, in cap_array's schematic and in the core's script alike, so the row's step for that bit falls away from the model's and model_step must fail. plate_lines_joined joins the plate lines of the tile's first two drivers, and LVS of orcham_row must fail. fgr_pin_missed moves the metal 3 bar that joins fg and fgr in the core's script off the fgr pin, and LVS of orcham_core must fail. thermometer_off_by_one sets one reference plate too many in orcham_ctrl, and logic_bench must fail. The earlier weak_plate_pulldown, a plate pull-down stack at L = 20 um, cannot be drawn in the 3 um wide driver, and any length that fits settles within the equalize tick (Design failures, planted model fault in the drawn row).
 

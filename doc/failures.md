@@ -298,6 +298,7 @@ The row took 5.59 pJ a search at tt on the extracted core (energy bench on commi
 - Not met: the largest term left is the plate drivers' 1.97 pJ, of which about 1.1 pJ is the coupling between neighbouring plate lines in the drawn core (0.86 pJ on the schematic). The aim stands in `signoff/pending`.
 - The row at ff_hot fell from 1.004 to 0.752 uW in the same steps (search at ff_hot in `.ci/run`, extracted core), so the earlier aim there is met and is now the project's row row_power_hot.
 - Fourth attempt, with the row drawn whole: the plate lines of the array were reordered so that few neighbours swing against each other (Plate-line coupling in the drawn core, below). On the extracted tile the plate drivers take 1.86 pJ against 1.97 pJ on the old core with schematic drivers, but the tile's own wiring and the drawn latch add more than that saves: 4.76 pJ a search at tt in all (energy bench on the extracted tile, full extraction), of which the latch takes 0.89 pJ against 0.48 pJ on the schematic. The aim stays in `signoff/pending` with that figure, and the next cut is the drawn latch's wiring (fire 0.51 pJ and return 0.24 pJ of its share).
+- Not an attempt at the aim, but it moved the figure: the repair of the far misses (below) cut the main inverter's PMOS from VDD in the equalize tick and lengthened the equalize PMOS, which took the core from 2.00 to 1.82 pJ and the row to 4.58 pJ (energy bench in `make datasheet-runs` on commit 25e65ad, full extraction).
 
 ## CI time over 120 core-minutes
 
@@ -376,3 +377,18 @@ Every row bench now simulates the tile's extraction, with 4636 capacitors agains
 - Gear integration on the start-up, search and drift decks made the tile's start-up run slower (45.8 against 36.4 s at tt), so it was not kept. A largest step of 50 ns in the threshold deck saved nothing (94.8 against 94.0 s for two samples at tt), and abstol = 1e-10 in the search deck saved 3.5 % (208.5 against 216.1 s at tt) and moved the row power by 0.2 %, and a largest step of 100 ns in the tile's start-up deck saved 20 % (30.2 against 37.8 s at tt) but moved its residual from -0.0002 to +0.0027 mV, so none of them was kept. Of a threshold sample's 47 s at tt, 7.5 s go to reading the netlist before the first time point, nearly all of it in the kit's transistor subcircuits of the tile's 410 transistors (0.35 s without them).
 - Fix: the planted fault latch_inputs_swapped reran the whole search, about 210 s on the clock after the other benches had ended. The search deck now reads each decision 1 us before the next search starts and ends the run at the first wrong one, and the measurement then counts the searches not run as wrong and gives neither delay nor power, so every row on them fails for want of a value. With the fault applied the run stops after search 0 and takes 16.6 s of user time, and decide_tt reads 0 (`signoff sim signoff/orcham.toml search --corner tt` on a patched copy). The stops moved the time steps of a run that decides right: at tt the power read 0.549948 against 0.550207 uW, the row power 0.47237 against 0.472605 uW and the delay 12.586 against 12.5714 ns.
 - Runs after the fix, each on a clean clone with an empty HOME: commit f12f685 took 16.7 minutes on 8 cores and 109.2 core-minutes, and commit b70b6f3, with the same benches and an unchanged extraction, 18.7 minutes and 119.3 core-minutes, every bench about 9 % slower. Both are within the budget, but the machine's speed varies by about a tenth between runs, so a slow run leaves under a core-minute; the next cut would have to come from the benches themselves, where the kit's transistor subcircuits cost 7.5 s of reading a run.
+
+## Far misses after a match at ss_cold
+
+On the extracted tile at ss_cold, a search whose distance lay eight or more steps above R decided match when the search before it had matched. The far-search bench (34 searches, each far miss after a match at D = R) stopped at the wrong decision of search 13, D = 8 at R = 0, so 13 of 34 (`signoff sim signoff/orcham.toml search_far --corner ss_cold --samples 0` on the tile of commit ac89580 with the bench added). The leaf schematics at ss_cold stopped at D = 9 (15 of 34). At tt the tile decided all 34, but the far misses took up to 46.3 ns from sw4 to match.
+
+- Cause: in the equalize tick the main inverter was powered while fg already carried the search's step. With fg many steps below its trip point, its PMOS pulled the shorted inv_out and inv_ref up against the diode-connected replica. The latch held that level on inv_ref once the replica turned off, inv_out went to VDD, and the PMOS input pair, with both gates near VDD, did not regenerate within the fire tick, so the SR latch kept the previous match.
+- First cut: a PMOS in series with the main inverter's header (gated by equalize) and an NMOS in series with its footer (gated by equalize_b), so the main inverter is unpowered in the equalize tick and the replica alone sets the shorted outputs. The far bench decided 34 of 34 at the four corners, but the threshold mean moved. On the tile, 30 samples each, threshold_error read 2.88 mV at tt (mean +0.71 mV) and 1.87 mV at ss_cold (+0.26 mV), against 2.49 and 1.90 mV before, and inject_mv at tt rose from +0.18 to +0.32 mV. When the inverter powers up at the start of amplify, its source nodes return to the rails from where they floated in equalize (main_top 1.33 V, main_bottom 0.39 V at tt), and inv_out takes about -11 mV more than inv_ref in the first 5 ns (tt, D = R, a deck outside the project that saved the nodes).
+- Second cut, kept in part: the header's series PMOS alone. The footer stays on, because the NMOS side can only pull the shorted outputs low, where the PMOS pair works. 2.52 mV at tt (mean +0.58 mV) and 2.44 mV at ss_cold (+0.93 mV), with inject_mv and Voff as before (+0.18 mV at tt).
+- The far misses then decided right at every crossing of `make crossings`, but at fs, 1.98 V, 70 C sw4 to match grew with the distance to 44.5 ns, against 8 ns at D = 2, and the schematic there stopped at D = 9. inv_ref rose from 1.02 to 1.51 V through amplify while inv_out sat at VDD. The cause is the equalize PMOS: an off pfet_01v8_lvt of 0.42 by 0.35 um with 0.96 V across it leaks 0.24 uA at fs, 70 C and 0.11 uA at ff, 70 C (a one-device deck outside the project), against 20 nA and 6 nA at L = 0.5 um and 1.9 nA at 1.0 um. A 0.35 um equalize NMOS changed nothing there.
+- Third cut, kept: the equalize PMOS at L = 0.5 um, with the equalize NMOS's columns moved out to the PMOS's. The far misses took 10.9 ns at fs, 1.98 V, 70 C and 8.8 ns at ff_hot. threshold_error read 2.53 mV at tt and 2.84 mV at ss_cold (means +1.09 and +1.38 mV). Tried and dropped: L = 1.0 um gave 3.02 and 3.37 mV, over our aim, and a standard-Vt PMOS at 0.35 um 2.85 and 2.89 mV.
+- The threshold mean now sits about +1 mV off zero at both corners. With more channel on the equalize switch it moved further up (an NMOS at L = 0.35 um gave +0.97 and +1.23 mV with the 0.35 um PMOS), so it follows the charge that the switch leaves on inv_out when it opens while the inverter powers up. It was not trimmed.
+- The inverter block gained one slot (1.29 um) and the wider equalize PMOS 0.15 um, and the gap between the array and the inverter block shrank from 5.0 to 3.56 um, so the core and the tile keep their widths.
+- The kickback bench, run on the tile for the first time with its latch probe on the tile's flat net name, gave a window gain of 18.6 at ss_cold and 29.6 at tt with the repair, against 19.2 and 30.6 on the tile of commit ac89580, so the repair costs little of it. Both stay above the plan's 15.
+- Side effects on the tile: drift_mv at ff_hot went from -0.356 mV with the 0.35 um PMOS to +0.028 mV with the 0.5 um one, with only that device and its slot changed, so most of the earlier drift came through that device; the path was not traced further. The row's energy at tt fell from 4.76 to 4.58 pJ (energy bench in `make datasheet-runs` on commit 25e65ad, full extraction), the core's share in equalize from 0.68 to 0.51 pJ.
+- Checked once outside CI on commit 25e65ad: far matches (R = 15 with D = 0 to 13 after a miss at D = 16, and R = 8 with D = 0 after D = 9) decided 32 of 32 at the four corners, worst 21.1 ns at ss_cold, and five fixed-seed mismatch samples each at ss_cold and fs_cold decided 34 of 34 in the far bench, up to 28.9 ns. The far bench decided 34 of 34 at the nine crossings of `make crossings` (README, Corner crossings).
