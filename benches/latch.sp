@@ -115,7 +115,7 @@ end
 * POWER-OFF
 * The inverters must stay powered until both isolation gates are off. A gate
 * counts as off once its control is within 10 % of the supply from its off
-* rail (track low for the NMOS, track_b high for the PMOS), and the lead runs
+* rail (track low for the NMOS, track_b high for the PMOS), and the margin is timed
 * from the later of the two to sw3_core falling through half the supply.
 let lead_worst = 1
 let low = supply/10

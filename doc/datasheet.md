@@ -165,7 +165,7 @@ The threshold bench takes R = 15, where every capacitor moves. `make threshold-c
 | 15 | tt | 30 | +1.09 | 0.48 | 2.53 | +2.00 |
 | 15 | ss_cold | 30 | +1.38 | 0.49 | 2.84 | +2.31 |
 
-R = 15 takes the 30 samples of the threshold row in `.ci/run` (extracted row, trim grid of VDD / 128) in place of a run of its own. The R = 0 and 7 lines come from `make threshold-codes` on commit 771ab2a, on the extracted core with the plate drivers and the latch as schematics and with that commit's threshold deck, and have not been run on the tile. Every code stays within 3 mV, so within the specification's 12 mV and the 6 mV stretch. At R = 15 the mean sits at +1.09 and +1.38 mV, from the charge that the equalize switch leaves on inv_out while the main inverter's PMOS powers up at the start of amplify (Design failures, far misses after a match). The R = 0 and 7 lines come from a circuit whose main inverter stayed powered in equalize.
+R = 15 takes the 30 samples of the threshold row in `.ci/run` (extracted row, trim grid of VDD / 128) in place of a run of its own. The R = 0 and 7 lines come from `make threshold-codes` on commit 771ab2a, on the extracted core with the plate drivers and the latch as schematics and with that commit's threshold deck, and have not been run on the tile. Every line of the table stays within 3 mV, so within the specification's 12 mV and the 6 mV stretch. At R = 15 the mean sits at +1.09 and +1.38 mV, from the charge that the equalize switch leaves on inv_out while the main inverter's PMOS powers up at the start of amplify (Design failures, far misses after a match). The R = 0 and 7 lines come from a circuit whose main inverter stayed powered in equalize.
 
 ## Area and power
 

@@ -388,6 +388,8 @@ On the extracted tile at ss_cold, a search whose distance lay eight or more step
 - The far misses then decided right at every crossing of `make crossings`, but at fs, 1.98 V, 70 C sw4 to match grew with the distance to 44.5 ns, against 8 ns at D = 2, and the schematic there stopped at D = 9. inv_ref rose from 1.02 to 1.51 V through amplify while inv_out sat at VDD. The cause is the equalize PMOS: an off pfet_01v8_lvt of 0.42 by 0.35 um with 0.96 V across it leaks 0.24 uA at fs, 70 C and 0.11 uA at ff, 70 C (a one-device deck outside the project), against 20 nA and 6 nA at L = 0.5 um and 1.9 nA at 1.0 um. A 0.35 um equalize NMOS changed nothing there.
 - Third cut, kept: the equalize PMOS at L = 0.5 um, with the equalize NMOS's columns moved out to the PMOS's. The far misses took 10.9 ns at fs, 1.98 V, 70 C and 8.8 ns at ff_hot. threshold_error read 2.53 mV at tt and 2.84 mV at ss_cold (means +1.09 and +1.38 mV). Tried and dropped: L = 1.0 um gave 3.02 and 3.37 mV, over our aim, and a standard-Vt PMOS at 0.35 um 2.85 and 2.89 mV.
 - The threshold mean now sits about +1 mV off zero at both corners. With more channel on the equalize switch it moved further up (an NMOS at L = 0.35 um gave +0.97 and +1.23 mV with the 0.35 um PMOS), so it follows the charge that the switch leaves on inv_out when it opens while the inverter powers up. It was not trimmed.
+- DRC failed on the first layout with the 1.0 um equalize PMOS (Magic met1.2 and KLayout m1.2, metal 1 spacing under 0.14 um, 16 and 2 places). The slot's NMOS keeps its 0.15 um columns 0.415 um from the gate while the long PMOS puts its columns of the same nets 0.75 um out, so each pair of columns left a 0.075 um notch. Fix: the equalize NMOS's columns move out to the PMOS's (its spread in the core's script), 0.085 um at the kept 0.5 um length. DRC and LVS of the core and the tile were then clean.
+- The kickback deck of `make datasheet-runs` stopped on the tile with "no such vector xbench.xrow.xlatch.track", because it probed the latch's track net by its schematic path while the tile's flat extraction names it xlatch_track. Fix: the deck probes xbench.xrow.xlatch_track, and the bench ran at tt and ss_cold.
 - The inverter block gained one slot (1.29 um) and the wider equalize PMOS 0.15 um, and the gap between the array and the inverter block shrank from 5.0 to 3.56 um, so the core and the tile keep their widths.
 - The kickback bench, run on the tile for the first time with its latch probe on the tile's flat net name, gave a window gain of 18.6 at ss_cold and 29.6 at tt with the repair, against 19.2 and 30.6 on the tile of commit ac89580, so the repair costs little of it. Both stay above the plan's 15.
 - Side effects on the tile: drift_mv at ff_hot went from -0.356 mV with the 0.35 um PMOS to +0.028 mV with the 0.5 um one, with only that device and its slot changed, so most of the earlier drift came through that device; the path was not traced further. The row's energy at tt fell from 4.76 to 4.58 pJ (energy bench in `make datasheet-runs` on commit 25e65ad, full extraction), the core's share in equalize from 0.68 to 0.51 pJ.
